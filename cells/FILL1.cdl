@@ -1,0 +1,4 @@
+* FILL1: filler of one site
+.SUBCKT FILL1 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,58 @@
+# Cell catalogue
+#
+# Pin order is the order of the CDL subcircuit, the LEF and the Verilog
+# module; VDD and VSS follow the signal pins in the CDL and LEF.
+
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str          # input, output, inout
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str               # logic, tap, filler
+    sites: int
+    pins: tuple = ()
+    function: dict = field(default_factory=dict)   # output pin -> Verilog expression
+    three_state: dict = field(default_factory=dict)  # output pin -> enable expression
+    nearest_kit_cell: str = ""
+
+    @property
+    def signal_names(self):
+        return [pin.name for pin in self.pins]
+
+    @property
+    def port_names(self):
+        return self.signal_names + ["VDD", "VSS"]
+
+
+CELLS = {
+    "INV_X1": Cell(
+        name="INV_X1",
+        kind="logic",
+        sites=3,
+        pins=(Pin("A", "input"), Pin("Y", "output")),
+        function={"Y": "!A"},
+        nearest_kit_cell="sg13g2_inv_1",
+    ),
+    "TAP": Cell(name="TAP", kind="tap", sites=2),
+    "FILL1": Cell(name="FILL1", kind="filler", sites=1),
+}
+
+# Cells of the plan that are not drawn yet
+PLANNED = [
+    "MUX2_X1", "EBUFN_X2", "INV_X4", "BUF_X2", "TIEHI", "TIELO", "FILL4",
+    "MUX2_X2", "MUX4_X1", "TINV_X1", "BUSKEEP_X1", "EBUFN_X4", "TINV_X4", "MUX2I_X1",
+]
+
+
+def get(name):
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise KeyError(f"no cell '{name}' in the kadensemux catalogue") from None

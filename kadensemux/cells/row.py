@@ -1,0 +1,128 @@
+# Row cell frame: boundary, rails, wells, nets and pins
+
+from collections import defaultdict
+
+import klayout.db as db
+
+from kadensemux import rules, template as row_template
+from kadensemux.pcells import Drawer, PCellError, box, draw_stack, to_dbu
+
+
+class LayoutError(ValueError):
+    pass
+
+
+class RowCell:
+    """One row cell under construction, with its Metal1 kept per net."""
+
+    def __init__(self, layout, spec, template=None):
+        self.template = template or row_template.load()
+        self.spec = spec
+        self.layout = layout
+        self.cell = layout.create_cell(spec.name)
+        self.draw = Drawer(layout, self.cell)
+        self.width = self.template.cell_width(spec.sites)
+        self.height = self.template.site_height
+        self.metal = defaultdict(list)
+        self.labels = {}
+
+    # frame
+
+    def frame(self, nwell=True, psd=True):
+        t = self.template
+        self.draw.rect("prBoundary", 0.0, 0.0, self.width, self.height)
+        half = t.rail_width / 2
+        self.wire("VSS", 0.0, t.vss_y - half, self.width, t.vss_y + half)
+        self.wire("VDD", 0.0, t.vdd_y - half, self.width, t.vdd_y + half)
+        self.labels["VSS"] = (self.width / 2, t.vss_y)
+        self.labels["VDD"] = (self.width / 2, t.vdd_y)
+        if nwell:
+            self.draw.rect("NWell", 0.0, t.nwell_edge_y, self.width, t.nwell_top_y)
+        if psd:
+            self.draw.rect("pSD", 0.0, t.psd_edge_y, self.width, t.psd_top_y)
+
+    # wiring
+
+    def wire(self, net, x1, y1, x2, y2):
+        if x2 <= x1 or y2 <= y1:
+            raise LayoutError(f"{self.spec.name}: empty Metal1 box on net {net}")
+        self.metal[net].append(box(x1, y1, x2, y2))
+
+    def stack(self, stack, x0, y0, **options):
+        return draw_stack(self.draw, stack, x0, y0, metal=False, **options)
+
+    def column_metal(self, net, x1, x2, rows, low=None, high=None):
+        """Metal1 over a contact column, one endcap on each side in x."""
+        size = rules.Cnt_a
+        y1 = rows[0] if low is None else min(low, rows[0])
+        y2 = rows[-1] + size if high is None else max(high, rows[-1] + size)
+        self.wire(net, x1 - rules.M1_c1, y1, x2 + rules.M1_c1, y2)
+
+    def gate_contact(self, net, x, y, poly_to):
+        """Contact on a GatPoly pad centred at (x, y), joined to the gate at x range poly_to."""
+        size, over = rules.Cnt_a, rules.Cnt_d
+        half = size / 2
+        self.draw.rect("Cont", x - half, y - half, x + half, y + half)
+        x1, x2 = min(x - half - over, poly_to[0]), max(x + half + over, poly_to[1])
+        self.draw.rect("GatPoly", x1, y - half - over, x2, y + half + over)
+
+    def pin(self, net, x, y):
+        """Place the label of pin net at (x, y), which must lie on the net's Metal1."""
+        self.labels[net] = (x, y)
+
+    # checks and output
+
+    def via_landings(self, net):
+        """Metal2 tracks and pin tracks where a Via1 lands wholly on the net's Metal1."""
+        t = self.template
+        region = db.Region(self.metal[net]).merged()
+        half = rules.V1_a / 2
+        landings = []
+        sites = self.spec.sites
+        for track in t.pin_tracks:
+            y = t.m1_track_y(track)
+            for index in range(sites):
+                x = t.m2_track_x(index)
+                along_x = box(x - half - rules.V1_c1, y - half - rules.V1_c, x + half + rules.V1_c1, y + half + rules.V1_c)
+                along_y = box(x - half - rules.V1_c, y - half - rules.V1_c1, x + half + rules.V1_c, y + half + rules.V1_c1)
+                if any((db.Region(b) - region).is_empty() for b in (along_x, along_y)):
+                    landings.append((x, y))
+        return landings
+
+    def _check(self):
+        t = self.template
+        name = self.spec.name
+        ports = set(self.spec.port_names)
+        for net in self.metal:
+            if net not in ports and not net.startswith("n_"):
+                raise LayoutError(f"{name}: net {net} is no port, and inner nets must start with n_")
+        for port in ports:
+            if port not in self.labels:
+                raise LayoutError(f"{name}: port {port} has no label")
+            x, y = self.labels[port]
+            point = db.Box(to_dbu(x) - 1, to_dbu(y) - 1, to_dbu(x) + 1, to_dbu(y) + 1)
+            if (db.Region(point) - db.Region(self.metal[port])).is_empty() is False:
+                raise LayoutError(f"{name}: label {port} at ({x}, {y}) lies off its Metal1")
+        for pin in self.spec.pins:
+            if not self.via_landings(pin.name):
+                raise LayoutError(f"{name}: pin {pin.name} has no Via1 landing on a Metal2 track "
+                                  f"at a pin track {list(t.pin_tracks)}")
+
+    def finish(self):
+        self._check()
+        metal = self.draw.index("Metal1")
+        pin = self.draw.index("Metal1.pin")
+        text = self.draw.index("Metal1.text")
+        for net in sorted(self.metal):
+            region = db.Region(self.metal[net]).merged()
+            self.cell.shapes(metal).insert(region)
+            if net in self.labels:
+                self.cell.shapes(pin).insert(region)
+                x, y = self.labels[net]
+                label = db.Text(net, db.Trans(to_dbu(x), to_dbu(y)))
+                label.size = to_dbu(0.1)
+                self.cell.shapes(text).insert(label)
+        return self.cell
+
+
+__all__ = ["RowCell", "LayoutError", "PCellError"]
