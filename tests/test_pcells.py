@@ -1,0 +1,93 @@
+# Device PCell tests
+
+import klayout.db as db
+import pytest
+
+from kadensemux import pcells, rules
+
+
+def layer_region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer(name)))).merged()
+
+
+@pytest.fixture
+def layout():
+    result = db.Layout()
+    result.dbu = rules.DBU
+    return result
+
+
+def test_documented_example(layout):
+    print("pcells: nmos w=1.0 l=0.13 ng=4 draws four gates and five contacted columns")
+    cell = pcells.nmos(layout, w=1.0, l=0.13, ng=4)
+    gates = layer_region(layout, cell, "GatPoly") & layer_region(layout, cell, "Activ")
+    assert gates.count() == 4
+    assert layer_region(layout, cell, "Cont").count() == 5
+    assert layer_region(layout, cell, "pSD").is_empty()
+
+
+def test_pmos_draws_well_and_implant(layout):
+    print("pcells: pmos w=1.12 draws pSD and NWell around its active")
+    cell = pcells.pmos(layout, w=1.12, l=0.13, ng=1)
+    active = layer_region(layout, cell, "Activ")
+    assert (active - layer_region(layout, cell, "pSD")).is_empty()
+    assert (active - layer_region(layout, cell, "NWell")).is_empty()
+
+
+def test_narrow_finger_keeps_contacts(layout):
+    print("pcells: nmos w=0.45 ng=2 (0.225 um fingers) still gets a contact on every column")
+    cell = pcells.nmos(layout, w=0.45, l=0.13, ng=2)
+    assert layer_region(layout, cell, "Cont").count() == 3
+
+
+@pytest.mark.parametrize("device,params,message", [
+    ("nmos", dict(w=0.145, l=0.13, ng=1), "w = 0.145 um is under the minimum 0.15"),
+    ("pmos", dict(w=0.15, l=0.125, ng=1), "l = 0.125 um is under the minimum 0.13"),
+    ("nmos", dict(w=0.15, l=0.13, ng=0), "ng = 0 is under the minimum 1"),
+    ("pmos", dict(w=0.152, l=0.13, ng=1), "off the 5 nm grid"),
+    ("nmos", dict(w=0.4, l=0.133, ng=1), "off the 5 nm grid"),
+    ("nmos", dict(w=0.25, l=0.13, ng=2), "under the minimum finger width"),
+    ("ntap1", dict(w=0.775, l=0.78), "w = 0.775 um is under the minimum 0.78"),
+    ("ptap1", dict(w=0.78, l=0.775), "l = 0.775 um is under the minimum 0.78"),
+])
+def test_illegal_parameter_fails(layout, device, params, message):
+    print(f"pcells: {device} {params} must fail")
+    with pytest.raises(pcells.PCellError, match=message):
+        pcells.DEVICES[device](layout, **params)
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos", "ntap1", "ptap1"])
+def test_wrong_kit_fails(layout, device):
+    print(f"pcells: {device} for technology nokit must fail")
+    with pytest.raises(pcells.PCellError, match="technology 'nokit'"):
+        pcells.DEVICES[device](layout, technology="nokit")
+
+
+def test_non_integer_gates_fail(layout):
+    print("pcells: ng = 2.5 must fail")
+    with pytest.raises(pcells.PCellError, match="whole number"):
+        pcells.nmos(layout, w=1.0, l=0.13, ng=2.5)
+
+
+def test_ntap_has_nbulay_and_ptap_has_none(layout):
+    print("pcells: the kit-style ntap1 draws nBuLay 0.24 around it; ptap1 draws none")
+    ntap = pcells.ntap1(layout, w=0.78, l=0.78)
+    ptap = pcells.ptap1(layout, w=0.78, l=0.78)
+    assert layer_region(layout, ntap, "nBuLay").bbox().width() == 1260
+    assert layer_region(layout, ptap, "nBuLay").is_empty()
+
+
+def test_stack_without_middle_contact():
+    print("pcells: a two-gate stack with no middle contact spaces its gates by Gat.b")
+    stack = pcells.Stack("nmos", 0.74, [0.13, 0.13], contacts=[True, False, True])
+    geometry, _ = pcells.stack_geometry(stack)
+    (_, first), (second, _) = geometry.gates
+    assert round(second - first, 6) == rules.Gat_b
+    assert geometry.contacts[1] == []
+
+
+def test_stack_open_end_fails():
+    print("pcells: a stack without contacts at one end must fail")
+    with pytest.raises(pcells.PCellError, match="both ends"):
+        pcells.Stack("pmos", 0.5, [0.13], contacts=[True, False])

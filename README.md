@@ -1,0 +1,72 @@
+# kadensemux
+
+kadensemux is a compact cell library of multiplexers and tri-state drivers for the IHP SG13G2 process. It is meant for sensor read-out chips that sit next to engines and in downhole tools, so every cell is signed off from -40 C to 125 C and characterised at 150 C, where the results are reported but never used as a pass mark.
+
+The cells sit on a row of their own: eight Metal1 tracks of 0.42 um (3.36 um) on a 0.48 um site named `kdm_core`, against the kit's 3.78 um. The row cells carry no well ties, so a `TAP` cell must be placed in every row at most every 38.40 um and at both row ends. The row is fixed in `tech/row_template.toml`, which every generator and writer reads.
+
+## Quick start
+
+On a fresh machine with the tools below, two commands do everything:
+
+```
+make          # virtual environment, GDS, LEF, Verilog and extracted netlists under build/
+make test     # pytest, then signoff run signoff/kadensemux.toml
+```
+
+`make views` copies the rebuilt LEF and Verilog over the committed files in `lef/` and `verilog/`. Run it after a change to a generator, and commit the result: sign-off compares the committed views with the rebuilt ones.
+
+## Sign-off
+
+The library is judged by the sign-off command `signoff`, which runs the kit's DRC and LVS decks, abutment, extraction, LEF, logic and Liberty checks, and the specification of `signoff/kadensemux.limits.toml`. That file is locked and must never be edited. Only a run whose last line is `SIGNOFF PASS` is signed off. While the library is incomplete, `make test` ends with `SIGNOFF OPEN`, and every item that is not met or not built yet stands in `signoff/pending` with its reason. A release can't be cut while that list holds a row.
+
+## Cells
+
+| cell | function | sites | area (um2) | status |
+|---|---|---|---|---|
+| INV_X1 | Y = !A | 3 | 4.8384 | drawn, clean in drc, abutment, lvs, pex, lef and original |
+| TAP | well and substrate ties | 2 | 3.2256 | drawn, clean in drc, abutment, lvs, pex and lef |
+| FILL1 | filler, one site | 1 | 1.6128 | drawn, clean in drc, abutment, lvs, pex and lef |
+
+The areas are the `CELL.area_um2` figures of `signoff run signoff/kadensemux.toml`. The other cells of the plan (MUX2_X1, EBUFN_X2 and the core and second-ring cells) are listed in `signoff/pending` until they are drawn.
+
+INV_X1 uses a 0.74 um NMOS and a 1.12 um PMOS with 0.13 um gates. Its input A lands on the Metal2 track at x = 0.24 um and its output Y on the track at x = 1.20 um, both on Metal1 track 4 (y = 1.68 um).
+
+The TAP holds an NWell tie strapped to VDD and a substrate tie under its own pSD strapped to VSS. It has `SYMMETRY X Y`, so OpenROAD can place it as the endcap of mirrored rows with `tapcell -distance 19.20 -endcap_master TAP`.
+
+## Views
+
+| view | location | made by |
+|---|---|---|
+| layout source | `kadensemux/cells/` | written in klayout.db |
+| schematic | `cells/<CELL>.cdl` | written apart from the layout |
+| GDS | `build/gds/<CELL>.gds` | `make gds`, not committed |
+| LEF | `lef/<CELL>.lef`, `lef/kdm_core_site.lef` | `kadensemux/lef.py`, committed |
+| Verilog | `verilog/<CELL>.v` | `kadensemux/verilog.py`, committed |
+| extracted netlist | `build/extracted/<CELL>.spice` | `signoff extract`, not committed |
+
+## Tools
+
+The build and the tests need these tools on `PATH`. `.ci/run` installs the Debian and Python packages itself and stops with a message when one of the others is missing.
+
+| tool | used for |
+|---|---|
+| `signoff` | sign-off of the library (required) |
+| Python 3.11 | generators, writers and tests, in a virtual environment made by `make` |
+| KLayout 0.30 (Python module `klayout` from PyPI) | layout generation, and the kit's DRC and LVS decks under `signoff` |
+| Magic and Netgen | extraction and LVS under `signoff` |
+| ngspice 45 | simulation under `signoff`, and characterisation |
+| OpenROAD, OpenSTA, Yosys, Icarus Verilog | the routed block |
+| IHP SG13G2 open PDK | `$PDK_ROOT/ihp-sg13g2` |
+
+## Repository
+
+| path | holds |
+|---|---|
+| `kadensemux/` | rule table, row template reader, device PCells, cell generators, LEF and Verilog writers |
+| `tech/` | row template |
+| `cells/` | CDL schematics |
+| `lef/`, `verilog/` | committed views |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest cases |
+| `doc/` | design review table |
+| `benches/review/` | simulations of the second review of the plan |
