@@ -12,7 +12,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := $(wildcard kadensemux/*.py kadensemux/cells/*.py) tech/row_template.toml
 
-.PHONY: all venv gds lef verilog extract views test pytest signoff clean
+.PHONY: all venv gds lef verilog extract views review test pytest signoff clean
 
 all: gds lef verilog extract
 
@@ -47,6 +47,10 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 views: lef verilog
 	cp $(LEF) lef/
 	cp $(VERILOG) verilog/
+
+# simulated cases of the second plan review, on the kit's cells
+review:
+	python3 benches/review/run_cases.py
 
 # tests and sign-off
 test: all pytest signoff

@@ -7,7 +7,7 @@ from kadensemux.pcells import Stack
 # Device sizes in um
 SIZES = {
     "INV_X1": {
-        # kit inv_1 widths; the output edges at ss stay within 30 % of each other at -40 and 125 C
+        # the kit inv_1's widths, so its delays can be set beside the kit cell's
         "MN": {"w": 0.74, "l": 0.13},
         "MP": {"w": 1.12, "l": 0.13},
     },
@@ -21,7 +21,8 @@ def build(layout, name, template=None):
     t = cell.template
     cell.frame()
 
-    # devices: source column left, gate, drain column right
+    # devices: source column left, gate, drain column right; the active starts
+    # 0.315 um in, which leaves room for the A pad and NW.c at both sides
     x0 = 0.315
     nmos = Stack("nmos", sizes["MN"]["w"], [sizes["MN"]["l"]])
     pmos = Stack("pmos", sizes["MP"]["w"], [sizes["MP"]["l"]])

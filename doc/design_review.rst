@@ -1,0 +1,429 @@
+Design review
+=============
+
+The review table follows each finding against the kadensemux plan from the
+failing case to the change it made in the plan and to the test or run that
+covers it. The first review read the plan before any design work and found
+DR-1 to DR-11. The second review read the plan and the specification and
+raised four cases, SR-1 to SR-4, which were then simulated on the kit's own
+cells where a circuit was involved. When you change a part of the plan, find
+its rows here first, because the covering test is what keeps the finding
+closed.
+
+Most covering tests belong to parts that are not built yet. Today only the
+first cells (INV_X1, TAP and FILL1) go through sign-off. A row whose test is
+not built says so and names the key under which it stands in
+``signoff/pending``. The row leaves the pending list only when its test exists
+and passes.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - DR-1
+     - ``signoff`` compares capacitance only on inputs and skips leakage states
+       in which an output floats. The kit's ebufn_2 Z reads 4.37 fF with the
+       driver off and 207 fF with it on (charge over swing at tt), yet no
+       ``signoff`` item changes, so a characteriser that measures Z with the
+       driver on is never caught.
+     - Blocks the release
+     - The project's tri-state check measures Z capacitance again with the
+       driver off by an AC run and compares the off-state leakage bench. Each
+       must agree with every Liberty file within a factor of 1.35. The
+       driver-on fault is caught by that check.
+     - Not built. The check and its tests stand under
+       ``plan:check:tristate``, the fault under
+       ``plan:fault:tristate_cap_driver_on``.
+   * - DR-2
+     - The thin-oxide devices show temperature inversion at 1.08 V. At the
+       slow corner the kit's inv_1 with a 500 ps input and 1 fF takes 168 ps
+       at -40 C against 115 ps at 125 C, and mux2_1 A0 to X is 8.5 % slower
+       at -40 C (200 ps input, 2 fF). Timing at slow 125 C alone misses the
+       slowest point of the range.
+     - Wrong result
+     - A slow -40 C Liberty file of the project's own, binding in
+       ``make temp-all``. The block is timed there, cells are sized against
+       the slower of the two slow corners, and the datasheets name that
+       corner for each arc.
+     - Not built. The corner stands under ``plan:corner:ss_cold``, the block
+       timing at slow -40 C under ``plan:block:mux_bus``.
+   * - DR-3
+     - A table written at 27 C but labelled 125 C differs from the true one by
+       less than 5 % at most points with input slews up to 100 ps (inv_1 at
+       18.6 ps and 1 fF gives 24.5 against 24.4 ps). ``signoff`` compares one
+       grid point, so a mislabel of timing alone can pass.
+     - Blocks the release
+     - The mislabel fault moves every slow-corner run (timing, leakage and
+       energy) to 27 C. The leakage items of check arcs catch it, because the
+       ebufn_2 off-state leakage is 1.4 pA at 27 C against 211 pA at 125 C.
+     - Not built. The fault stands under ``plan:fault:liberty_27c_labelled_125c``.
+   * - DR-4
+     - The kit's SG13_dev PCells draw no Cont for nmos w = 0.45 um with ng = 2
+       and for several other sets, and return an empty cell with exit status 0
+       for a parameter they cannot parse. A comparison of the kit's layers
+       alone counts these as matches, and a study whose misses never fail
+       cannot catch the contact-row fault.
+     - Wrong result
+     - The XOR study compares the union of both cells' layers plus a fixed
+       list for each device. An empty kit cell, a transistor without Cont or a
+       traceback in KLayout's log is an error of that set. ``make xor`` fails
+       on any miss that is not on the committed list of known misses.
+     - Not built. The study and its planted one-step case stand under
+       ``plan:study:xor``, the contact-row fault under
+       ``plan:fault:nmos_contact_row_shift``.
+   * - DR-5
+     - A disable delay taken at 50 % with a pull to mid-rail measures only the
+       leakage offset. The kit's ebufn_2 with 10 kohm to VDD/2 and 10 fF
+       crosses 50 % after 1.13 to 1.29 ns, while Z leaves its rail by 10 % of
+       VDD within 29 to 62 ps.
+     - Wrong result
+     - The disable delay runs from EN_N at 50 % to Z moving 10 % of VDD, with
+       10 kohm to the opposite rail, in the characteriser and in the second
+       run alike. SR-4 moves the start of that 10 % from the rail to Z's
+       settled level.
+     - Not built. The disable-delay comparison stands under
+       ``plan:check:disable_delay``.
+   * - DR-6
+     - The fast corner was only reported. A characteriser that drops the
+       temperature at ff writes an inv_1 leakage of 0.212 nA instead of
+       0.057 nA, and the library ships.
+     - Wrong result
+     - ``make temp-all`` runs a binding configuration with ff at -40 C and
+       slow at -40 C, and a separate 150 C configuration that is reported
+       only. SR-3 adds ff at 125 C.
+     - Not built. The corner stands under ``plan:corner:ff``.
+   * - DR-7
+     - The library has no two-input gate, so yosys-abc stops with an
+       assertion (or "Could not match both phases of AIG node") on the 8:1
+       mux. ORFS's synthesis never runs ``tribuf``, so four drivers on one bus
+       stop Yosys.
+     - Blocks the release
+     - The project's own Yosys script without ABC (``tribuf``,
+       ``muxcover -mux4``, a techmap onto the cells and ``hilomap``) hands its
+       netlist to ORFS through ``SYNTH_NETLIST_FILES``. The bus enables are
+       block ports.
+     - Not built. Check routed on the block stands under
+       ``plan:block:mux_bus``.
+   * - DR-8
+     - A TAP drawn with the kit-style ntap1 carries nBuLay 0.24 um around the
+       tie. It lies 0.31 um from a neighbour's NMOS active against NBL.e's
+       1.00 um, it is wider than a 0.96 um TAP (NBL.a), and the 0.78 um
+       minimum tie leaves 0.195 um to the next cell's active against Act.b's
+       0.21 um. Every drc item places the TAP beside the cell, so every item
+       fails.
+     - Blocks the release
+     - Row cells draw no nBuLay. The TAP draws plain tie diffusion, with the
+       ntap between y = 1.80 and 3.02 um and 0.24 um in from both side edges,
+       and the ptap under its own pSD, which stays 0.155 um in from the side
+       edges and at or below y = 1.25 um.
+     - Built with the first cells. Checks drc and abutment of
+       ``signoff run signoff/kadensemux.toml`` pass with the TAP beside
+       INV_X1, FILL1 and itself in every flip, as ``.ci/run`` runs them. A
+       first TAP drew its ptap pSD down to the bottom edge, and abutment
+       failed pSD.a where two TAPs in neighbouring rows sit one site apart,
+       so the pSD now stops 0.155 um above the bottom edge as well.
+   * - DR-9
+     - OpenROAD's ``tapcell -distance D`` places taps every 2D within a row
+       and none at a row end without an endcap master. With D = 38.40 a block
+       about 25 um wide gets no tap at all (LU.a and LU.b fail), and a row
+       that ends in a logic cell leaves PMOS active 0.105 um from the NWell
+       end against NW.c's 0.31 um.
+     - Blocks the release
+     - The platform passes ``-distance 19.20 -endcap_master TAP``, and the
+       TAP LEF has ``SYMMETRY X Y``.
+     - Partly built. The TAP LEF comes with the first cells. Check routed,
+       whose kit deck runs LU.a, LU.b and NW.c, needs the block and stands
+       under ``plan:block:mux_bus``.
+   * - DR-10
+     - The committed ff and 150 C Liberty files and the datasheets are never
+       rebuilt in CI, and a ``[[rebuilt]]`` entry of ``lib/*.lib`` against
+       ``build/lib/*.lib`` fails on five committed against two built files.
+     - Wrong result
+     - ``make`` rebuilds the datasheets and ``[[rebuilt]]`` lists them.
+       ``make temp-all`` compares the other corners in its own ``[[rebuilt]]``
+       entries, and users are told that CI does not rebuild them. SR-1 ties
+       those files to the release.
+     - Not built. The corner files stand under
+       ``plan:rebuilt:temp_corners``, the datasheets under
+       ``plan:rebuilt:datasheets``.
+   * - DR-11
+     - The CI budget left out the fault builds. Characterising tt and ss takes
+       about 17 CPU-minutes, and a Liberty fault rebuilt with a whole
+       ``make lib`` adds 9 to 27 minutes, which passes the 60-minute limit on
+       2 cores.
+     - Costly
+     - Every fault build re-makes one cell at one corner (for example
+       ``make lib CELLS=EBUFN_X2 CORNERS=ss``), and measured stage times
+       replace the estimates.
+     - Not built. No fault build exists yet, so CI's printed stage times
+       leave them out. The budget stands under ``plan:budget:ci``.
+
+Cases of the second review
+--------------------------
+
+The three circuit cases were simulated with ngspice 45 on the kit's cells
+(sg13g2_inv_1, sg13g2_mux2_1 and sg13g2_ebufn_2), extracted from the kit's
+GDS by ``signoff extract``, and on a TINV_X1 analogue written as a schematic
+netlist with the kit's models. You can reproduce every figure below from the
+repository root with::
+
+   make review
+
+The script extracts the kit cells into ``build/review/kit/`` when their
+netlists are missing, runs 19 decks at most three at a time, and writes the
+tables to ``build/review/results.txt``. It stops with an error when ngspice, a
+netlist or a measure is missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 26 12 26 8
+
+   * - Id
+     - Case
+     - Simulated or reasoned
+     - Held for the plan
+     - Rule for the part
+     - Pending key
+   * - SR-1
+     - A release can ship ff and slow -40 C Liberty files that are older than
+       the cells. ``make`` rebuilds Liberty only at tt and slow 125 C, CI runs
+       only ``make test``, and nothing ties a passing ``make temp-all`` to the
+       release commit.
+     - Reasoned from the kadensemux architecture (sections Characterisation
+       and Build and CI), with no simulation. ``signoff run --release`` reads
+       ``signoff/kadensemux.toml``, which holds only the tt and ss corners, so
+       it cannot see a stale temperature-corner file.
+     - Yes
+     - After its binding ``signoff run`` passes, ``make temp-all`` writes
+       ``lib/temp_corners.stamp`` with that run's verdict line, the list of
+       files the temperature-corner Liberty is made from
+       (``kadensemux/cells/``, ``kadensemux/characterise/``, the PCell and
+       rule modules, ``cells/*.cdl`` and ``tech/row_template.toml``) and a
+       SHA-256 digest of them. A pytest in ``make test`` recomputes the
+       digest and fails when it differs, naming the first changed file, or
+       when a committed temperature-corner file lacks a cell of
+       ``[library]``. A release is cut only from a commit whose stamp matches
+       and records SIGNOFF PASS.
+     - ``plan:release:temp_all``
+   * - SR-2
+     - The slowest side state, picked at one grid point, was said to change
+       with slew. For MUX2_X1 S to Y falling, state a (D0 = 0, D1 = 1, S
+       falling) was said to be slower at a 500 ps slew, and state b (D0 = 1,
+       D1 = 0, S rising through the select inverter) at a fast slew.
+     - Kit mux2_1 at mos_ss, 1.08 V, 2 fF, X falling, delay from S at 50 % to
+       X at 50 %, straight ramps of 20, 500 and 2500 ps (20 to 80 %). State b
+       is slower at every slew and at both temperatures, by 58 to 105 ps (see
+       the figures below).
+     - No. The slowest state does not swap. The remark on hold holds anyway,
+       because the unconditional table hides state a, which is 28 to 29 %
+       faster at 20 ps.
+     - The characteriser simulates every side state of an arc without a
+       ``when`` over the whole grid, and writes the slowest at each grid point
+       into the unconditional table. It also writes each side state as its
+       own arc with its ``when`` condition, as the kit's Liberty does for
+       mux2_1, so that a hold check sees the faster state.
+     - ``plan:arcs:side_states``
+   * - SR-3
+     - No corner covers fast process at 125 C, where leakage is highest, so a
+       user who takes the largest leakage of all binding files gets a figure
+       far too low.
+     - Operating points of the kit's inv_1 (A at each level) and of ebufn_2
+       with TE_B high (Z held at 0 and at VDD, A at each level) at ff 1.32 V
+       -40 C and 125 C and at ss 1.08 V 125 C. The other binding corners
+       (tt 1.20 V 27 C and ss 1.08 V -40 C) were added for comparison. In
+       every state ff at 125 C leaks 23 to 43 times more than the largest
+       binding corner (see the figures below).
+     - Yes
+     - ``make temp-all`` gains a binding corner ``ff_hot`` (fast process,
+       1.32 V, 125 C, ``kadensemux_ff_1p32V_125C.lib``) in
+       ``signoff/kadensemux_temp.toml``. It carries the Liberty leakage states
+       and the tri-state off-state table, and the tri-state check compares Z
+       capacitance and off-state leakage there within 1.35 as at every other
+       corner. The off-state study names process and voltage for each
+       temperature.
+     - ``plan:corner:ff_hot``
+   * - SR-4
+     - With 10 kohm to the opposite rail, Z of a tri-state driver that is on
+       rests more than 10 % of VDD from its rail, so the disable delay either
+       has no valid crossing or is reported too short.
+     - Operating point with the driver on and 10 kohm to the opposite rail at
+       ss 1.08 V, 125 C and -40 C. The kit's ebufn_2 rests 22.7 to 24.9 % of
+       VDD below VDD and 13.2 to 15.8 % above VSS. The TINV_X1 analogue
+       (enable inverter, stacked pair of 1.12 um PMOS and stacked pair of
+       0.74 um NMOS, l = 0.13 um) rests 48.0 to 48.8 % and 32.2 to 35.3 %
+       away. The disable transient itself was not simulated.
+     - Yes, for both cells. Even the EBUFN_X2 analogue passes the 10 % point
+       before EN_N moves.
+     - The characteriser and the second run both take Z's settled level with
+       the driver on and the pull connected (the operating point before the
+       EN_N edge), and measure the disable delay from EN_N at 50 % to Z moving
+       10 % of VDD from that level towards the pull's rail. Both print the
+       settled level. The second run's tests include a driver that settles
+       more than 10 % from the rail, such as the TINV_X1 analogue, on which a
+       delay measured from the rail must fail.
+     - ``plan:check:disable_delay``
+
+Figures of the second review
+----------------------------
+
+SR-2, kit mux2_1 S to X falling at mos_ss, 1.08 V and 2 fF. Delays are in ps
+from S at 50 % to X at 50 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Input slew
+     - State a (S falling)
+     - State b (S rising)
+     - Slowest
+   * - 125 C
+     - 20 ps
+     - 162.2
+     - 229.5
+     - b
+   * - 125 C
+     - 500 ps
+     - 310.1
+     - 390.2
+     - b
+   * - 125 C
+     - 2500 ps
+     - 563.0
+     - 668.0
+     - b
+   * - -40 C
+     - 20 ps
+     - 167.6
+     - 234.4
+     - b
+   * - -40 C
+     - 500 ps
+     - 370.4
+     - 448.1
+     - b
+   * - -40 C
+     - 2500 ps
+     - 872.5
+     - 931.0
+     - b
+
+Note that at -40 C the gap shrinks from 78 ps at 500 ps to 58 ps at
+2500 ps. The kit's own slow 125 C and fast -40 C Liberty files put the two
+states within 2 ps of each other at their largest slew index (2.5 ns) and
+23.4 fF, which is why the rule takes the slowest state at every grid point
+rather than at one.
+
+SR-3, leakage in nA. I(VDD) is drawn from the cell's supply, and I(Z) flows
+into Z from the source that holds it. The ebufn_2 has TE_B high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - ff 1.32 V -40 C
+     - ff 1.32 V 125 C
+     - ss 1.08 V 125 C
+     - ss 1.08 V -40 C
+     - tt 1.20 V 27 C
+   * - inv_1 A = 0, I(VDD)
+     - 0.0498
+     - 5.16
+     - 0.122
+     - 0.0023
+     - 0.0331
+   * - inv_1 A = 1, I(VDD)
+     - 0.0219
+     - 16.6
+     - 0.436
+     - 0.00002
+     - 0.0497
+   * - ebufn_2 Z = 0, A = 0, I(VDD)
+     - 0.259
+     - 30.0
+     - 0.943
+     - 0.0055
+     - 0.141
+   * - ebufn_2 Z = 0, A = 1, I(VDD)
+     - 0.0761
+     - 59.3
+     - 1.93
+     - 0.00008
+     - 0.174
+   * - ebufn_2 Z = VDD, A = 0, I(VDD)
+     - 0.0643
+     - 19.5
+     - 0.490
+     - 0.0021
+     - 0.0737
+   * - ebufn_2 Z = VDD, A = 1, I(VDD)
+     - 0.0411
+     - 30.1
+     - 0.780
+     - 0.00005
+     - 0.0908
+   * - ebufn_2 Z = 0, A = 0, I(Z)
+     - -0.195
+     - -10.5
+     - -0.453
+     - -0.0034
+     - -0.0671
+   * - ebufn_2 Z = 0, A = 1, I(Z)
+     - -0.0369
+     - -29.2
+     - -1.15
+     - -0.0001
+     - -0.0841
+   * - ebufn_2 Z = VDD, A = 0, I(Z)
+     - 0.0083
+     - 9.10
+     - 0.211
+     - 0.00005
+     - 0.0313
+   * - ebufn_2 Z = VDD, A = 1, I(Z)
+     - 0.0936
+     - 2.50
+     - 0.0678
+     - 0.0046
+     - 0.0391
+
+SR-4, settled offset of Z from the rail it is driven to, as a share of VDD,
+at ss 1.08 V with 10 kohm to the opposite rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - ebufn_2 driving VDD
+     - ebufn_2 driving VSS
+     - TINV_X1 analogue driving VDD
+     - TINV_X1 analogue driving VSS
+   * - 125 C
+     - 24.9 %
+     - 15.8 %
+     - 48.8 %
+     - 35.3 %
+   * - -40 C
+     - 22.7 %
+     - 13.2 %
+     - 48.0 %
+     - 32.2 %
+
+What was not run
+----------------
+
+Every figure above comes from a kit cell or from a schematic analogue, one
+cell at a time, because no central or core cell of the project is drawn yet.
+MUX2_X1, EBUFN_X2 and TINV_X1 will differ in size and wiring, so each rule is
+checked again on the drawn cell when its part is built. The SR-2 delays were
+taken at 2 fF only, and the SR-4 case was judged from the settled level
+without a disable transient. The TINV_X1 analogue carries no wiring
+capacitance. SR-1 is a matter of process and was reasoned, not simulated.

@@ -13,6 +13,8 @@ make          # virtual environment, GDS, LEF, Verilog and extracted netlists un
 make test     # pytest, then signoff run signoff/kadensemux.toml
 ```
 
+`make review` repeats the simulations of the second review of the plan on the kit's cells (see `doc/design_review.rst`).
+
 `make views` copies the rebuilt LEF and Verilog over the committed files in `lef/` and `verilog/`. Run it after a change to a generator, and commit the result: sign-off compares the committed views with the rebuilt ones.
 
 ## Sign-off
