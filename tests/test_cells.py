@@ -100,5 +100,6 @@ def test_missing_label_fails():
     print("gds: a port without a label must fail")
     cell = frame()
     cell.wire("A", 0.095, 1.575, 0.60, 1.785)
+    cell.pin("A", 0.40, 1.68)
     with pytest.raises(row.LayoutError, match="port Y has no label"):
         cell.finish()

@@ -92,7 +92,7 @@ class RowCell:
     def _check(self):
         t = self.template
         name = self.spec.name
-        ports = set(self.spec.port_names)
+        ports = self.spec.port_names
         for net in self.metal:
             if net not in ports and not net.startswith("n_"):
                 raise LayoutError(f"{name}: net {net} is no port, and inner nets must start with n_")
@@ -101,7 +101,7 @@ class RowCell:
                 raise LayoutError(f"{name}: port {port} has no label")
             x, y = self.labels[port]
             point = db.Box(to_dbu(x) - 1, to_dbu(y) - 1, to_dbu(x) + 1, to_dbu(y) + 1)
-            if (db.Region(point) - db.Region(self.metal[port])).is_empty() is False:
+            if not (db.Region(point) - db.Region(self.metal[port])).is_empty():
                 raise LayoutError(f"{name}: label {port} at ({x}, {y}) lies off its Metal1")
         for pin in self.spec.pins:
             if not self.via_landings(pin.name):
