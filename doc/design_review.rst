@@ -323,7 +323,11 @@ states within 2 ps of each other at their largest slew index (2.5 ns) and
 rather than at one.
 
 SR-3, leakage in nA. I(VDD) is drawn from the cell's supply, and I(Z) flows
-into Z from the source that holds it. The ebufn_2 has TE_B high.
+into Z from the source that holds it. The ebufn_2 has TE_B high. As a second
+source for these benches, the ss 125 C current out of Z with Z at 0 V
+(0.453 nA with A = 0 and 1.15 nA with A = 1) equals the 0.45 and 1.15 nA that
+the kadensemux architecture gives for the kit's ebufn_2 in its section on the
+tri-state off state.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ from kadensemux.pcells import contact_row
 
 # Tie diffusion in um, from the TAP row of the kadensemux architecture
 NTAP_BOTTOM = 1.80      # NW.e 0.24 inside the NWell edge at 1.56
-NTAP_TOP = 3.02         # clear of the VDD strap's end by M1.b
+NTAP_TOP = 3.02         # Activ 0.34 under the top edge
 NTAP_SIDE = 0.24        # NW.e where the NWell ends at a row end
 PSD_SIDE = 0.155        # half of pSD.b, so two TAPs may abut
 PSD_BOTTOM = 0.155      # half of pSD.b: TAPs in the next row may sit a site aside
