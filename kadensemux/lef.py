@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from kadensemux import catalog, rules, template
+from kadensemux.pcells import to_dbu
 
 GENERATOR = "kadensemux/lef.py"
 LEF_VERSION = "5.8"
@@ -32,10 +33,6 @@ def where(box):
 
 def gds_layer(name):
     return "{}/{}".format(*rules.layer(name))
-
-
-def to_dbu(value):
-    return round(value / rules.DBU)
 
 
 def source_name(path):

@@ -60,38 +60,34 @@ def frame(name="INV_X1"):
     return cell
 
 
+def wired_frame(a_left, a_label_y=1.68):
+    """INV_X1 frame with an A pad starting at a_left and a Y pad on its landing."""
+    cell = frame()
+    cell.wire("A", a_left, 1.575, 0.60, 1.785)
+    cell.wire("Y", 0.70, 0.60, 1.345, 1.785)
+    cell.pin("A", 0.40, a_label_y)
+    cell.pin("Y", 1.00, 1.68)
+    return cell
+
+
+LANDING_LEFT = 0.24 - rules.V1_a / 2 - rules.V1_c1
+
+
 def test_pin_without_landing_fails():
     print("gds: a pin whose Metal1 misses every Metal2 track by 5 nm must fail")
-    cell = frame()
-    via = rules.V1_a / 2 + rules.V1_c1
-    # the pad ends 5 nm short of the landing on the track at x = 0.24
-    cell.wire("A", 0.24 - via + 0.005, 1.575, 0.60, 1.785)
-    cell.wire("Y", 0.70, 0.60, 1.345, 1.785)
-    cell.pin("A", 0.40, 1.68)
-    cell.pin("Y", 1.00, 1.68)
+    cell = wired_frame(LANDING_LEFT + 0.005)
     with pytest.raises(row.LayoutError, match="pin A has no Via1 landing"):
         cell.finish()
 
 
 def test_pin_with_landing_passes():
     print("gds: the same pad at the exact landing size passes")
-    cell = frame()
-    via = rules.V1_a / 2 + rules.V1_c1
-    cell.wire("A", 0.24 - via, 1.575, 0.60, 1.785)
-    cell.wire("Y", 0.70, 0.60, 1.345, 1.785)
-    cell.pin("A", 0.40, 1.68)
-    cell.pin("Y", 1.00, 1.68)
-    cell.finish()
+    wired_frame(LANDING_LEFT).finish()
 
 
 def test_label_off_metal_fails():
     print("gds: a label placed off its net's Metal1 must fail")
-    cell = frame()
-    via = rules.V1_a / 2 + rules.V1_c1
-    cell.wire("A", 0.24 - via, 1.575, 0.60, 1.785)
-    cell.wire("Y", 0.70, 0.60, 1.345, 1.785)
-    cell.pin("A", 0.40, 2.50)
-    cell.pin("Y", 1.00, 1.68)
+    cell = wired_frame(LANDING_LEFT, a_label_y=2.50)
     with pytest.raises(row.LayoutError, match="label A"):
         cell.finish()
 
