@@ -1,10 +1,4 @@
 # Device PCells for SG13G2 thin-oxide transistors and ties
-#
-# The kit-style cells (nmos, pmos, ntap1, ptap1) follow the geometry of the
-# kit's SG13_dev PCells for the same parameters. The row cells call the same
-# transistor code with more options: stacks of gates that share diffusion,
-# diffusion columns without contacts, and no implant, well or marker layers,
-# since the row template draws those.
 
 import math
 from dataclasses import dataclass, field
@@ -146,7 +140,8 @@ class Stack:
 @dataclass
 class StackGeometry:
     """Where a drawn stack put its parts, in um of the parent cell."""
-    active: tuple                   # x1, y1, x2, y2
+    active: tuple                   # x1, y1, x2, y2 of the channel strip
+    diffusion: tuple                # x1, y1, x2, y2 of all Activ, widened pads included
     columns: list = field(default_factory=list)     # (x1, x2) of each diffusion column
     contacts: list = field(default_factory=list)    # y positions of each column's contacts, [] if none
     gates: list = field(default_factory=list)       # (x1, x2) of each gate
@@ -182,26 +177,32 @@ def stack_geometry(stack, x0=0.0, y0=0.0):
     x_end = columns[-1][1] + over
     y1 = y0 + diff_offset
     active = (round(x0, 6), round(y1, 6), round(x_end, 6), round(y1 + w, 6))
+    diffusion = (active[0], round(y0, 6), active[2], round(max(y1 + w, y0 + contact_min), 6))
+
     # The kit floors the dog-bone offset, which leaves no room for a contact on
     # some fingers under 0.30 um; the row is spread over the full 0.30 instead.
     row_height = max(w + 2 * diff_offset, contact_min)
     contacts = [contact_row(y0, y0 + row_height) if c else [] for c in stack.contacts]
-    return StackGeometry(active=active, columns=columns, contacts=contacts, gates=gates), diff_offset
+    geometry = StackGeometry(active=active, diffusion=diffusion, columns=columns,
+                             contacts=contacts, gates=gates)
+    return geometry, diff_offset
 
 
 def draw_stack(drawer, stack, x0=0.0, y0=0.0, poly_below=None, poly_above=None, metal=True):
     """Draw a stack into drawer's cell and return its geometry.
 
-    poly_below and poly_above give the lowest and highest y of each gate's
-    poly (default: the Gat.c end cap); a gate contact hangs from them.
+    (x0, y0) is the lower left corner of the diffusion, widened pads
+    included. poly_below and poly_above give the lowest and highest y of each
+    gate's poly (default: the Gat.c end cap); a gate contact hangs from them.
+    No implant, well or marker layer is drawn here.
     """
     geometry, diff_offset = stack_geometry(stack, x0, y0)
     ax1, ay1, ax2, ay2 = geometry.active
     size = rules.Cnt_a
 
-    # diffusion
+    # diffusion, widened under each contact of a narrow finger
     drawer.rect("Activ", ax1, ay1, ax2, ay2)
-    if stack.kit_style:
+    if stack.kit_style or diff_offset > 0:
         for (cx1, cx2), contacted in zip(geometry.columns, stack.contacts):
             if contacted:
                 drawer.rect("Activ", cx1 - rules.Cnt_c, y0, cx2 + rules.Cnt_c, y0 + 2 * rules.Cnt_c + size)
@@ -279,8 +280,10 @@ def _tap_contacts(w, l):
     size, space, over = rules.Cnt_a, rules.Cnt_b, rules.Cnt_c
     nx = math.floor((w - 2 * over + space + EPSILON) / (size + space))
     ny = math.floor((l - 2 * over + space + EPSILON) / (size + space))
-    if nx >= 4 and ny >= 4:
-        space = 0.20     # Cnt.b1 in an array of more than 4 rows and columns
+    # Cnt.b1 asks for the wider space in arrays of more than four rows and
+    # columns; the kit's tie PCells already widen it at four, and so does this.
+    if nx >= rules.Cnt_b1_count and ny >= rules.Cnt_b1_count:
+        space = rules.Cnt_b1
         nx = math.floor((w - 2 * over + space + EPSILON) / (size + space))
         ny = math.floor((l - 2 * over + space + EPSILON) / (size + space))
     x_off = grid_fix((w - (nx * (size + space) - space + 2 * over)) / 2)

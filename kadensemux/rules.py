@@ -76,6 +76,8 @@ pSD_k = 0.25
 # Cont, section 5.14 (Cnt_c_digi from section 8.1.2, inside DigiBnd only)
 Cnt_a = 0.16
 Cnt_b = 0.18
+Cnt_b1 = 0.20
+Cnt_b1_count = 4      # rows and columns of an array at which the kit widens to Cnt.b1
 Cnt_c = 0.07
 Cnt_c_digi = 0.05
 Cnt_d = 0.07

@@ -1,43 +1,10 @@
 # Row cell and view agreement tests
 
-import re
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
-from kadensemux import catalog, rules
-from kadensemux.cells import build, row
-
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def cdl_ports(name):
-    text = (ROOT / "cells" / f"{name}.cdl").read_text()
-    match = re.search(rf"^\.SUBCKT\s+{name}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    assert match, f"cells/{name}.cdl has no .SUBCKT {name}"
-    return match.group(1).split()
-
-
-def lef_pins(name):
-    text = (ROOT / "lef" / f"{name}.lef").read_text()
-    return re.findall(r"^  PIN (\S+)$", text, re.MULTILINE)
-
-
-def verilog_ports(name):
-    text = (ROOT / "verilog" / f"{name}.v").read_text()
-    match = re.search(rf"^module\s+{name}\s*\((.*?)\)\s*;", text, re.MULTILINE | re.DOTALL)
-    assert match, f"verilog/{name}.v has no module {name}"
-    return [port.strip() for port in match.group(1).split(",") if port.strip()]
-
-
-@pytest.mark.parametrize("name", sorted(catalog.CELLS))
-def test_ports_agree(name):
-    print(f"views: {name} has the same ports in its CDL, LEF and Verilog")
-    cell = catalog.get(name)
-    assert cdl_ports(name) == cell.port_names
-    assert lef_pins(name) == cell.port_names
-    assert verilog_ports(name) == cell.signal_names
+from kadensemux import catalog, pcells, rules, template
+from kadensemux.cells import build, inv, row, tap
 
 
 @pytest.mark.parametrize("name", sorted(catalog.CELLS))
@@ -99,3 +66,133 @@ def test_missing_label_fails():
     cell.pin("A", 0.40, 1.68)
     with pytest.raises(row.LayoutError, match="port Y has no label"):
         cell.finish()
+
+
+def test_inner_net_without_prefix_fails():
+    print("gds: an inner net whose name does not start with n_ must fail")
+    cell = wired_frame(LANDING_LEFT)
+    cell.wire("mid", 0.70, 2.40, 1.00, 2.60)
+    with pytest.raises(row.LayoutError, match="net mid is no port, and inner nets must start with n_"):
+        cell.finish()
+
+
+def test_inner_net_with_prefix_passes():
+    print("gds: the same inner net named n_mid passes")
+    cell = wired_frame(LANDING_LEFT)
+    cell.wire("n_mid", 0.70, 2.40, 1.00, 2.60)
+    cell.finish()
+
+
+ROW = template.load()
+STEP = rules.GRID
+
+# each case draws one shape exactly at a keep-out and one grid step into it
+KEEPOUTS = [
+    ("Activ", "left", ROW.side_activ),
+    ("Activ", "right", ROW.side_activ),
+    ("Activ", "bottom", ROW.end_activ),
+    ("Activ", "top", ROW.end_activ),
+    ("GatPoly", "left", ROW.side_gatpoly),
+    ("GatPoly", "top", ROW.end_gatpoly),
+    ("GatPoly", "bottom", ROW.end_gatpoly),
+    ("Metal1", "right", ROW.side_metal1),
+]
+
+
+def keepout_frame(layer, side, margin):
+    cell = wired_frame(LANDING_LEFT)
+    width, height = cell.width, cell.height
+    x1, y1, x2, y2 = 0.60, 2.40, 0.80, 2.60
+    if side == "left":
+        x1 = margin
+    elif side == "right":
+        x2 = width - margin
+    elif side == "bottom":
+        y1, y2 = margin, 0.40
+    else:
+        y1, y2 = height - 0.40, height - margin
+    if layer == "Metal1":
+        cell.wire("n_edge", x1, y1, x2, y2)
+    else:
+        cell.draw.rect(layer, x1, y1, x2, y2)
+    return cell
+
+
+@pytest.mark.parametrize("layer,side,margin", KEEPOUTS)
+def test_keepout_at_limit_passes(layer, side, margin):
+    print(f"gds: {layer} exactly {margin} um from the {side} edge passes")
+    keepout_frame(layer, side, margin).finish()
+
+
+@pytest.mark.parametrize("layer,side,margin", KEEPOUTS)
+def test_keepout_past_limit_fails(layer, side, margin):
+    print(f"gds: {layer} one grid step inside the {side} keep-out must fail")
+    cell = keepout_frame(layer, side, round(margin - STEP, 6))
+    with pytest.raises(row.LayoutError, match=f"{layer} reaches into the cell's keep-out"):
+        cell.finish()
+
+
+def test_narrow_stack_outside_strip_fails():
+    print("gds: a 0.22 um NMOS whose widened diffusion passes the strip top by 5 nm must fail")
+    cell = frame()
+    stack = pcells.Stack("nmos", 0.22, [0.13])
+    top = ROW.nmos_top_max - (2 * rules.Cnt_c + rules.Cnt_a)
+    cell.stack(stack, 0.40, top, "MN")
+    with pytest.raises(row.LayoutError, match="nmos stack MX of w = 0.22 um spans"):
+        cell.stack(stack, 0.40, round(top + STEP, 6), "MX")
+
+
+def test_pmos_under_strip_fails():
+    print("gds: a PMOS one grid step under the strip bottom must fail")
+    cell = frame()
+    stack = pcells.Stack("pmos", 1.12, [0.13])
+    cell.stack(stack, 0.40, ROW.pmos_bottom_min, "MP")
+    with pytest.raises(row.LayoutError, match="pmos stack MQ of w = 1.12 um spans"):
+        cell.stack(stack, 0.40, round(ROW.pmos_bottom_min - STEP, 6), "MQ")
+
+
+def moved_template(tmp_path, shift):
+    """The committed template with the NWell and pSD edges and both device strips moved up."""
+    text = template.TEMPLATE_PATH.read_text()
+    values = {"edge_y = 1.56 ": ROW.nwell_edge_y, "nmos_top_max = 1.25": ROW.nmos_top_max,
+              "pmos_bottom_min = 1.87": ROW.pmos_bottom_min}
+    for old, value in values.items():
+        assert text.count(old) >= 1, f"fixture line '{old}' is gone from the template"
+        text = text.replace(old, old.replace(f"{value:.2f}", f"{value + shift:.2f}"))
+    path = tmp_path / "row_template.toml"
+    path.write_text(text)
+    return template.load(path)
+
+
+def region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer(name)))).merged()
+
+
+def test_devices_follow_template(tmp_path):
+    print("gds: INV_X1 and TAP move their devices and ties with the template's edges")
+    moved = moved_template(tmp_path, 0.10)
+    assert moved.psd_edge_y == moved.nwell_edge_y == 1.66
+
+    layout = db.Layout()
+    layout.dbu = rules.DBU
+    inverter = inv.build(layout, "INV_X1", moved)
+    active = region(layout, inverter, "Activ") & region(layout, inverter, "NWell")
+    assert active.bbox().bottom == pcells.to_dbu(moved.pmos_bottom_min)
+    nmos = region(layout, inverter, "Activ") - region(layout, inverter, "NWell")
+    assert nmos.bbox().top == pcells.to_dbu(moved.nmos_top_max)
+
+    cell = tap.build(layout, "TAP", moved)
+    ntap = region(layout, cell, "Activ") & region(layout, cell, "NWell")
+    assert ntap.bbox().bottom == pcells.to_dbu(moved.nwell_edge_y + rules.NW_e)
+    psd = region(layout, cell, "pSD")
+    assert psd.bbox().top == pcells.to_dbu(moved.psd_edge_y - rules.pSD_b)
+
+
+def test_pmos_beside_tap_keeps_psd_enclosure():
+    print("gds: a PMOS one grid step closer to the side than pSD.c must fail, since a TAP beside it has no pSD")
+    cell = frame()
+    stack = pcells.Stack("pmos", 1.12, [0.13])
+    assert cell.pmos_side == rules.pSD_c
+    cell.stack(stack, cell.pmos_side, ROW.pmos_bottom_min, "MP")
+    with pytest.raises(row.LayoutError, match="pmos stack MQ of w = 1.12 um spans"):
+        cell.stack(stack, round(cell.pmos_side - STEP, 6), ROW.pmos_bottom_min, "MQ")

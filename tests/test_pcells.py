@@ -46,7 +46,9 @@ def test_narrow_finger_keeps_contacts(layout):
     ("nmos", dict(w=0.15, l=0.13, ng=0), "ng = 0 is under the minimum 1"),
     ("pmos", dict(w=0.152, l=0.13, ng=1), "off the 5 nm grid"),
     ("nmos", dict(w=0.4, l=0.133, ng=1), "off the 5 nm grid"),
-    ("nmos", dict(w=0.25, l=0.13, ng=2), "under the minimum finger width"),
+    ("nmos", dict(w=0.29, l=0.13, ng=2), "under the minimum finger width"),
+    ("nmos", dict(w="wide", l=0.13, ng=1), "w = 'wide' is not a number"),
+    ("pmos", dict(w=0.5, l=None, ng=1), "l = None is not a number"),
     ("ntap1", dict(w=0.775, l=0.78), "w = 0.775 um is under the minimum 0.78"),
     ("ptap1", dict(w=0.78, l=0.775), "l = 0.775 um is under the minimum 0.78"),
 ])
@@ -91,3 +93,22 @@ def test_stack_open_end_fails():
     print("pcells: a stack without contacts at one end must fail")
     with pytest.raises(pcells.PCellError, match="both ends"):
         pcells.Stack("pmos", 0.5, [0.13], contacts=[True, False])
+
+
+@pytest.mark.parametrize("w", [0.15, 0.155, 0.22, 0.29, 0.30])
+def test_row_stack_matches_kit_diffusion(layout, w):
+    print(f"pcells: a row-cell stack of w = {w} draws the kit-style diffusion under each contact")
+    drawn = {}
+    for style in (False, True):
+        cell = layout.create_cell(f"kit_{style}")
+        stack = pcells.Stack("nmos", w, [0.13, 0.13], contacts=[True, True, True], kit_style=style)
+        pcells.draw_stack(pcells.Drawer(layout, cell), stack, metal=False)
+        drawn[style] = (layer_region(layout, cell, "Activ"), layer_region(layout, cell, "Cont"))
+    (row_active, row_contacts), (kit_active, kit_contacts) = drawn[False], drawn[True]
+    assert (row_contacts ^ kit_contacts).is_empty()
+    assert row_contacts.count() == 3
+    enclosure = pcells.to_dbu(rules.Cnt_c)
+    for contact in row_contacts.each():
+        window = db.Region(contact.bbox().enlarged(enclosure, enclosure))
+        assert (window - row_active).is_empty(), f"Cnt.c fails at {contact.bbox()}"
+        assert ((window & row_active) ^ (window & kit_active)).is_empty()

@@ -2,7 +2,7 @@
 
 from kadensemux import catalog, rules
 from kadensemux.cells.row import RowCell
-from kadensemux.pcells import Stack
+from kadensemux.pcells import Stack, stack_geometry
 
 # Device sizes in um
 SIZES = {
@@ -21,39 +21,57 @@ def build(layout, name, template=None):
     t = cell.template
     cell.frame()
 
-    # devices: source column left, gate, drain column right; the active starts
-    # 0.315 um in, which leaves room for the A pad and NW.c at both sides
-    x0 = 0.315
+    track = t.m1_track_y(t.pin_tracks[len(t.pin_tracks) // 2])
+    half_contact = rules.Cnt_a / 2
+    half_via = rules.V1_a / 2
     nmos = Stack("nmos", sizes["MN"]["w"], [sizes["MN"]["l"]])
     pmos = Stack("pmos", sizes["MP"]["w"], [sizes["MP"]["l"]])
-    n_y = t.nmos_top_max - nmos.w
-    p_y = t.pmos_bottom_min + 0.10      # room for the gate contact's Cnt.e below it
-    track = t.m1_track_y(4)
-    n_geo = cell.stack(nmos, x0, n_y, poly_above=[p_y + rules.Gat_c])
-    p_geo = cell.stack(pmos, x0, p_y, poly_below=[n_y + nmos.w])
-    gate = n_geo.gates[0]
+    nmos_shape, _ = stack_geometry(nmos)
+    pmos_shape, _ = stack_geometry(pmos)
+
+    # A pad on the middle pin track, between the two devices
+    pad_low = track - half_contact - rules.M1_c1
+    pad_high = track + half_contact + rules.M1_c1
+
+    # place the NMOS under its strip top and clear of the A pad's Metal1
+    nmos_top_contact = nmos_shape.contacts[0][-1] + rules.Cnt_a
+    nmos_y = min(t.nmos_top_max - nmos_shape.diffusion[3],
+                 pad_low - rules.M1_b - nmos_top_contact)
+
+    # place the PMOS over its strip bottom, the gate contact and the A pad
+    pmos_y = max(t.pmos_bottom_min,
+                 track + half_contact + rules.Cnt_e,
+                 track + half_contact + rules.Cnt_d + rules.Gat_d,
+                 pad_high + rules.M1_b - pmos_shape.contacts[0][0])
+
+    x0 = cell.pmos_side
+    nmos_geometry = cell.stack(nmos, x0, nmos_y, "MN", poly_above=[pmos_y + rules.Gat_c])
+    pmos_geometry = cell.stack(pmos, x0, pmos_y, "MP", poly_below=[nmos_geometry.active[3]])
+    gate = nmos_geometry.gates[0]
 
     # sources to the rails
-    sx1, sx2 = n_geo.columns[0]
-    cell.column_metal("VSS", sx1, sx2, n_geo.contacts[0], low=t.vss_y)
-    sx1, sx2 = p_geo.columns[0]
-    cell.column_metal("VDD", sx1, sx2, p_geo.contacts[0], high=t.vdd_y)
+    left, right = nmos_geometry.columns[0]
+    cell.column_metal("VSS", left, right, nmos_geometry.contacts[0], low=t.vss_y)
+    left, right = pmos_geometry.columns[0]
+    cell.column_metal("VDD", left, right, pmos_geometry.contacts[0], high=t.vdd_y)
 
     # drains joined into Y
-    dx1, dx2 = n_geo.columns[1]
-    cell.wire("Y", dx1 - rules.M1_c1, n_geo.contacts[1][0], dx2 + rules.M1_c1, p_geo.contacts[1][-1] + rules.Cnt_a)
+    drain_left, drain_right = nmos_geometry.columns[1]
+    cell.wire("Y", drain_left - rules.M1_c1, nmos_geometry.contacts[1][0],
+              drain_right + rules.M1_c1, pmos_geometry.contacts[1][-1] + rules.Cnt_a)
 
-    # Y landing on the third Metal2 track
-    via = rules.V1_a / 2
-    y_x = t.m2_track_x(2)
-    cell.wire("Y", dx1, track - via - rules.V1_c, y_x + via + rules.V1_c1, track + via + rules.V1_c)
-    cell.pin("Y", (dx1 + dx2) / 2, track)
+    # land Y on the last Metal2 track
+    y_track = t.m2_track_x(spec.sites - 1)
+    cell.wire("Y", drain_left, track - half_via - rules.V1_c,
+              y_track + half_via + rules.V1_c1, track + half_via + rules.V1_c)
+    cell.pin("Y", (drain_left + drain_right) / 2, track)
 
-    # A: contact left of the gate, clear of the drain column by M1.b
-    cx = gate[0] - 0.10
-    cell.gate_contact("A", cx, track, gate)
-    a_x = t.m2_track_x(0)
-    cell.wire("A", a_x - via - rules.V1_c1, track - rules.Cnt_a / 2 - rules.M1_c1,
-              cx + rules.Cnt_a / 2, track + rules.Cnt_a / 2 + rules.M1_c1)
-    cell.pin("A", a_x, track)
+    # gate contact for A, M1.b clear of the drain Metal1
+    contact_x = drain_left - rules.M1_c1 - rules.M1_b - half_contact
+    cell.gate_contact("A", contact_x, track, gate)
+
+    # land A on the first Metal2 track
+    a_track = t.m2_track_x(0)
+    cell.wire("A", a_track - half_via - rules.V1_c1, pad_low, contact_x + half_contact, pad_high)
+    cell.pin("A", a_track, track)
     return cell.finish()

@@ -5,7 +5,10 @@ from collections import defaultdict
 import klayout.db as db
 
 from kadensemux import rules, template as row_template
-from kadensemux.pcells import Drawer, PCellError, box, draw_stack, to_dbu
+from kadensemux.pcells import Drawer, PCellError, box, draw_stack, stack_geometry, to_dbu
+
+
+EPSILON = 1e-6
 
 
 class LayoutError(ValueError):
@@ -25,6 +28,16 @@ class RowCell:
         self.height = self.template.site_height
         self.metal = defaultdict(list)
         self.labels = {}
+        self.rails = []
+
+    @property
+    def pmos_side(self):
+        """Least space from PMOS diffusion to a side edge.
+
+        A TAP beside the cell draws no pSD over its NWell, so the cell's own
+        pSD strip must give pSD.c at its edge, more than the Activ keep-out.
+        """
+        return max(self.template.side_activ, rules.pSD_c)
 
     # frame
 
@@ -34,6 +47,7 @@ class RowCell:
         half = t.rail_width / 2
         self.wire("VSS", 0.0, t.vss_y - half, self.width, t.vss_y + half)
         self.wire("VDD", 0.0, t.vdd_y - half, self.width, t.vdd_y + half)
+        self.rails = [self.metal["VSS"][-1], self.metal["VDD"][-1]]
         self.labels["VSS"] = (self.width / 2, t.vss_y)
         self.labels["VDD"] = (self.width / 2, t.vdd_y)
         if nwell:
@@ -48,7 +62,20 @@ class RowCell:
             raise LayoutError(f"{self.spec.name}: empty Metal1 box on net {net}")
         self.metal[net].append(box(x1, y1, x2, y2))
 
-    def stack(self, stack, x0, y0, **options):
+    def stack(self, stack, x0, y0, name="", **options):
+        """Draw a stack whose diffusion starts at (x0, y0), inside its device strip."""
+        t = self.template
+        geometry, _ = stack_geometry(stack, x0, y0)
+        if stack.kind == "nmos":
+            strip = (t.side_activ, t.end_activ, self.width - t.side_activ, t.nmos_top_max)
+        else:
+            strip = (self.pmos_side, t.pmos_bottom_min, self.width - self.pmos_side,
+                     t.site_height - t.end_activ)
+        x1, y1, x2, y2 = geometry.diffusion
+        if x1 < strip[0] - EPSILON or y1 < strip[1] - EPSILON or x2 > strip[2] + EPSILON or y2 > strip[3] + EPSILON:
+            raise LayoutError(f"{self.spec.name}: {stack.kind} stack {name or '?'} of w = {stack.w} um "
+                              f"spans ({x1:g}, {y1:g}; {x2:g}, {y2:g}), outside its strip "
+                              f"({strip[0]:g}, {strip[1]:g}; {strip[2]:g}, {strip[3]:g})")
         return draw_stack(self.draw, stack, x0, y0, metal=False, **options)
 
     def column_metal(self, net, x1, x2, rows, low=None, high=None):
@@ -89,9 +116,27 @@ class RowCell:
                     landings.append((x, y))
         return landings
 
+    def _check_keepouts(self):
+        """Keep Activ, GatPoly and all Metal1 but the rails inside the side and end keep-outs."""
+        t = self.template
+        layers = [
+            ("Activ", t.side_activ, t.end_activ, self.cell.begin_shapes_rec(self.draw.index("Activ"))),
+            ("GatPoly", t.side_gatpoly, t.end_gatpoly, self.cell.begin_shapes_rec(self.draw.index("GatPoly"))),
+            ("Metal1", t.side_metal1, None, [shape for net in self.metal.values() for shape in net
+                                             if shape not in self.rails]),
+        ]
+        for layer, side, end, shapes in layers:
+            inside = box(side, -1e3 if end is None else end, self.width - side,
+                         1e3 if end is None else self.height - end)
+            outside = db.Region(shapes) - db.Region(inside)
+            if not outside.is_empty():
+                raise LayoutError(f"{self.spec.name}: {layer} reaches into the cell's keep-out "
+                                  f"at {outside.bbox().to_dtype(rules.DBU)}")
+
     def _check(self):
         t = self.template
         name = self.spec.name
+        self._check_keepouts()
         ports = self.spec.port_names
         for net in self.metal:
             if net not in ports and not net.startswith("n_"):

@@ -4,14 +4,6 @@ from kadensemux import catalog, rules
 from kadensemux.cells.row import RowCell
 from kadensemux.pcells import contact_row
 
-# Tie diffusion in um, from the TAP row of the kadensemux architecture
-NTAP_BOTTOM = 1.80      # NW.e 0.24 inside the NWell edge at 1.56
-NTAP_TOP = 3.02         # Activ 0.34 under the top edge
-NTAP_SIDE = 0.24        # NW.e where the NWell ends at a row end
-PSD_SIDE = 0.155        # half of pSD.b, so two TAPs may abut
-PSD_BOTTOM = 0.155      # half of pSD.b: TAPs in the next row may sit a site aside
-PSD_TOP = 1.25          # pSD.b 0.31 below the PMOS pSD strip at 1.56
-
 
 def build(layout, name="TAP", template=None):
     spec = catalog.get(name)
@@ -23,19 +15,33 @@ def build(layout, name="TAP", template=None):
     middle = cell.width / 2
     half = rules.Cnt_a / 2
 
+    # The ntap keeps NW.e to the NWell edge and to the cell sides, where the
+    # NWell ends at a row end. Its top keeps pSD.d1 to the pSD strip of the
+    # flipped row above, which reaches down past the top edge.
+    ntap_bottom = t.nwell_edge_y + rules.NW_e
+    ntap_top = 2 * t.site_height - t.psd_top_y - rules.pSD_d1
+    ntap_side = max(rules.NW_e, rules.pSD_d1, t.side_activ)
+
     # ntap strapped to VDD
-    cell.draw.rect("Activ", NTAP_SIDE, NTAP_BOTTOM, cell.width - NTAP_SIDE, NTAP_TOP)
-    rows = contact_row(NTAP_BOTTOM, NTAP_TOP)
+    cell.draw.rect("Activ", ntap_side, ntap_bottom, cell.width - ntap_side, ntap_top)
+    rows = contact_row(ntap_bottom, ntap_top)
     for y in rows:
         cell.draw.rect("Cont", middle - half, y, middle + half, y + rules.Cnt_a)
     cell.column_metal("VDD", middle - half, middle + half, rows, high=t.vdd_y)
 
+    # The ptap pSD stays half of pSD.b in from the sides and the bottom edge,
+    # because a TAP of the next row may sit one site aside; a first TAP that
+    # drew it to the bottom edge failed pSD.a in abutment. Its top keeps pSD.b
+    # to the PMOS pSD strip.
+    psd_margin = rules.pSD_b / 2
+    psd_top = t.psd_edge_y - rules.pSD_b
+
     # ptap under its own pSD, strapped to VSS
-    bottom = PSD_BOTTOM + rules.pSD_c1
-    top = PSD_TOP - rules.pSD_c1
+    bottom = psd_margin + rules.pSD_c1
+    top = psd_top - rules.pSD_c1
     width = 2 * rules.Cnt_c + rules.Cnt_a
     cell.draw.rect("Activ", middle - width / 2, bottom, middle + width / 2, top)
-    cell.draw.rect("pSD", PSD_SIDE, PSD_BOTTOM, cell.width - PSD_SIDE, PSD_TOP)
+    cell.draw.rect("pSD", psd_margin, psd_margin, cell.width - psd_margin, psd_top)
     rows = contact_row(bottom, top)
     for y in rows:
         cell.draw.rect("Cont", middle - half, y, middle + half, y + rules.Cnt_a)
