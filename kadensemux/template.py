@@ -115,11 +115,18 @@ def _check(t):
     # rails
     _require(t.rail_width >= rules.M1_a - eps, p, "rails.width",
              f"{t.rail_width} is under M1.a {rules.M1_a}")
-    _require(t.rail_width < rules.M1_e_width - eps, p, "rails.width",
-             f"{t.rail_width} reaches {rules.M1_e_width}, where M1.e asks {rules.M1_e}")
+
+    # space to a track-1 wire
+    # The rail runs the length of the row, so its parallel run beside a
+    # track-1 wire is taken to exceed the 1.0 um of M1.e.
     gap = t.m1_pitch - t.rail_width / 2 - rules.M1_a / 2
-    _require(gap >= rules.M1_b - eps, p, "rails.width",
-             f"leaves {gap:.3f} to a track-1 wire, under M1.b {rules.M1_b}")
+    if t.rail_width > rules.M1_e_width + eps:
+        _require(gap >= rules.M1_e - eps, p, "rails.width",
+                 f"{t.rail_width} is wider than M1.e_width {rules.M1_e_width} and leaves "
+                 f"{gap:.3f} to a track-1 wire, under M1.e {rules.M1_e}")
+    else:
+        _require(gap >= rules.M1_b - eps, p, "rails.width",
+                 f"leaves {gap:.3f} to a track-1 wire, under M1.b {rules.M1_b}")
     _require(abs(t.vss_y) < eps and abs(t.vdd_y - t.site_height) < eps, p, "rails.vdd_y",
              "rails must lie on the bottom and top edges of the site")
 

@@ -11,11 +11,104 @@ GENERATOR = "kadensemux/verilog.py"
 SOURCE = "kadensemux/catalog.py"
 TIMESCALE = "1ns/1ps"
 DRIVING = ("output", "inout")
-IDENTIFIER = re.compile(r"(?<![\w'$])[A-Za-z_][\w$]*")
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+TOKEN = re.compile(rf"1'b[01]|{IDENTIFIER.pattern}|[!~&|^?:()]")
+CONSTANTS = ("1'b0", "1'b1")
+BINARY = ("|", "^", "&")    # loosest first, as in Verilog
 
 
 class VerilogError(Exception):
     pass
+
+
+class ExpressionError(ValueError):
+    pass
+
+
+class Parser:
+    """Strict parser of the expressions the cells use, returning the names read."""
+
+    def __init__(self, expression):
+        if not isinstance(expression, str):
+            raise ExpressionError(f"{expression!r} is no string")
+        self.tokens = []
+        self.index = 0
+        self.names = set()
+
+        # split into tokens
+        position = 0
+        while position < len(expression):
+            if expression[position].isspace():
+                position += 1
+                continue
+            match = TOKEN.match(expression, position)
+            if not match:
+                raise ExpressionError(f"unexpected '{expression[position]}' at column {position + 1}")
+            self.tokens.append((match.group(), position))
+            position = match.end()
+
+    def peek(self):
+        return self.tokens[self.index][0] if self.index < len(self.tokens) else None
+
+    def where(self):
+        if self.index < len(self.tokens):
+            token, position = self.tokens[self.index]
+            return f"'{token}' at column {position + 1}"
+        return "the end"
+
+    def take(self, expected=None):
+        token = self.peek()
+        if expected is not None and token != expected:
+            raise ExpressionError(f"expected '{expected}' but found {self.where()}")
+        self.index += 1
+        return token
+
+    def parse(self):
+        if not self.tokens:
+            raise ExpressionError("the expression is empty")
+        self.conditional()
+        if self.peek() is not None:
+            raise ExpressionError(f"unexpected {self.where()}")
+        return self.names
+
+    def conditional(self):
+        self.binary(0)
+        if self.peek() == "?":
+            self.take()
+            self.conditional()
+            self.take(":")
+            self.conditional()
+
+    def binary(self, level):
+        if level == len(BINARY):
+            self.unary()
+            return
+        self.binary(level + 1)
+        while self.peek() == BINARY[level]:
+            self.take()
+            self.binary(level + 1)
+
+    def unary(self):
+        if self.peek() in ("!", "~"):
+            self.take()
+            self.unary()
+            return
+        token = self.peek()
+        if token == "(":
+            self.take()
+            self.conditional()
+            self.take(")")
+        elif token in CONSTANTS:
+            self.take()
+        elif token is not None and IDENTIFIER.fullmatch(token):
+            self.names.add(self.take())
+        else:
+            raise ExpressionError(f"expected a name, a constant or '(' but found {self.where()}")
+
+
+def names(expression):
+    """Return the names an expression reads, or raise ExpressionError."""
+    return Parser(expression).parse()
 
 
 def check(cell):
@@ -29,11 +122,19 @@ def check(cell):
     for output in cell.three_state:
         if output not in cell.function:
             problems.append(f"three-state output {output} has no function")
+    for pin in cell.pins:
+        if pin.direction == "output" and pin.name not in cell.function:
+            problems.append(f"output {pin.name} has no function")
 
-    # check expression names
+    # check expressions
     for label, table in (("function", cell.function), ("enable", cell.three_state)):
         for output, expression in table.items():
-            for name in sorted(set(IDENTIFIER.findall(expression))):
+            try:
+                used = names(expression)
+            except ExpressionError as error:
+                problems.append(f"{label} of {output} ({expression}) does not parse: {error}")
+                continue
+            for name in sorted(used):
                 if name not in directions:
                     problems.append(f"{label} of {output} ({expression}) uses {name}, "
                                     "which is no pin of the cell")

@@ -41,10 +41,10 @@ def demo_shapes():
     }
 
 
-def draw(path, name, shapes):
+def draw(path, name, shapes, dbu=rules.DBU):
     """Write shapes to a GDS, with the Metal1 drawing in a shifted subcell."""
     layout = db.Layout()
-    layout.dbu = rules.DBU
+    layout.dbu = dbu
     top = layout.create_cell(name)
     body = layout.create_cell(f"{name}_body")
     shift = 0.10
@@ -83,8 +83,8 @@ def rect_region(block):
     return found
 
 
-def fails(tmp_path, shapes, *phrases):
-    gds = draw(tmp_path / "DEMO_X1.gds", "DEMO_X1", shapes)
+def fails(tmp_path, shapes, *phrases, dbu=rules.DBU):
+    gds = draw(tmp_path / "DEMO_X1.gds", "DEMO_X1", shapes, dbu)
     with pytest.raises(lef.LefError) as caught:
         lef.macro_text(DEMO, gds, ROW)
     message = str(caught.value)
@@ -194,18 +194,53 @@ def test_shorted_pins(tmp_path):
     fails(tmp_path, shapes, "carries labels 'A' and 'Y'")
 
 
-def test_width_off_site_grid(tmp_path):
-    print("a prBoundary width of 3.5 sites must fail")
+@pytest.mark.parametrize("step,shown", [(0.005, "1.445"), (-0.005, "1.435")])
+def test_width_off_site_grid(tmp_path, step, shown):
+    print(f"a prBoundary width of 3 sites {step * 1000:+.0f} nm must fail")
     shapes = demo_shapes()
-    shapes["boundary"] = (0.0, 0.0, WIDTH + ROW.site_width / 2, HEIGHT)
-    fails(tmp_path, shapes, "prBoundary width 1.680 is no whole number of")
+    shapes["boundary"] = (0.0, 0.0, WIDTH + step, HEIGHT)
+    fails(tmp_path, shapes, f"prBoundary width {shown} is no whole number of")
 
 
-def test_height_off_site(tmp_path):
-    print("a prBoundary height other than the site height must fail")
+@pytest.mark.parametrize("step,shown", [(0.005, "3.365"), (-0.005, "3.355")])
+def test_height_off_site(tmp_path, step, shown):
+    print(f"a prBoundary height of the site height {step * 1000:+.0f} nm must fail")
     shapes = demo_shapes()
-    shapes["boundary"] = (0.0, 0.0, WIDTH, HEIGHT + ROW.m1_pitch)
-    fails(tmp_path, shapes, "prBoundary height 3.780 differs from the")
+    shapes["boundary"] = (0.0, 0.0, WIDTH, HEIGHT + step)
+    fails(tmp_path, shapes, f"prBoundary height {shown} differs from the")
+
+
+@pytest.mark.parametrize("x,y", [(0.005, 0.0), (0.0, 0.005)], ids=["x", "y"])
+def test_boundary_off_origin(tmp_path, x, y):
+    print(f"a prBoundary of whole sites starting at ({x}, {y}) must fail")
+    shapes = demo_shapes()
+    shapes["boundary"] = (x, y, x + WIDTH, y + HEIGHT)
+    fails(tmp_path, shapes, f"prBoundary starts at ({x:.3f}, {y:.3f}), not at the origin")
+
+
+@pytest.mark.parametrize("sites", [SITES + 1, SITES - 1])
+def test_width_against_catalogue(tmp_path, sites):
+    print(f"a prBoundary of {sites} sites for a {SITES}-site cell must fail")
+    shapes = demo_shapes()
+    shapes["boundary"] = (0.0, 0.0, round(sites * ROW.site_width, 6), HEIGHT)
+    fails(tmp_path, shapes, f"prBoundary is {sites} sites wide, the catalogue gives {SITES}")
+
+
+def test_other_dbu(tmp_path):
+    print("a GDS written with a dbu of 0.0005 must fail")
+    fails(tmp_path, demo_shapes(), "has a dbu of 0.0005, not 0.001", dbu=0.0005)
+
+
+@pytest.mark.parametrize("damage", ["empty", "truncated"])
+def test_unreadable_gds(tmp_path, damage):
+    print(f"a GDS that is {damage} must fail with the cell named and write no LEF")
+    gds = draw(tmp_path / "DEMO_X1.gds", "DEMO_X1", demo_shapes())
+    data = gds.read_bytes()
+    gds.write_bytes(b"" if damage == "empty" else data[:len(data) // 2])
+    out = tmp_path / "lef"
+    with pytest.raises(lef.LefError, match=r"^DEMO_X1: cannot read .*DEMO_X1\.gds"):
+        lef.write([DEMO], tmp_path, out, ROW)
+    assert not out.exists()
 
 
 def test_missing_boundary(tmp_path):

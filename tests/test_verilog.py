@@ -2,6 +2,7 @@
 
 import contextlib
 import io
+import re
 
 import pytest
 
@@ -56,6 +57,100 @@ def test_unknown_name():
                         pins=(catalog.Pin("A", "input"), catalog.Pin("Y", "output")),
                         function={"Y": "!B"})
     with pytest.raises(verilog.VerilogError, match="BAD_X1: function of Y .* uses B"):
+        verilog.module_text(cell)
+
+
+def make(function, three_state=None, pins=None):
+    """Return a BAD_X1 cell with inputs A and B and output Y unless pins are given."""
+    pins = pins or (catalog.Pin("A", "input"), catalog.Pin("B", "input"), catalog.Pin("Y", "output"))
+    return catalog.Cell(name="BAD_X1", kind="logic", sites=3, pins=pins,
+                        function=function, three_state=three_state or {})
+
+
+def inputs(*names):
+    return tuple(catalog.Pin(name, "input") for name in names)
+
+
+# expressions of the catalogue and of the planned cells
+CATALOGUE = sorted({expression for cell in catalog.CELLS.values()
+                    for table in (cell.function, cell.three_state)
+                    for expression in table.values()})
+PLANNED = [
+    (("D0", "D1", "S"), "S ? D1 : D0"),
+    (("D0", "D1", "D2", "D3", "S0", "S1"), "S1 ? (S0 ? D3 : D2) : (S0 ? D1 : D0)"),
+    (("D0", "D1", "S"), "!(S ? D1 : D0)"),
+    (("EN_N",), "!EN_N"),
+    ((), "1'b1"),
+    ((), "1'b0"),
+    (("A", "B", "C"), "~(A & B) | A ^ C"),
+]
+
+
+@pytest.mark.parametrize("expression", CATALOGUE)
+def test_catalogue_expressions_parse(expression):
+    print(f"the catalogue expression {expression} parses")
+    verilog.names(expression)
+
+
+@pytest.mark.parametrize("names,expression", PLANNED, ids=[case[1] for case in PLANNED])
+def test_planned_expressions(names, expression):
+    print(f"a function {expression} of the planned cells is written")
+    cell = make({"Y": expression}, pins=inputs(*names) + (catalog.Pin("Y", "output"),))
+    assert verilog.names(expression) == set(names)
+    _, lines = body(verilog.module_text(cell))
+    assert f"  assign Y = {expression};" in lines
+
+
+@pytest.mark.parametrize("expression", ["A &", "(A & B", "A & B)", "A B", "A ? B", "!", "",
+                                        "1'b2"])
+def test_garbled_function(expression):
+    print(f"a garbled function '{expression}' must fail naming the cell and pin")
+    with pytest.raises(verilog.VerilogError,
+                       match=re.escape(f"BAD_X1: function of Y ({expression}) does not parse: ")):
+        verilog.module_text(make({"Y": expression}))
+
+
+@pytest.mark.parametrize("expression", ["A && B", "A + B"])
+def test_operator_outside_subset(expression):
+    print(f"an operator outside the subset the cells use ({expression}) must fail")
+    with pytest.raises(verilog.VerilogError,
+                       match=re.escape(f"BAD_X1: function of Y ({expression}) does not parse: ")):
+        verilog.module_text(make({"Y": expression}))
+
+
+def test_garbled_enable():
+    print("a garbled enable must fail naming the cell and pin")
+    cell = make({"Y": "A"}, {"Y": "!(B"})
+    with pytest.raises(verilog.VerilogError,
+                       match=re.escape("BAD_X1: enable of Y (!(B) does not parse: ")):
+        verilog.module_text(cell)
+
+
+def test_output_without_function():
+    print("an output pin without a function must fail")
+    with pytest.raises(verilog.VerilogError, match="^BAD_X1: output Y has no function$"):
+        verilog.module_text(make({}))
+
+
+def test_inout_without_function():
+    print("an inout pin without a function, as in a bus keeper, is written")
+    cell = make({}, pins=(catalog.Pin("A", "inout"),))
+    header, lines = body(verilog.module_text(cell))
+    assert header == "module BAD_X1 (A);"
+    assert lines == ["  inout A;"]
+
+
+def test_function_on_input():
+    print("a function on an input pin must fail")
+    with pytest.raises(verilog.VerilogError,
+                       match="^BAD_X1: A is given a function but is no output or inout pin$"):
+        verilog.module_text(make({"Y": "!A", "A": "B"}))
+
+
+def test_three_state_without_function():
+    print("a three-state inout pin without a function must fail")
+    cell = make({}, {"Z": "!EN_N"}, pins=inputs("EN_N") + (catalog.Pin("Z", "inout"),))
+    with pytest.raises(verilog.VerilogError, match="^BAD_X1: three-state output Z has no function$"):
         verilog.module_text(cell)
 
 
