@@ -24,7 +24,8 @@ CORNERS = {
     "ff": ("mos_ff", 1.32),
 }
 
-MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b")
+NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
+MEASURE_VALUE = re.compile(rf"\s*({NUMBER})(?:\s+\w+=\s*{NUMBER})*\s*")
 
 
 class CaseError(RuntimeError):
@@ -112,22 +113,36 @@ def run_deck(spiceinit, job):
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", job["deck"]], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT, env=environment)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        fail(f"{job['name']}: ngspice exited with {result.returncode}, see {log}")
+    values = read_log(job, result.returncode, log.read_text(errors="replace"), log)
+    print(f"  done {job['name']}")
+    return job["name"], values
+
+
+def read_log(job, returncode, text, log):
+    if returncode != 0:
+        fail(f"{job['name']}: ngspice exited with {returncode}, see {log}")
     if "failed" in text:
         fail(f"{job['name']}: a measure failed, see {log}")
 
+    # read each expected measure, one finite number with optional targ=, trig= or at=
     values = {}
     for line in text.splitlines():
-        match = MEASURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
+        name, equals, rest = line.partition("=")
+        name = name.strip()
+        if not equals or name not in job["measures"]:
+            continue
+        match = MEASURE_VALUE.fullmatch(rest)
+        value = float(match.group(1)) if match else math.nan
+        if not math.isfinite(value):
+            fail(f"{job['name']}: {job['deck']} gave an unreadable measure in {log}: {line.strip()}")
+        if name in values:
+            fail(f"{job['name']}: {job['deck']} gave measure {name} twice in {log}")
+        values[name] = value
+
     for name in job["measures"]:
-        if name not in values or not math.isfinite(values[name]):
+        if name not in values:
             fail(f"{job['name']}: measure {name} missing from {log}")
-    print(f"  done {job['name']}")
-    return job["name"], values
+    return values
 
 
 # case 2: MUX2 select arc, both side states, slow corner
@@ -216,6 +231,49 @@ def leak_report(results):
     return lines
 
 
+# case 3 by a second method: one state settled by a transient
+
+SETTLED_CORNER = ("ss", 125)
+SETTLED_NAME = "settled_ss_125C"
+SETTLED_FIGURES = [("I(VDD)", "buf_z0_a1_ivdd", "settled_ivdd"),
+                   ("I(Z)", "buf_z0_a1_iz", "settled_iz")]
+
+# Both runs solve the same netlist at the same bias, so they can differ only
+# by the transient's settling and error control, far below 1 %. A factor of 2
+# in either current lies well outside.
+SETTLED_TOLERANCE = 0.01
+
+
+def settled_jobs():
+    return [{
+        "name": SETTLED_NAME,
+        "deck": "leakage_settled.sp",
+        "netlists": ["sg13g2_ebufn_2.spice"],
+        "corner": corner_text(*SETTLED_CORNER),
+        "measures": [settled for _, _, settled in SETTLED_FIGURES],
+    }]
+
+
+def settled_report(results):
+    process, temp = SETTLED_CORNER
+    op = results[leak_name(process, temp)]
+    settled = results[SETTLED_NAME]
+    lines = [f"Case 3 second method: ebufn_2 TE_B high, A = 1, Z held at 0 V, "
+             f"{process} {CORNERS[process][1]:.2f} V {temp} C, op against a settled transient (nA)",
+             f"{'current':<8}{'op':>10}{'transient':>12}{'ratio':>9}"]
+    for label, op_name, settled_name in SETTLED_FIGURES:
+        if op[op_name] == 0:
+            fail(f"second method: op gives {label} = 0, so no ratio can be taken")
+        ratio = settled[settled_name] / op[op_name]
+        lines.append(f"{label:<8}{op[op_name] * 1e9:>10.4f}{settled[settled_name] * 1e9:>12.4f}{ratio:>9.4f}")
+        if abs(ratio - 1) > SETTLED_TOLERANCE:
+            fail(f"second method: {label} is {settled[settled_name]:.4g} A settled against "
+                 f"{op[op_name]:.4g} A by op, ratio {ratio:.4f}, "
+                 f"outside {SETTLED_TOLERANCE * 100:g} %")
+    lines.append(f"limit: ratio within {SETTLED_TOLERANCE * 100:g} % of 1")
+    return lines
+
+
 # case 4: settled Z against 10 kohm to the opposite rail, driver on
 
 PULL_TEMPS = [125, -40]
@@ -248,13 +306,14 @@ def main():
     try:
         spiceinit = check_tools()
         extract_kit_cells()
-        jobs = mux_jobs() + leak_jobs() + pull_jobs()
+        jobs = mux_jobs() + leak_jobs() + settled_jobs() + pull_jobs()
         print(f"running {len(jobs)} ngspice decks, {WORKERS} at a time")
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             results = dict(pool.map(lambda job: run_deck(spiceinit, job), jobs))
 
         report = (mux_report(results, CORNERS["ss"][1]) + [""]
-                  + leak_report(results) + [""] + pull_report(results))
+                  + leak_report(results) + [""] + settled_report(results) + [""]
+                  + pull_report(results))
     except CaseError as error:
         print(f"ERROR: {error}", file=sys.stderr)
         return 1
