@@ -6,9 +6,10 @@ failing case to the change it made in the plan and to the test or run that
 covers it. The first review read the plan before any design work and found
 DR-1 to DR-11. The second review read the plan and the specification and
 raised four cases, SR-1 to SR-4, which were then simulated on the kit's own
-cells where a circuit was involved. When you change a part of the plan, find
-its rows here first, because the covering test is what keeps the finding
-closed.
+cells where a circuit was involved. A third review read the plan as changed
+by the second and found DR-12 to DR-16. When you change a part of the plan,
+find its rows here first, because the covering test is what keeps the
+finding closed.
 
 Most covering tests belong to parts that are not built yet. Today only the
 first cells (INV_X1, TAP and FILL1) go through sign-off. A row whose test is
@@ -36,9 +37,10 @@ Findings of the first review
        driver on is never caught.
      - Blocks the release
      - The project's tri-state check measures Z capacitance again with the
-       driver off by an AC run and compares the off-state leakage bench. Each
-       must agree with every Liberty file within a factor of 1.35. The
-       driver-on fault is caught by that check.
+       driver off by an AC run, and takes the supply leakage with Z floating
+       from the off-state bench (DR-13). Each must agree with every Liberty
+       file within a factor of 1.35. The driver-on fault is caught by that
+       check.
      - Not built. The check and its tests stand under
        ``plan:check:tristate``, the fault under
        ``plan:fault:tristate_cap_driver_on``.
@@ -85,10 +87,12 @@ Findings of the first review
        crosses 50 % after 1.13 to 1.29 ns, while Z leaves its rail by 10 % of
        VDD within 29 to 62 ps.
      - Wrong result
-     - The disable delay runs from EN_N at 50 % to Z moving 10 % of VDD, with
-       10 kohm to the opposite rail, in the characteriser and in the second
-       run alike. SR-4 moves the start of that 10 % from the rail to Z's
-       settled level.
+     - The disable delay runs from EN_N at 50 % to the moment the driver's
+       current, taken through a 0 V source in series with Z, falls to 10 % of
+       its settled value, with 10 kohm to the opposite rail and the table's
+       load on Z. The characteriser and the second run use the same
+       definition. This is the rule of DR-15, which replaced a threshold on
+       Z's voltage.
      - Not built. The disable-delay comparison stands under
        ``plan:check:disable_delay``.
    * - DR-6
@@ -126,10 +130,17 @@ Findings of the first review
        edges and at or below y = 1.25 um.
      - Built with the first cells. Checks drc and abutment of
        ``signoff run signoff/kadensemux.toml`` pass with the TAP beside
-       INV_X1, FILL1 and itself in every flip, as ``.ci/run`` runs them. A
-       first TAP drew its ptap pSD down to the bottom edge, and abutment
-       failed pSD.a where two TAPs in neighbouring rows sit one site apart,
-       so the pSD now stops 0.155 um above the bottom edge as well.
+       INV_X1, FILL1 and itself in every flip, as ``.ci/run`` runs them.
+       Two more rules came out of drawing it. A TAP whose ptap pSD reaches
+       the bottom edge fails abutment on pSD.a ("Min. pSD width = 0.31"),
+       because two TAPs in neighbouring rows one site apart join their pSD
+       in a 0.17 um neck. ``signoff run --only abutment`` on a copy drawn so
+       reported that rule. The pSD therefore stops half of pSD.b (0.155 um)
+       above the bottom edge, so the two regions stay pSD.b apart. The TAP
+       also draws no pSD over its NWell, so a PMOS beside it needs pSD.c
+       (0.18 um) from its own cell's edge, more than the 0.105 um Activ
+       keep-out. An INV_X1 drawn at the keep-out failed drc and abutment on
+       pSD.c, and the row frame now places PMOS stacks at pSD.c.
    * - DR-9
      - OpenROAD's ``tapcell -distance D`` places taps every 2D within a row
        and none at a row end without an endcap master. With D = 38.40 a block
@@ -178,7 +189,7 @@ repository root with::
    make review
 
 The script extracts the kit cells into ``build/review/kit/`` when their
-netlists are missing, runs 19 decks at most three at a time, and writes the
+netlists are missing, runs 20 decks at most three at a time, and writes the
 tables to ``build/review/results.txt``. It stops with an error when ngspice, a
 netlist or a measure is missing.
 
@@ -190,7 +201,7 @@ netlist or a measure is missing.
      - Case
      - Simulated or reasoned
      - Held for the plan
-     - Rule for the part
+     - Rule in the plan
      - Pending key
    * - SR-1
      - A release can ship ff and slow -40 C Liberty files that are older than
@@ -202,16 +213,16 @@ netlist or a measure is missing.
        ``signoff/kadensemux.toml``, which holds only the tt and ss corners, so
        it cannot see a stale temperature-corner file.
      - Yes
-     - After its binding ``signoff run`` passes, ``make temp-all`` writes
-       ``lib/temp_corners.stamp`` with that run's verdict line, the list of
-       files the temperature-corner Liberty is made from
-       (``kadensemux/cells/``, ``kadensemux/characterise/``, the PCell and
-       rule modules, ``cells/*.cdl`` and ``tech/row_template.toml``) and a
-       SHA-256 digest of them. A pytest in ``make test`` recomputes the
-       digest and fails when it differs, naming the first changed file, or
-       when a committed temperature-corner file lacks a cell of
-       ``[library]``. A release is cut only from a commit whose stamp matches
-       and records SIGNOFF PASS.
+     - After its binding ``signoff run``, ``make temp-all`` writes a stamp
+       with that run's verdict and a digest of everything the verdict rests
+       on: the cell generators, PCells, rules and template, the CDL, the
+       characteriser, the committed temperature-corner Liberty files,
+       ``block/``, ``platform/``, ``signoff/*.toml``, and the versions of the
+       kit and the tools. A stale stamp fails nothing. It stands in
+       ``signoff/pending`` as a row of its own, and a test fails only when
+       that row and the stamp disagree. A release is cut only from a commit
+       whose stamp matches and records SIGNOFF PASS. DR-14 replaced a first
+       rule, under which a test failed on every changed source.
      - ``plan:release:temp_all``
    * - SR-2
      - The slowest side state, picked at one grid point, was said to change
@@ -225,11 +236,14 @@ netlist or a measure is missing.
      - No. The slowest state does not swap. The remark on hold holds anyway,
        because the unconditional table hides state a, which is 28 to 29 %
        faster at 20 ps.
-     - The characteriser simulates every side state of an arc without a
-       ``when`` over the whole grid, and writes the slowest at each grid point
-       into the unconditional table. It also writes each side state as its
-       own arc with its ``when`` condition, as the kit's Liberty does for
-       mux2_1, so that a hold check sees the faster state.
+     - Every side state of an arc is screened at the four corner points of
+       the grid. Each state that is the slowest or the fastest of its output
+       edge at one of those points is simulated over the whole grid. The
+       unconditional table takes the slowest at each grid point, and the
+       slowest and fastest states are also written as their own arcs with
+       their ``when`` conditions, so that a hold check sees the faster state.
+       DR-12 added the screen to a first rule that simulated every state
+       over the whole grid.
      - ``plan:arcs:side_states``
    * - SR-3
      - No corner covers fast process at 125 C, where leakage is highest, so a
@@ -245,10 +259,10 @@ netlist or a measure is missing.
      - ``make temp-all`` gains a binding corner ``ff_hot`` (fast process,
        1.32 V, 125 C, ``kadensemux_ff_1p32V_125C.lib``) in
        ``signoff/kadensemux_temp.toml``. It carries the Liberty leakage states
-       and the tri-state off-state table, and the tri-state check compares Z
-       capacitance and off-state leakage there within 1.35 as at every other
-       corner. The off-state study names process and voltage for each
-       temperature.
+       and the tri-state off-state table. The tri-state check compares Z
+       capacitance and the supply leakage with Z floating there within 1.35,
+       as at every other corner (DR-13). The off-state study names process
+       and voltage for each temperature.
      - ``plan:corner:ff_hot``
    * - SR-4
      - With 10 kohm to the opposite rail, Z of a tri-state driver that is on
@@ -260,15 +274,16 @@ netlist or a measure is missing.
        (enable inverter, stacked pair of 1.12 um PMOS and stacked pair of
        0.74 um NMOS, l = 0.13 um) rests 48.0 to 48.8 % and 32.2 to 35.3 %
        away. The disable transient itself was not simulated.
-     - Yes, for both cells. Even the EBUFN_X2 analogue passes the 10 % point
-       before EN_N moves.
-     - The characteriser and the second run both take Z's settled level with
-       the driver on and the pull connected (the operating point before the
-       EN_N edge), and measure the disable delay from EN_N at 50 % to Z moving
-       10 % of VDD from that level towards the pull's rail. Both print the
-       settled level. The second run's tests include a driver that settles
-       more than 10 % from the rail, such as the TINV_X1 analogue, on which a
-       delay measured from the rail must fail.
+     - Yes, for both circuits that were simulated, the kit's ebufn_2 and the
+       TINV_X1 analogue. Each rests more than 10 % of VDD from its rail
+       before EN_N moves. No EBUFN_X2 of the project's own was simulated.
+     - The disable delay ends when the driver's current, taken through a
+       0 V source in series with Z, falls to 10 % of its settled value, with
+       10 kohm to the opposite rail (DR-15). No threshold on Z's voltage is
+       used, because Z passes it while the driver still delivers most of its
+       current. The enable arc starts with Z at the opposite rail, set by
+       ``.ic``, and no pull. The second run's tests include a driver that
+       rests far from its rail, such as the TINV_X1 analogue.
      - ``plan:check:disable_delay``
 
 Figures of the second review
@@ -323,11 +338,15 @@ states within 2 ps of each other at their largest slew index (2.5 ns) and
 rather than at one.
 
 SR-3, leakage in nA. I(VDD) is drawn from the cell's supply, and I(Z) flows
-into Z from the source that holds it. The ebufn_2 has TE_B high. As a second
-source for these benches, the ss 125 C current out of Z with Z at 0 V
-(0.453 nA with A = 0 and 1.15 nA with A = 1) equals the 0.45 and 1.15 nA that
-the kadensemux architecture gives for the kit's ebufn_2 in its section on the
-tri-state off state.
+into Z from the source that holds it. The ebufn_2 has TE_B high. The table
+comes from operating points. One state was simulated again by a second
+method, a transient deck written apart from the first (``leakage_settled.sp``)
+that starts every node at 0 V, ramps the supply and inputs, and reads the
+currents after 100 us. For ebufn_2 at ss 1.08 V 125 C with A = 1 and Z held
+at 0 V, both give I(VDD) = 1.9318 nA and I(Z) = -1.1526 nA, a ratio of 1.0000.
+``make review`` fails when the two differ by more than 1 %. Both runs use the
+same extracted netlist and models, so the comparison checks the analysis and
+the current bookkeeping, not the netlist.
 
 .. list-table::
    :header-rows: 1
@@ -431,3 +450,77 @@ checked again on the drawn cell when its part is built. The SR-2 delays were
 taken at 2 fF only, and the SR-4 case was judged from the settled level
 without a disable transient. The TINV_X1 analogue carries no wiring
 capacitance. SR-1 is a matter of process and was reasoned, not simulated.
+
+Findings of the review of the changed plan
+------------------------------------------
+
+A third review read the parts of the plan that the second review had
+changed, and worked its cases in ngspice on the kit's extracted cells and on
+a TINV_X1 stage. None of its cases is repeated by ``make review``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - DR-12
+     - Simulating every side state over the whole grid costs 128 full tables
+       a corner for MUX4_X1, about 36 CPU-minutes, and about 84 CPU-minutes
+       for tt and ss over the central and core cells. That is 42 minutes on
+       2 workers, so CI passes its 60 minutes.
+     - Blocks the release
+     - Every side state is screened at the four corner points of the grid.
+       Only the states that are slowest or fastest at one of those points are
+       simulated over the whole grid, and the slowest and fastest get their
+       own ``when`` arcs. This is about 26 CPU-minutes for tt and ss.
+     - Not built. The screen stands under ``plan:arcs:side_states``, the
+       cost measurement under ``plan:make:bench-char``.
+   * - DR-13
+     - The off-state bench prints the current into Z with Z held at a rail,
+       while a Liberty leakage state is the supply power with Z floating. For
+       the kit's ebufn_2 at ss 125 C the two differ by 1.36 to 12.5 times, so
+       a comparison of one with the other within 1.35 fails a correct cell.
+     - Blocks the release
+     - The bench also prints the supply leakage with Z floating for each
+       level of A, and only that figure is compared with Liberty. The
+       currents into a held Z are reported in the off-state table.
+     - Not built. The check stands under ``plan:check:tristate``.
+   * - DR-14
+     - A stamp whose digest fails ``make test`` on every changed source keeps
+       CI red after each cell change until ``make temp-all`` runs again. A
+       change to the block's SDC, RTL or platform, or an old slow -40 C
+       Liberty file put back, leaves such a stamp matching.
+     - Wrong result
+     - A stale stamp stands in ``signoff/pending`` and fails nothing. A test
+       fails only when that row and the stamp disagree. The digest covers the
+       generators, PCells, rules, template, CDL, characteriser, the committed
+       temperature-corner Liberty, ``block/``, ``platform/``,
+       ``signoff/*.toml`` and the versions of the kit and the tools.
+     - Not built. The stamp and its test stand under
+       ``plan:release:temp_all``.
+   * - DR-15
+     - With a 10 % move of Z's voltage from its settled level as the disable
+       point, a TINV_X1 stage against 10 kohm settles near 0.56 V at ss and
+       crosses the threshold while the driver still delivers 45 of its
+       56 uA. The disable delay is 24 ps at a 20 ps EN_N slew and -1.59 ns at
+       2.5 ns. With the pull left on, the enable arc takes 359 ps against
+       117 ps from the rail.
+     - Wrong result
+     - The disable delay ends when the driver's current through a 0 V source
+       at Z falls to 10 % of its settled value. The enable arc starts with Z
+       at the opposite rail by ``.ic`` and no pull.
+     - Not built. The second disable run and its test with a weak driver
+       stand under ``plan:check:disable_delay``.
+   * - DR-16
+     - The tt 150 C Liberty is written, but the off-state list had typical
+       process only at 27 C. Z capacitance at tt 150 C was never measured with
+       the driver off, so the tri-state check had nothing to compare it with.
+     - Wrong result
+     - Typical 1.20 V at 150 C joins the off-state list.
+     - Not built. The off-state bench stands under
+       ``plan:bench:tristate_offstate``, the check under
+       ``plan:check:tristate``.

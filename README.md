@@ -19,7 +19,12 @@ make test     # pytest, then signoff run signoff/kadensemux.toml
 
 ## Sign-off
 
-The library is judged by the sign-off command `signoff`, which runs the kit's DRC and LVS decks, abutment, extraction, LEF, logic and Liberty checks, and the specification of `signoff/kadensemux.limits.toml`. That file is locked and must never be edited. Only a run whose last line is `SIGNOFF PASS` is signed off. While the library is incomplete, `make test` ends with `SIGNOFF OPEN`, and every item that is not met or not built yet stands in `signoff/pending` with its reason. A release can't be cut while that list holds a row.
+The library is judged by the sign-off command `signoff`, which runs the kit's DRC and LVS decks, abutment, extraction, LEF, logic and Liberty checks, and the specification of `signoff/kadensemux.limits.toml`. That file is locked and must never be edited. Only a run whose last line is `SIGNOFF PASS` is signed off. While the library is incomplete, the verdict is `SIGNOFF OPEN`, and every item that is not met or not built yet stands in `signoff/pending` with its reason. A release can't be cut while that list holds a row. Today `make test` ends with these two lines (the time varies):
+
+```
+SIGNOFF OPEN kadensemux (not signed off): 9 passed; open: routed, liberty, arcs, spec, goals; not applicable: faults
+make: signoff run took 15 s
+```
 
 ## Cells
 
@@ -48,7 +53,7 @@ The TAP holds an NWell tie strapped to VDD and a substrate tie under its own pSD
 
 ## Tools
 
-The build and the tests need these tools on `PATH`. `.ci/run` installs the Debian and Python packages itself and stops with a message when one of the others is missing.
+The build and the tests need these tools on `PATH`. `.ci/run` installs the Python packages, and from Debian it installs make, patch and git, and KLayout, Icarus Verilog and Yosys when they are missing. It stops with a message when any other tool of the table is missing.
 
 | tool | used for |
 |---|---|
