@@ -1,4 +1,4 @@
-# Row cell and view agreement tests
+# Row cell tests
 
 import klayout.db as db
 import pytest
@@ -7,16 +7,24 @@ from kadensemux import catalog, pcells, rules, template
 from kadensemux.cells import build, inv, row, tap
 
 
+ROW = template.load()
+STEP = rules.GRID
+
+
+def region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer(name)))).merged()
+
+
 @pytest.mark.parametrize("name", sorted(catalog.CELLS))
 def test_generator_builds(name):
     print(f"gds: {name} builds with its labels on Metal1 and its width in sites")
     layout = build.build_cell(name)
     cell = layout.cell(name)
-    boundary = db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer("prBoundary"))))
-    assert boundary.bbox().width() == round(catalog.get(name).sites * 480)
+    width = region(layout, cell, "prBoundary").bbox().width()
+    assert width == pcells.to_dbu(ROW.cell_width(catalog.get(name).sites))
     texts = [shape.text.string for shape in cell.shapes(layout.layer(*rules.layer("Metal1.text"))).each()]
     assert sorted(texts) == sorted(catalog.get(name).port_names)
-    assert db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer("nBuLay")))).is_empty()
+    assert region(layout, cell, "nBuLay").is_empty()
 
 
 def frame(name="INV_X1"):
@@ -68,23 +76,16 @@ def test_missing_label_fails():
         cell.finish()
 
 
-def test_inner_net_without_prefix_fails():
-    print("gds: an inner net whose name does not start with n_ must fail")
+@pytest.mark.parametrize("net,passes", [("n_mid", True), ("mid", False)])
+def test_inner_net_prefix(net, passes):
+    print(f"gds: an inner net named {net} {'passes' if passes else 'must fail'}")
     cell = wired_frame(LANDING_LEFT)
-    cell.wire("mid", 0.70, 2.40, 1.00, 2.60)
-    with pytest.raises(row.LayoutError, match="net mid is no port, and inner nets must start with n_"):
+    cell.wire(net, 0.70, 2.40, 1.00, 2.60)
+    if passes:
         cell.finish()
-
-
-def test_inner_net_with_prefix_passes():
-    print("gds: the same inner net named n_mid passes")
-    cell = wired_frame(LANDING_LEFT)
-    cell.wire("n_mid", 0.70, 2.40, 1.00, 2.60)
-    cell.finish()
-
-
-ROW = template.load()
-STEP = rules.GRID
+    else:
+        with pytest.raises(row.LayoutError, match=f"net {net} is no port, and inner nets must start with n_"):
+            cell.finish()
 
 # each case draws one shape exactly at a keep-out and one grid step into it
 KEEPOUTS = [
@@ -95,6 +96,7 @@ KEEPOUTS = [
     ("GatPoly", "left", ROW.side_gatpoly),
     ("GatPoly", "top", ROW.end_gatpoly),
     ("GatPoly", "bottom", ROW.end_gatpoly),
+    ("Metal1", "left", ROW.side_metal1),
     ("Metal1", "right", ROW.side_metal1),
 ]
 
@@ -162,10 +164,6 @@ def moved_template(tmp_path, shift):
     path = tmp_path / "row_template.toml"
     path.write_text(text)
     return template.load(path)
-
-
-def region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer(name)))).merged()
 
 
 def test_devices_follow_template(tmp_path):
