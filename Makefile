@@ -1,8 +1,11 @@
 # kadensemux build
 
 PYTHON ?= python3.11
+PYTHON312 ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12 /usr/local/bin/python3.12 /usr/bin/python3.12))
 VENV := .venv
 PY := $(VENV)/bin/python
+GF_VENV := build/gf-venv
+GF_TECH := $(GF_VENV)/lib/python3.12/site-packages/ihp/tech.py
 CONFIG := signoff/kadensemux.toml
 CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 
@@ -12,7 +15,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := $(wildcard kadensemux/*.py kadensemux/cells/*.py) tech/row_template.toml
 
-.PHONY: all venv gds lef verilog extract views review test pytest signoff clean
+.PHONY: all venv gds lef verilog extract views review xor print-python312 test pytest signoff clean
 
 all: gds lef verilog extract
 
@@ -52,8 +55,26 @@ views: lef verilog
 review:
 	python3 benches/review/run_cases.py
 
+# XOR study of the device PCells and the rule comparison with ihp-gdsfactory
+xor: $(VENV)/.done $(GF_VENV)/.done
+	@start=$$(date +%s); status=0; \
+	$(PY) -m kadensemux.xor || status=1; \
+	$(PY) -m kadensemux.rulecompare $(GF_TECH) || status=1; \
+	echo "make: xor took $$(( $$(date +%s) - start )) s"; exit $$status
+
+print-python312:
+	@echo $(PYTHON312)
+
+# The package is read, never imported, so its dependencies are left out.
+$(GF_VENV)/.done:
+	@test -n "$(PYTHON312)" || { echo "make: no Python 3.12 found under PYENV_ROOT or in /usr; set PYTHON312"; exit 1; }
+	$(PYTHON312) -c 'import sys; assert sys.version_info[:2] == (3, 12), sys.version'
+	$(PYTHON312) -m venv $(GF_VENV)
+	$(GF_VENV)/bin/python -m pip install --quiet --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
 # tests and sign-off
-test: all pytest signoff
+test: all pytest xor signoff
 
 pytest: $(VENV)/.done
 	@start=$$(date +%s); $(PY) -m pytest -v; status=$$?; \

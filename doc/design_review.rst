@@ -11,8 +11,9 @@ by the second and found DR-12 to DR-16. When you change a part of the plan,
 find its rows here first, because the covering test is what keeps the
 finding closed.
 
-Most covering tests belong to parts that are not built yet. Today only the
-first cells (INV_X1, TAP and FILL1) go through sign-off. A row whose test is
+Most covering tests belong to parts that are not built yet. Today the first
+cells (INV_X1, TAP and FILL1) go through sign-off, and the XOR study of the
+device PCells runs in CI. A row whose test is
 not built says so and names the key under which it stands in
 ``signoff/pending``. The row leaves the pending list only when its test exists
 and passes.
@@ -78,9 +79,12 @@ Findings of the first review
        list for each device. An empty kit cell, a transistor without Cont or a
        traceback in KLayout's log is an error of that set. ``make xor`` fails
        on any miss that is not on the committed list of known misses.
-     - Not built. The study and its planted one-step case stand under
-       ``plan:study:xor``, the contact-row fault under
-       ``plan:fault:nmos_contact_row_shift``.
+     - ``make xor`` on 91 sets of ``tests/cases/xor_sweep.toml``; the tests of
+       ``tests/test_xor.py`` (a hand-drawn pair with a one-step offset, an
+       empty kit cell, a kit transistor without Cont, a garbled kit parameter
+       in a real KLayout session); the contact-row ``[[fault]]``. The 16 sets
+       whose kit cell draws no Cont are known misses, listed below and under
+       ``kadensemux-xor:`` in ``signoff/pending``.
    * - DR-5
      - A disable delay taken at 50 % with a pull to mid-rail measures only the
        leakage offset. The kit's ebufn_2 with 10 kohm to VDD/2 and 10 fF
@@ -524,3 +528,110 @@ a TINV_X1 stage. None of its cases is repeated by ``make review``.
      - Not built. The off-state bench stands under
        ``plan:bench:tristate_offstate``, the check under
        ``plan:check:tristate``.
+
+XOR study
+---------
+
+``make xor`` draws the kit's SG13_dev PCells and ours in one KLayout session
+per device and compares them on the union of both cells' layers and a fixed
+list (Activ, GatPoly, Cont, Metal1, pSD, nSD, NWell, nBuLay, ThickGateOx,
+SalBlock, HeatTrans and Substrate), labels included. ``make xor`` reports 75
+of the 91 sets as matches. The other 16 are known misses, each an error because the kit's cell has no Cont on fingers
+under 0.30 um that are no multiple of 10 nm. Their rows and the contact-row
+fault follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 40 12
+
+   * - Set or fault
+     - Parameters or change
+     - Result
+     - Finding
+   * - ``nmos_w0.155_l0.13_ng1``
+     - nmos, w = 0.155 um, ng = 1, fingers of 0.155 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``nmos_w0.215_l0.13_ng1``
+     - nmos, w = 0.215 um, ng = 1, fingers of 0.215 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``nmos_w0.295_l0.13_ng1``
+     - nmos, w = 0.295 um, ng = 1, fingers of 0.295 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``nmos_w0.45_l0.13_ng2``
+     - nmos, w = 0.45 um, ng = 2, fingers of 0.225 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``nmos_w0.645_l0.13_ng3``
+     - nmos, w = 0.645 um, ng = 3, fingers of 0.215 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``nmos_w0.775_l0.13_ng5``
+     - nmos, w = 0.775 um, ng = 5, fingers of 0.155 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``nmos_w0.93_l0.13_ng6``
+     - nmos, w = 0.93 um, ng = 6, fingers of 0.155 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``nmos_w1.225_l0.13_ng7``
+     - nmos, w = 1.225 um, ng = 7, fingers of 0.175 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``pmos_w0.155_l0.13_ng1``
+     - pmos, w = 0.155 um, ng = 1, fingers of 0.155 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``pmos_w0.215_l0.13_ng1``
+     - pmos, w = 0.215 um, ng = 1, fingers of 0.215 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``pmos_w0.295_l0.13_ng1``
+     - pmos, w = 0.295 um, ng = 1, fingers of 0.295 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``pmos_w0.45_l0.13_ng2``
+     - pmos, w = 0.45 um, ng = 2, fingers of 0.225 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``pmos_w0.645_l0.13_ng3``
+     - pmos, w = 0.645 um, ng = 3, fingers of 0.215 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``pmos_w0.775_l0.13_ng5``
+     - pmos, w = 0.775 um, ng = 5, fingers of 0.155 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``pmos_w0.93_l0.13_ng6``
+     - pmos, w = 0.93 um, ng = 6, fingers of 0.155 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``pmos_w1.225_l0.13_ng7``
+     - pmos, w = 1.225 um, ng = 7, fingers of 0.175 um
+     - The kit's cell draws no Cont, so the set is an error and is never
+       counted as a match.
+     - DR-4
+   * - ``nmos_contact_row_shift.patch``
+     - The nmos PCell's contacts moved up by one 5 nm grid step
+     - ``make xor`` reports ``Cont 0.008000 um2`` on the documented example
+       (five contacts, each 0.16 um wide and shifted 0.005 um, give
+       5 x 2 x 0.16 x 0.005 um2) and on every other nmos set that matched,
+       and fails. Check faults of ``signoff run`` runs it.
+     - DR-4

@@ -44,7 +44,9 @@ class Drawer:
         self.cell.shapes(self.index(name)).insert(box(x1, y1, x2, y2))
 
     def label(self, name, text, x, y, size=0.1):
-        shape = db.Text(text, db.Trans(to_dbu(x), to_dbu(y)))
+        # Round half a database unit up, as the kit's PCells place a centred
+        # label, so that an odd width in nm puts the label where theirs is.
+        shape = db.Text(text, db.Trans(math.floor(x / rules.DBU + 0.5 + EPSILON), math.floor(y / rules.DBU + 0.5 + EPSILON)))
         shape.size = to_dbu(size)
         shape.halign = db.HAlign.HAlignCenter
         shape.valign = db.VAlign.VAlignCenter
@@ -318,11 +320,13 @@ def _kit_tap(layout, kind, w, l, technology):
         ring = rules.NTAP_NBULAY_ENCLOSURE
         drawer.rect("nBuLay", -ring, -ring, w + ring, l + ring)
         drawer.label("TEXT", "well", w / 2, 0.01, 0.15)
+        drawer.label("NWell", "well", w / 2, 0.01, 0.15)
     else:
         drawer.rect("Metal1.pin", left, bottom, right, top)
         drawer.rect("pSD", -rules.pSD_c1, -rules.pSD_c1, w + rules.pSD_c1, l + rules.pSD_c1)
         drawer.rect("Substrate", 0.0, 0.0, w, l)
         drawer.label("TEXT", "sub!", w / 2, 0.01, 0.15)
+        drawer.label("Substrate", "sub!", w / 2, 0.01, 0.15)
     return cell
 
 

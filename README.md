@@ -15,6 +15,27 @@ make test     # pytest, then signoff run signoff/kadensemux.toml
 
 `make review` repeats the simulations of the second review of the plan on the kit's cells (see `doc/design_review.rst`).
 
+`make xor` checks the device PCells and the rule table, and `make test` runs it too. It prints one line for each set, the documented example first, then the known misses, then the rule comparison, and it ends with `make: xor took N s` (7 s on this machine's 8 cores).
+
+## Device PCells and rule table
+
+The generators draw every transistor and tie from `kadensemux/pcells.py`, which takes its values from the rule table `kadensemux/rules.py`. The PCells `nmos`, `pmos`, `ntap1` and `ptap1` take the kit's parameters (`w`, `l` and `ng` in um) and draw the kit's geometry, so you can check them against the kit's own SG13_dev PCells.
+
+The XOR study draws both in one KLayout session per device and compares them on every layer that either cell draws, plus a fixed list of layers, labels included. The sets are fixed in `tests/cases/xor_sweep.toml`. A set fails when any area or label differs, when the kit's cell is empty, when either transistor has no Cont, or when KLayout prints a traceback while the set is drawn. Sets that fail for a known reason are listed in the same file and in `signoff/pending` under `kadensemux-xor:`, and `make xor` fails on any other miss. Today 75 of the 91 sets match. The other 16 are transistors whose kit cell has no Cont, because the kit leaves out the contacts on fingers under 0.30 um that are no multiple of 10 nm. Our PCells contact such fingers, and the row cells use the same drawing code.
+
+The rule comparison reads the tech module of ihp-gdsfactory 2.0.1, which `make xor` installs without its dependencies into `build/gf-venv` under Python 3.12, and sets each layer and rule value that it shares with our table beside ours and beside the SG13G2 Layout Rules. The document's values are kept in `tech/layout_rules.toml`. A value of ours that differs from the document fails `make xor`, while a package value that differs is only printed. In ihp-gdsfactory 2.0.1 six values differ from the document:
+
+| package field | package (um) | rule | layout rules (um) |
+|---|---|---|---|
+| `metal1_width` | 0.14 | M1.a | 0.16 |
+| `metal1_spacing` | 0.14 | M1.b | 0.18 |
+| `metal2_width` | 0.16 | Mn.a | 0.20 |
+| `metal2_spacing` | 0.16 | Mn.b | 0.21 |
+| `via1_size` | 0.26 | V1.a | 0.19 |
+| `via1_spacing` | 0.36 | V1.b | 0.22 |
+
+The fault `tests/faults/nmos_contact_row_shift.patch` moves the nmos PCell's contacts up by one 5 nm grid step. Check faults of `signoff run` applies it to a copy of the project and passes only when `make xor` fails there with `Cont 0.008000 um2` on the documented example, the area of five contacts 0.16 um wide, each shifted by 0.005 um.
+
 `make views` copies the rebuilt LEF and Verilog over the committed files in `lef/` and `verilog/`. Run it after a change to a generator, and commit the result: sign-off compares the committed views with the rebuilt ones.
 
 ## Sign-off
@@ -22,8 +43,8 @@ make test     # pytest, then signoff run signoff/kadensemux.toml
 The library is judged by the sign-off command `signoff`, which runs the kit's DRC and LVS decks, abutment, extraction, LEF, logic and Liberty checks, and the specification of `signoff/kadensemux.limits.toml`. That file is locked and must never be edited. Only a run whose last line is `SIGNOFF PASS` is signed off. While the library is incomplete, the verdict is `SIGNOFF OPEN`, and every item that is not met or not built yet stands in `signoff/pending` with its reason. A release can't be cut while that list holds a row. Today `make test` ends with these two lines (the time varies):
 
 ```
-SIGNOFF OPEN kadensemux (not signed off): 9 passed; open: routed, liberty, arcs, spec, goals; not applicable: faults
-make: signoff run took 15 s
+SIGNOFF OPEN kadensemux (not signed off): 10 passed; open: routed, liberty, arcs, spec, goals
+make: signoff run took 30 s
 ```
 
 ## Cells
@@ -59,6 +80,7 @@ The build and the tests need these tools on `PATH`. `.ci/run` installs the Pytho
 |---|---|
 | `signoff` | sign-off of the library (required) |
 | Python 3.11 | generators, writers and tests, in a virtual environment made by `make` |
+| Python 3.12 | holds ihp-gdsfactory 2.0.1 for the rule comparison; `make xor` looks for it under `PYENV_ROOT` and in `/usr`, or takes it from `PYTHON312` |
 | KLayout 0.30 (Python module `klayout` from PyPI) | layout generation, and the kit's DRC and LVS decks under `signoff` |
 | Magic and Netgen | extraction and LVS under `signoff` |
 | ngspice 45 | simulation under `signoff`, and characterisation |
@@ -69,11 +91,11 @@ The build and the tests need these tools on `PATH`. `.ci/run` installs the Pytho
 
 | path | holds |
 |---|---|
-| `kadensemux/` | rule table, row template reader, device PCells, cell generators, LEF and Verilog writers |
-| `tech/` | row template |
+| `kadensemux/` | rule table, row template reader, device PCells, cell generators, LEF and Verilog writers, XOR study and rule comparison |
+| `tech/` | row template, and the layout rules' values for the rule comparison |
 | `cells/` | CDL schematics |
 | `lef/`, `verilog/` | committed views |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases |
+| `tests/` | pytest cases; `tests/cases/` holds the inputs the project writes (the XOR sweep), `tests/faults/` the planted faults |
 | `doc/` | design review table |
 | `benches/review/` | simulations of the second review of the plan |
