@@ -20,12 +20,12 @@ KIT_LIBRARY = "SG13_dev"
 PENDING_PREFIX = "kadensemux-xor:"
 AREA_TOLERANCE = 1e-6
 
-MOS_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "nSD", "NWell", "nBuLay",
-              "ThickGateOx", "SalBlock", "HeatTrans", "Substrate")
-TAP_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "nSD", "NWell", "nBuLay",
-              "ThickGateOx", "SalBlock", "HeatTrans", "Substrate")
-CHECKED_LAYERS = {"nmos": MOS_LAYERS, "pmos": MOS_LAYERS, "ntap1": TAP_LAYERS, "ptap1": TAP_LAYERS}
 PARAMETERS = {"nmos": ("w", "l", "ng"), "pmos": ("w", "l", "ng"), "ntap1": ("w", "l"), "ptap1": ("w", "l")}
+
+# compared for every device, drawn or not, so a layer one side leaves out counts
+FIXED_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "nSD", "NWell", "nBuLay",
+                "ThickGateOx", "SalBlock", "HeatTrans", "Substrate")
+CHECKED_LAYERS = dict.fromkeys(PARAMETERS, FIXED_LAYERS)
 EXAMPLE = {"device": "nmos", "w": 1.0, "l": 0.13, "ng": 4}
 
 BEGIN = "xor-set-begin"
@@ -114,6 +114,8 @@ def _parameter_set(entry, where):
                 raise SweepError(f"{where}: ng = {value!r} is not a whole number of gates")
         elif not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
             raise SweepError(f"{where}: {key} = {value!r} is not a length in um")
+        elif not rules.on_grid(value) or value >= 1000:
+            raise SweepError(f"{where}: {key} = {value!r} um is off the {rules.GRID * 1000:.0f} nm grid or too large")
         else:
             value = float(value)
         params.append((key, value))

@@ -145,6 +145,7 @@ BAD_SWEEPS = [
     ("ng of 0", [EXAMPLE_LINE, '{ device = "nmos", w = 1.0, l = 0.13, ng = 0 }'], "whole number"),
     ("ng of 2.0", [EXAMPLE_LINE, '{ device = "nmos", w = 1.0, l = 0.13, ng = 2.0 }'], "whole number"),
     ("w as a string", [EXAMPLE_LINE, '{ device = "nmos", w = "1u", l = 0.13, ng = 1 }'], "length"),
+    ("w off the grid", [EXAMPLE_LINE, '{ device = "nmos", w = 0.1525, l = 0.13, ng = 1 }'], "grid"),
     ("a tap with ng", [EXAMPLE_LINE, '{ device = "ptap1", w = 0.78, l = 0.78, ng = 1 }'], "takes exactly"),
     ("the example second", [PMOS_LINE, EXAMPLE_LINE], "documented example"),
     ("a set twice", [EXAMPLE_LINE, EXAMPLE_LINE], "twice"),
