@@ -44,9 +44,10 @@ class Drawer:
         self.cell.shapes(self.index(name)).insert(box(x1, y1, x2, y2))
 
     def label(self, name, text, x, y, size=0.1):
-        # Round half a database unit up, as the kit's PCells place a centred
-        # label, so that an odd width in nm puts the label where theirs is.
-        shape = db.Text(text, db.Trans(math.floor(x / rules.DBU + 0.5 + EPSILON), math.floor(y / rules.DBU + 0.5 + EPSILON)))
+        # Round half a database unit up: the kit's PCells land a centred label
+        # there when a width in nm is odd, and plain rounding lands it below.
+        x_dbu, y_dbu = (math.floor(value / rules.DBU + 0.5 + EPSILON) for value in (x, y))
+        shape = db.Text(text, db.Trans(x_dbu, y_dbu))
         shape.size = to_dbu(size)
         shape.halign = db.HAlign.HAlignCenter
         shape.valign = db.VAlign.VAlignCenter

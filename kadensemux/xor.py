@@ -269,7 +269,11 @@ def _session_job(device, sets, folder):
 
 
 def parse_log(text, names):
-    """Tracebacks and errors of a session's log, by set; text outside any set is the harness's."""
+    """First line KLayout printed inside each set, and the lines outside every set.
+
+    A clean set prints nothing, so any line between its markers (a
+    traceback, an error or a warning) makes it an error of that set.
+    """
     errors, outside, current = {}, [], None
     for raw in text.splitlines():
         line = ANSI.sub("", raw).strip()
@@ -289,7 +293,7 @@ def parse_log(text, names):
             continue
         if current is None:
             outside.append(line)
-        elif "Traceback" in line or line.startswith("ERROR") or "Error" in line:
+        else:
             errors.setdefault(current, line)
     if current is not None:
         raise HarnessError(f"the log stops inside set {current}")

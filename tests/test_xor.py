@@ -247,6 +247,12 @@ def test_traceback_inside_a_set_is_its_error():
     assert "Traceback" in errors["b"]
 
 
+def test_any_line_inside_a_set_is_its_error():
+    print("xor: a warning printed while a set is drawn makes that set an error")
+    errors, outside = xor.parse_log("xor-set-begin a\nWarning: grid snap\nxor-set-end a\n", ["a"])
+    assert errors == {"a": "Warning: grid snap"} and outside == []
+
+
 def test_text_outside_sets_is_reported():
     print("xor: a line outside every set goes to the harness")
     errors, outside = xor.parse_log("Warning: something\nxor-set-begin a\nxor-set-end a\n", ["a"])
