@@ -3,7 +3,9 @@
 # Pin order is the order of the CDL subcircuit, the LEF and the Verilog
 # module; VDD and VSS follow the signal pins in the CDL and LEF.
 
+import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 
 @dataclass(frozen=True)
@@ -56,3 +58,45 @@ def get(name):
         return CELLS[name]
     except KeyError:
         raise KeyError(f"no cell '{name}' in the kadensemux catalogue") from None
+
+
+def write_views(cells, make_text, error_type, out_dir, suffix):
+    """Write one view a cell, or nothing when any cell fails; the error names every failing cell."""
+    texts = {}
+    errors = []
+    for cell in cells:
+        try:
+            texts[cell.name] = make_text(cell)
+        except error_type as error:
+            errors.append(str(error))
+    if errors:
+        raise error_type("\n".join(errors))
+
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in texts.items():
+        path = out_dir / f"{name}{suffix}"
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
+def run_writer(tool, names, produce, error_types):
+    """Command-line body of a view writer: cells by name (all when none), then produce(cells)."""
+    try:
+        cells = [get(name) for name in names or CELLS]
+    except KeyError as error:
+        print(f"{tool}: error: {error.args[0]}", file=sys.stderr)
+        return 1
+
+    try:
+        written = produce(cells)
+    except error_types as error:
+        for line in str(error).splitlines():
+            print(f"{tool}: error: {line}", file=sys.stderr)
+        return 1
+
+    for path in written:
+        print(f"{tool}: wrote {path}")
+    return 0

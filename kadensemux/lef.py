@@ -247,26 +247,13 @@ def macro_text(cell, gds_path, row):
 
 def write(cells, gds_dir, out_dir, row):
     """Write the site LEF and one LEF a cell, or nothing when any cell fails."""
-    texts = {}
-    errors = []
-    for cell in cells:
-        try:
-            texts[cell.name] = macro_text(cell, Path(gds_dir) / f"{cell.name}.gds", row)
-        except LefError as error:
-            errors.append(str(error))
-    if errors:
-        raise LefError("\n".join(errors))
+    def make_text(cell):
+        return macro_text(cell, Path(gds_dir) / f"{cell.name}.gds", row)
 
-    # write the site, then the cells
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    written = [out_dir / f"{row.site_name}_site.lef"]
-    written[0].write_text(site_text(row))
-    for name, text in texts.items():
-        path = out_dir / f"{name}.lef"
-        path.write_text(text)
-        written.append(path)
-    return written
+    cell_paths = catalog.write_views(cells, make_text, LefError, out_dir, ".lef")
+    site_path = Path(out_dir) / f"{row.site_name}_site.lef"
+    site_path.write_text(site_text(row))
+    return [site_path] + cell_paths
 
 
 def main(argv=None):
@@ -279,24 +266,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", metavar="CELL",
                         help="cells to write (default: the whole catalogue)")
     args = parser.parse_args(argv)
-
-    try:
-        cells = [catalog.get(name) for name in args.cells or catalog.CELLS]
-    except KeyError as error:
-        print(f"lef: error: {error.args[0]}", file=sys.stderr)
-        return 1
-
-    try:
-        row = template.load()
-        written = write(cells, args.gds, args.out, row)
-    except (template.TemplateError, LefError) as error:
-        for line in str(error).splitlines():
-            print(f"lef: error: {line}", file=sys.stderr)
-        return 1
-
-    for path in written:
-        print(f"lef: wrote {path}")
-    return 0
+    return catalog.run_writer("lef", args.cells, lambda cells: write(cells, args.gds, args.out, template.load()),
+                              (template.TemplateError, LefError))
 
 
 if __name__ == "__main__":

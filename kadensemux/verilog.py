@@ -188,25 +188,7 @@ def module_text(cell):
 
 def write(cells, out_dir):
     """Write one model a cell, or nothing when any cell fails."""
-    texts = {}
-    errors = []
-    for cell in cells:
-        try:
-            texts[cell.name] = module_text(cell)
-        except VerilogError as error:
-            errors.append(str(error))
-    if errors:
-        raise VerilogError("\n".join(errors))
-
-    # write the models
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name, text in texts.items():
-        path = out_dir / f"{name}.v"
-        path.write_text(text)
-        written.append(path)
-    return written
+    return catalog.write_views(cells, module_text, VerilogError, out_dir, ".v")
 
 
 def main(argv=None):
@@ -218,23 +200,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", metavar="CELL",
                         help="cells to write (default: the whole catalogue)")
     args = parser.parse_args(argv)
-
-    try:
-        cells = [catalog.get(name) for name in args.cells or catalog.CELLS]
-    except KeyError as error:
-        print(f"verilog: error: {error.args[0]}", file=sys.stderr)
-        return 1
-
-    try:
-        written = write(cells, args.out)
-    except VerilogError as error:
-        for line in str(error).splitlines():
-            print(f"verilog: error: {line}", file=sys.stderr)
-        return 1
-
-    for path in written:
-        print(f"verilog: wrote {path}")
-    return 0
+    return catalog.run_writer("verilog", args.cells, lambda cells: write(cells, args.out), VerilogError)
 
 
 if __name__ == "__main__":
