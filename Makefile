@@ -15,7 +15,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := $(wildcard kadensemux/*.py kadensemux/cells/*.py) tech/row_template.toml
 
-.PHONY: all venv gds lef verilog extract views review xor print-python312 test pytest signoff clean
+.PHONY: all venv gds lef verilog extract views review xor sizing print-python312 test pytest signoff clean
 
 all: gds lef verilog extract
 
@@ -62,6 +62,11 @@ xor: $(VENV)/.done $(GF_VENV)/.done
 	$(PY) -m kadensemux.rulecompare $(GF_TECH) || status=1; \
 	echo "make: xor took $$(( $$(date +%s) - start )) s"; exit $$status
 
+# delays at slow 1.08 V, -40 C and 125 C, beside the kit's cells
+sizing: $(VENV)/.done $(EXTRACTED)
+	@start=$$(date +%s); $(PY) -m kadensemux.sizing; status=$$?; \
+	echo "make: sizing took $$(( $$(date +%s) - start )) s"; exit $$status
+
 print-python312:
 	@echo $(PYTHON312)
 
@@ -74,7 +79,7 @@ $(GF_VENV)/.done:
 	touch $@
 
 # tests and sign-off
-test: all pytest xor signoff
+test: all pytest xor sizing signoff
 
 pytest: $(VENV)/.done
 	@start=$$(date +%s); $(PY) -m pytest -v; status=$$?; \

@@ -11,9 +11,9 @@ by the second and found DR-12 to DR-16. When you change a part of the plan,
 find its rows here first, because the covering test is what keeps the
 finding closed.
 
-Most covering tests belong to parts that are not built yet. Today the first
-cells (INV_X1, TAP and FILL1) go through sign-off, and the XOR study of the
-device PCells runs in CI. A row whose test is
+Most covering tests belong to parts that are not built yet. Today INV_X1,
+MUX2_X1, EBUFN_X2, TAP and FILL1 go through sign-off, and the XOR study of
+the device PCells and the sizing study of the logic cells run in CI. A row whose test is
 not built says so and names the key under which it stands in
 ``signoff/pending``. The row leaves the pending list only when its test exists
 and passes.
@@ -56,8 +56,12 @@ Findings of the first review
        ``make temp-all``. The block is timed there, cells are sized against
        the slower of the two slow corners, and the datasheets name that
        corner for each arc.
-     - Not built. The corner stands under ``plan:corner:ss_cold``, the block
-       timing at slow -40 C under ``plan:block:mux_bus``.
+     - ``make sizing`` simulates INV_X1, MUX2_X1 and EBUFN_X2 from their
+       extracted netlists beside the kit's cells at mos_ss and 1.08 V, at
+       -40 C and 125 C, and -40 C is the slower end of every arc it takes.
+       The Liberty corner is not built and stands under
+       ``plan:corner:ss_cold``, the block timing at slow -40 C under
+       ``plan:block:mux_bus``.
    * - DR-3
      - A table written at 27 C but labelled 125 C differs from the true one by
        less than 5 % at most points with input slews up to 100 ps (inv_1 at
@@ -448,9 +452,14 @@ What was not run
 ----------------
 
 Every figure above comes from a kit cell or from a schematic analogue, one
-cell at a time, because no central or core cell of the project is drawn yet.
-MUX2_X1, EBUFN_X2 and TINV_X1 will differ in size and wiring, so each rule is
-checked again on the drawn cell when its part is built. The SR-2 delays were
+cell at a time, because no central or core cell of the project was drawn
+when the cases were run. MUX2_X1 and EBUFN_X2 are drawn now, and differ from
+the kit's cells in size and wiring (EBUFN_X2's stage is 0.91 and 0.63 um a
+finger against the kit's 1.12 and 0.74 um). ``make sizing`` takes MUX2_X1's
+S to Y arcs in both side states at 5 fF, where falling at -40 C they differ
+by 12 % with a 500 ps input and 26 % with 100 ps. The SR-2 grid and the SR-4
+case have not been run on the drawn cells, and each rule is checked on the
+drawn cell when its part (the characteriser, the bus test) is built. The SR-2 delays were
 taken at 2 fF only, and the SR-4 case was judged from the settled level
 without a disable transient. The TINV_X1 analogue carries no wiring
 capacitance. SR-1 is a matter of process and was reasoned, not simulated.

@@ -42,13 +42,30 @@ CELLS = {
         function={"Y": "!A"},
         nearest_kit_cell="sg13g2_inv_1",
     ),
+    "MUX2_X1": Cell(
+        name="MUX2_X1",
+        kind="logic",
+        sites=9,
+        pins=(Pin("D0", "input"), Pin("D1", "input"), Pin("S", "input"), Pin("Y", "output")),
+        function={"Y": "S ? D1 : D0"},
+        nearest_kit_cell="sg13g2_mux2_1",
+    ),
+    "EBUFN_X2": Cell(
+        name="EBUFN_X2",
+        kind="logic",
+        sites=9,
+        pins=(Pin("A", "input"), Pin("EN_N", "input"), Pin("Z", "output")),
+        function={"Z": "A"},
+        three_state={"Z": "!EN_N"},
+        nearest_kit_cell="sg13g2_ebufn_2",
+    ),
     "TAP": Cell(name="TAP", kind="tap", sites=2),
     "FILL1": Cell(name="FILL1", kind="filler", sites=1),
 }
 
 # Cells of the plan that are not drawn yet
 PLANNED = [
-    "MUX2_X1", "EBUFN_X2", "INV_X4", "BUF_X2", "TIEHI", "TIELO", "FILL4",
+    "INV_X4", "BUF_X2", "TIEHI", "TIELO", "FILL4",
     "MUX2_X2", "MUX4_X1", "TINV_X1", "BUSKEEP_X1", "EBUFN_X4", "TINV_X4", "MUX2I_X1",
 ]
 

@@ -123,6 +123,8 @@ class Stack:
     gates: list                     # gate lengths, left to right
     contacts: list = None
     kit_style: bool = False
+    spaces: dict = None             # column index -> diffusion length of an uncontacted column
+    windows: dict = None            # column index -> (low, high) contact extent above the diffusion bottom
 
     def __post_init__(self):
         if self.kind not in ("nmos", "pmos"):
@@ -138,6 +140,18 @@ class Stack:
             raise PCellError(f"{len(self.contacts)} contact flags for {len(self.gates)} gates")
         if not self.contacts[0] or not self.contacts[-1]:
             raise PCellError("both ends of a stack need contacts")
+        self.spaces = dict(self.spaces or {})
+        for index, space in self.spaces.items():
+            if self.contacts[index]:
+                raise PCellError(f"column {index} has contacts, so it takes no space of its own")
+            if space < rules.Gat_b - 1e-9:
+                raise PCellError(f"column {index} of {space} um is under Gat.b {rules.Gat_b} um")
+        self.windows = dict(self.windows or {})
+        for index, (low, high) in self.windows.items():
+            if not self.contacts[index]:
+                raise PCellError(f"column {index} has no contacts to place in a window")
+            if high - low < rules.Cnt_a - 1e-9:
+                raise PCellError(f"contact window of column {index} is under one contact")
 
 
 @dataclass
@@ -176,7 +190,7 @@ def stack_geometry(stack, x0=0.0, y0=0.0):
             gate_start = x
             gates.append((round(gate_start, 6), round(gate_start + stack.gates[index], 6)))
             x = gate_start + stack.gates[index]
-            x += gate_to_contact if stack.contacts[index + 1] else rules.Gat_b
+            x += gate_to_contact if stack.contacts[index + 1] else stack.spaces.get(index + 1, rules.Gat_b)
     x_end = columns[-1][1] + over
     y1 = y0 + diff_offset
     active = (round(x0, 6), round(y1, 6), round(x_end, 6), round(y1 + w, 6))
@@ -185,7 +199,17 @@ def stack_geometry(stack, x0=0.0, y0=0.0):
     # The kit floors the dog-bone offset, which leaves no room for a contact on
     # some fingers under 0.30 um; the row is spread over the full 0.30 instead.
     row_height = max(w + 2 * diff_offset, contact_min)
-    contacts = [contact_row(y0, y0 + row_height) if c else [] for c in stack.contacts]
+    contacts = []
+    for index, contacted in enumerate(stack.contacts):
+        if not contacted:
+            contacts.append([])
+        elif index in stack.windows:
+            low, high = stack.windows[index]
+            if low < rules.Cnt_c - EPSILON or high > row_height - rules.Cnt_c + EPSILON:
+                raise PCellError(f"contact window ({low:g}, {high:g}) of column {index} leaves the diffusion")
+            contacts.append(contact_row(y0 + low - rules.Cnt_c, y0 + high + rules.Cnt_c))
+        else:
+            contacts.append(contact_row(y0, y0 + row_height))
     geometry = StackGeometry(active=active, diffusion=diffusion, columns=columns,
                              contacts=contacts, gates=gates)
     return geometry, diff_offset

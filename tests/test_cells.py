@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from kadensemux import catalog, pcells, rules, template
-from kadensemux.cells import build, inv, row, tap
+from kadensemux.cells import build, ebuf, inv, mux, row, tap
 
 
 ROW = template.load()
@@ -194,3 +194,83 @@ def test_pmos_beside_tap_keeps_psd_enclosure():
     cell.stack(stack, cell.pmos_side, ROW.pmos_bottom_min, "MP")
     with pytest.raises(row.LayoutError, match="pmos stack MQ of w = 1.12 um spans"):
         cell.stack(stack, round(cell.pmos_side - STEP, 6), ROW.pmos_bottom_min, "MQ")
+
+
+def test_central_cells_fit_nine_sites():
+    print("gds: MUX2_X1 and EBUFN_X2 are nine sites wide, narrower than the kit's ten")
+    for name in ("MUX2_X1", "EBUFN_X2"):
+        assert catalog.get(name).sites == 9
+
+
+@pytest.mark.parametrize("name,counts", [
+    ("MUX2_X1", {"D0": 2, "D1": 2, "S": 2, "Y": 1}),
+    ("EBUFN_X2", {"A": 2, "EN_N": 1, "Z": 1}),
+])
+def test_pin_landings(monkeypatch, name, counts):
+    print(f"gds: {name} pins land on {counts} Metal2 tracks")
+    captured = {}
+    original = row.RowCell.finish
+
+    def count_then_finish(self):
+        captured.update({pin: len(self.via_landings(pin)) for pin in counts})
+        return original(self)
+
+    monkeypatch.setattr(row.RowCell, "finish", count_then_finish)
+    build.build_cell(name)
+    assert captured == counts
+
+
+@pytest.mark.parametrize("module,name,device", [
+    (mux, "MUX2_X1", "MN_SEL"),
+    (mux, "MUX2_X1", "MP_OUT"),
+    (ebuf, "EBUFN_X2", "MN_A"),
+    (ebuf, "EBUFN_X2", "MP_EN"),
+])
+def test_strip_takes_one_width(monkeypatch, module, name, device):
+    print(f"gds: {name} with {device} one grid step wider than its strip must fail")
+    sizes = dict(module.SIZES[name])
+    width, length, reason = sizes[device]
+    sizes[device] = (round(width + STEP, 6), length, reason)
+    monkeypatch.setitem(module.SIZES, name, sizes)
+    with pytest.raises(row.LayoutError, match="strip takes one width"):
+        build.build_cell(name)
+
+
+def ebuf_sizes(kind, width):
+    sizes = dict(ebuf.SIZES["EBUFN_X2"])
+    for device, (_, length, reason) in list(sizes.items()):
+        if device.startswith(kind):
+            sizes[device] = (width, length, reason)
+    return sizes
+
+
+@pytest.mark.parametrize("kind,width,message", [
+    ("MP", 0.91 + STEP, "EN_N and en bars leave the cell"),
+    ("MN", 0.63 + STEP, "en contact meets the VSS rail"),
+])
+def test_ebuf_strip_limits(monkeypatch, kind, width, message):
+    print(f"gds: EBUFN_X2 with {kind} strips of {width:.3f} um, one grid step past the limit, must fail")
+    monkeypatch.setitem(ebuf.SIZES, "EBUFN_X2", ebuf_sizes(kind, round(width, 6)))
+    with pytest.raises(row.LayoutError, match=message):
+        build.build_cell("EBUFN_X2")
+
+
+def test_ebuf_strips_at_limit():
+    print("gds: EBUFN_X2 builds with its strips of 0.63 and 0.91 um, exactly at both limits")
+    sizes = ebuf.SIZES["EBUFN_X2"]
+    assert {sizes[name][0] for name in sizes if name.startswith("MN")} == {0.63}
+    assert {sizes[name][0] for name in sizes if name.startswith("MP")} == {0.91}
+    build.build_cell("EBUFN_X2")
+
+
+@pytest.mark.parametrize("shift,passes", [(0.03, True), (0.04, False)])
+def test_mux_gap_rows_inside_strips(tmp_path, shift, passes):
+    print(f"gds: MUX2_X1 with the PMOS strip bottom moved up {shift} um {'passes' if passes else 'must fail'}")
+    moved = moved_template(tmp_path, shift)
+    layout = db.Layout()
+    layout.dbu = rules.DBU
+    if passes:
+        mux.build(layout, "MUX2_X1", moved)
+    else:
+        with pytest.raises(row.LayoutError, match="gap rows leave the device strips"):
+            mux.build(layout, "MUX2_X1", moved)

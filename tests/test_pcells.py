@@ -112,3 +112,61 @@ def test_row_stack_matches_kit_diffusion(layout, w):
         window = db.Region(contact.bbox().enlarged(enclosure, enclosure))
         assert (window - row_active).is_empty(), f"Cnt.c fails at {contact.bbox()}"
         assert ((window & row_active) ^ (window & kit_active)).is_empty()
+
+
+def test_uncontacted_column_takes_its_space():
+    print("pcells: an uncontacted column of 0.35 um moves the next gate 0.17 um right")
+    plain = pcells.Stack("nmos", 0.74, [0.13, 0.13], contacts=[True, False, True])
+    spaced = pcells.Stack("nmos", 0.74, [0.13, 0.13], contacts=[True, False, True], spaces={1: 0.35})
+    plain_gates = pcells.stack_geometry(plain)[0].gates
+    spaced_gates = pcells.stack_geometry(spaced)[0].gates
+    assert spaced_gates[0] == plain_gates[0]
+    assert spaced_gates[1][0] == pytest.approx(plain_gates[1][0] + 0.17)
+
+
+@pytest.mark.parametrize("spaces,message", [
+    ({1: rules.Gat_b - rules.GRID}, "under Gat.b"),
+    ({0: 0.30}, "column 0 has contacts"),
+])
+def test_bad_space_fails(spaces, message):
+    print(f"pcells: a column space of {spaces} must fail")
+    with pytest.raises(pcells.PCellError, match=message):
+        pcells.Stack("nmos", 0.74, [0.13, 0.13], contacts=[True, False, True], spaces=spaces)
+
+
+def test_space_at_gat_b_passes():
+    print("pcells: an uncontacted column of exactly Gat.b passes")
+    pcells.Stack("nmos", 0.74, [0.13, 0.13], contacts=[True, False, True], spaces={1: rules.Gat_b})
+
+
+def test_window_keeps_contacts_inside():
+    print("pcells: contacts of a windowed column lie within its window, the others spread over the finger")
+    stack = pcells.Stack("pmos", 1.12, [0.13], windows={1: (0.46, 1.05)})
+    geometry, _ = pcells.stack_geometry(stack, 0.0, 1.90)
+    rows = geometry.contacts[1]
+    assert rows[0] == pytest.approx(2.36) and rows[-1] + rules.Cnt_a == pytest.approx(2.95)
+    assert geometry.contacts[0][0] == pytest.approx(1.97)
+
+
+@pytest.mark.parametrize("window,message", [
+    ((0.46, 0.46 + rules.Cnt_a - rules.GRID), "under one contact"),
+    ((rules.Cnt_c - rules.GRID, 0.50), "leaves the diffusion"),
+    ((0.50, 1.12 - rules.Cnt_c + rules.GRID), "leaves the diffusion"),
+])
+def test_bad_window_fails(window, message):
+    print(f"pcells: a contact window of {window} on a 1.12 um finger must fail")
+    with pytest.raises(pcells.PCellError, match=message):
+        stack = pcells.Stack("pmos", 1.12, [0.13], windows={1: window})
+        pcells.stack_geometry(stack)
+
+
+def test_window_at_limits_passes():
+    print("pcells: a window from Cnt.c to the finger top less Cnt.c passes")
+    stack = pcells.Stack("pmos", 1.12, [0.13], windows={1: (rules.Cnt_c, 1.12 - rules.Cnt_c)})
+    assert pcells.stack_geometry(stack)[0].contacts[1]
+
+
+def test_window_on_open_column_fails():
+    print("pcells: a window on a column without contacts must fail")
+    with pytest.raises(pcells.PCellError, match="no contacts to place"):
+        pcells.Stack("nmos", 0.74, [0.13, 0.13], contacts=[True, False, True], windows={1: (0.07, 0.30)})

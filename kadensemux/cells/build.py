@@ -7,10 +7,12 @@ from pathlib import Path
 import klayout.db as db
 
 from kadensemux import catalog, rules
-from kadensemux.cells import fill, inv, tap
+from kadensemux.cells import ebuf, fill, inv, mux, tap
 
 GENERATORS = {
     "INV_X1": inv.build,
+    "MUX2_X1": mux.build,
+    "EBUFN_X2": ebuf.build,
     "TAP": tap.build,
     "FILL1": fill.build,
 }

@@ -50,10 +50,8 @@ def build(layout, name, template=None):
     gate = nmos_geometry.gates[0]
 
     # sources to the rails
-    left, right = nmos_geometry.columns[0]
-    cell.column_metal("VSS", left, right, nmos_geometry.contacts[0], low=t.vss_y)
-    left, right = pmos_geometry.columns[0]
-    cell.column_metal("VDD", left, right, pmos_geometry.contacts[0], high=t.vdd_y)
+    cell.column("VSS", nmos_geometry, 0, low=t.vss_y)
+    cell.column("VDD", pmos_geometry, 0, high=t.vdd_y)
 
     # drains joined into Y
     drain_left, drain_right = nmos_geometry.columns[1]

@@ -15,6 +15,16 @@ class LayoutError(ValueError):
     pass
 
 
+def strip_width(sizes, names, kind):
+    """The one width that the named devices of a size table share on their diffusion strip."""
+    widths = {sizes[name][0] for name in names}
+    lengths = {sizes[name][1] for name in names}
+    if len(widths) != 1 or lengths != {rules.MOS_L_MIN}:
+        raise LayoutError(f"the {kind} strip takes one width and l = {rules.MOS_L_MIN}; "
+                          f"the table gives {sorted(widths)} and {sorted(lengths)}")
+    return widths.pop()
+
+
 class RowCell:
     """One row cell under construction, with its Metal1 kept per net."""
 
@@ -78,12 +88,51 @@ class RowCell:
                               f"({strip[0]:g}, {strip[1]:g}; {strip[2]:g}, {strip[3]:g})")
         return draw_stack(self.draw, stack, x0, y0, metal=False, **options)
 
-    def column_metal(self, net, x1, x2, rows, low=None, high=None):
-        """Metal1 over a contact column, one endcap on each side in x."""
-        size = rules.Cnt_a
-        y1 = rows[0] if low is None else min(low, rows[0])
-        y2 = rows[-1] + size if high is None else max(high, rows[-1] + size)
-        self.wire(net, x1 - rules.M1_c1, y1, x2 + rules.M1_c1, y2)
+    def column_metal(self, net, x1, x2, rows, low=None, high=None, endcaps="x"):
+        """Metal1 over a contact column, stretched to low and high.
+
+        endcaps "x" gives the contacts their M1.c1 endcaps at the sides, "y"
+        at the ends, which keeps the wire as narrow as the contact.
+        """
+        size, endcap = rules.Cnt_a, rules.M1_c1
+        y1, y2 = rows[0], rows[-1] + size
+        if endcaps == "x":
+            x1, x2 = x1 - endcap, x2 + endcap
+        else:
+            y1, y2 = y1 - endcap, y2 + endcap
+        y1 = y1 if low is None else min(low, y1)
+        y2 = y2 if high is None else max(high, y2)
+        self.wire(net, x1, y1, x2, y2)
+        return x1, x2
+
+    def column(self, net, geometry, index, endcaps="x", low=None, high=None):
+        """Metal1 over the contacts of one diffusion column of a drawn stack."""
+        rows = geometry.contacts[index]
+        if not rows:
+            raise LayoutError(f"{self.spec.name}: column {index} of net {net} has no contacts")
+        x1, x2 = geometry.columns[index]
+        return self.column_metal(net, x1, x2, rows, low, high, endcaps)
+
+    def poly(self, x1, y1, x2, y2):
+        self.draw.rect("GatPoly", x1, y1, x2, y2)
+
+    def poly_contact(self, net, x, y, endcaps="x"):
+        """Contact centred at (x, y) on GatPoly drawn by the caller, with its Metal1."""
+        half, endcap = rules.Cnt_a / 2, rules.M1_c1
+        self.draw.rect("Cont", x - half, y - half, x + half, y + half)
+        if endcaps == "x":
+            self.wire(net, x - half - endcap, y - half, x + half + endcap, y + half)
+        else:
+            self.wire(net, x - half, y - half - endcap, x + half, y + half + endcap)
+
+    def landing(self, net, x, y, along="x"):
+        """Metal1 under a Via1 at (x, y) with V1.c1 along x or along y."""
+        half = rules.V1_a / 2
+        long, short = half + rules.V1_c1, half + rules.V1_c
+        if along == "x":
+            self.wire(net, x - long, y - short, x + long, y + short)
+        else:
+            self.wire(net, x - short, y - long, x + short, y + long)
 
     def gate_contact(self, net, x, y, poly_to):
         """Contact on a GatPoly pad centred at (x, y), joined to the gate at x range poly_to."""
@@ -170,4 +219,4 @@ class RowCell:
         return self.cell
 
 
-__all__ = ["RowCell", "LayoutError", "PCellError"]
+__all__ = ["RowCell", "LayoutError", "PCellError", "strip_width"]

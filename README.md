@@ -13,6 +13,8 @@ make          # virtual environment, GDS, LEF, Verilog and extracted netlists un
 make test     # pytest, then signoff run signoff/kadensemux.toml
 ```
 
+`make sizing` compares the delays of the logic cells with the kit's cells at the slow corner, at -40 C and 125 C (see "Sizing at the slow corner").
+
 `make review` repeats the simulations of the second review of the plan on the kit's cells (see `doc/design_review.rst`).
 
 `make xor` checks the device PCells and the rule table, and `make test` runs it too. It prints one line for each set, the documented example first, then the known misses, then the rule comparison, and it ends with `make: xor took N s` (7 s on this machine's 8 cores).
@@ -52,14 +54,48 @@ make: signoff run took 30 s
 | cell | function | sites | area (um2) | status |
 |---|---|---|---|---|
 | INV_X1 | Y = !A | 3 | 4.8384 | drawn, clean in drc, abutment, lvs, pex, lef and original |
+| MUX2_X1 | Y = S ? D1 : D0 | 9 | 14.515 | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
+| EBUFN_X2 | Z = A when EN_N = 0, else high impedance | 9 | 14.515 | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
 | TAP | well and substrate ties | 2 | 3.2256 | drawn, clean in drc, abutment, lvs, pex and lef |
 | FILL1 | filler, one site | 1 | 1.6128 | drawn, clean in drc, abutment, lvs, pex and lef |
 
-The areas are the `CELL.area_um2` figures of `signoff run signoff/kadensemux.toml`. The other cells of the plan (MUX2_X1, EBUFN_X2 and the core and second-ring cells) are listed in `signoff/pending` until they are drawn.
+The areas are the `CELL.area_um2` figures of `signoff run signoff/kadensemux.toml`. MUX2_X1 and EBUFN_X2 are one site narrower than the kit's mux2_1 and ebufn_2, which are ten of our sites wide (4.80 um) on a taller row, and they take 80 % of the kit cells' 18.144 um2. The core and second-ring cells of the plan are listed in `signoff/pending` until they are drawn.
 
-INV_X1 uses a 0.74 um NMOS and a 1.12 um PMOS with 0.13 um gates. Its input A lands on the Metal2 track at x = 0.24 um and its output Y on the track at x = 1.20 um, both on Metal1 track 4 (y = 1.68 um).
+The signal pins lie on Metal1 pin tracks, and each one holds a Via1 landing on the Metal2 tracks given below (x in um, at the centre of a site). A pin with two landings gives the router a choice. D0 and D1 share two Metal2 tracks on different Metal1 tracks, so the router takes one track for each.
 
-The TAP holds an NWell tie strapped to VDD and a substrate tie under its own pSD strapped to VSS. It has `SYMMETRY X Y`, so OpenROAD can place it as the endcap of mirrored rows with `tapcell -distance 19.20 -endcap_master TAP`.
+| cell | pin | Metal1 track (y) | Metal2 tracks (x) |
+|---|---|---|---|
+| INV_X1 | A | 4 (1.68) | 0.24 |
+| INV_X1 | Y | 4 (1.68) | 1.20 |
+| MUX2_X1 | S | 4 (1.68) | 0.72, 1.20 |
+| MUX2_X1 | D0 | 4 (1.68) | 1.68, 2.16 |
+| MUX2_X1 | D1 | 3 (1.26) | 1.68, 2.16 |
+| MUX2_X1 | Y | 4 (1.68) | 4.08 |
+| EBUFN_X2 | EN_N | 4 (1.68) | 1.20 |
+| EBUFN_X2 | Z | 4 (1.68) | 1.68 |
+| EBUFN_X2 | A | 4 (1.68) | 3.60, 4.08 |
+
+INV_X1 uses a 0.74 um NMOS and a 1.12 um PMOS with 0.13 um gates.
+
+MUX2_X1 is a select inverter, an AOI-style mux onto the inner node n_yb (the inverse of Y) and an output inverter, as in the kit's mux2_1. All NMOS are 0.74 um and all PMOS 1.12 um wide, each on one diffusion strip of six gates. The two data gates change places between the strips, so the NMOS data gates stand 0.31 um left of the PMOS data gates. The D0 gate jogs across in poly on the lower gap row (Metal1 track 3), and D1 joins its two halves in Metal1 over that jog. The gap between the strips is 0.86 um and holds two rows of gate contacts, on tracks 3 and 4, staggered so that no column holds two. Sb runs over the PMOS strip on track 5, and n_yb on track 2 over the NMOS strip and on track 6 over the PMOS strip, so the source contacts under those wires sit only below them on the NMOS side and above them on the PMOS side.
+
+EBUFN_X2 has an enable inverter, a data inverter and an output stage of two stacked fingers with Z between them. The stage's PMOS gates take EN_N from a poly bar over the PMOS strip, which also joins the enable inverter's gate, and its NMOS gates take en from a poly bar under the NMOS strip, contacted below the enable inverter's drain. Both bars must clear the end caps of the data gates, so the PMOS strip is 0.91 um and the NMOS strip 0.63 um, against the kit's 1.12 and 0.74 um a finger. The 0.62 um gap holds one row of gate contacts, between Metal1 tracks 3 and 4. The data inverter stands on its own diffusion at the right.
+
+The fault `tests/faults/mux2_select_d1_swap.patch` swaps S and D1 in the MUX2_X1 generator and in its CDL alike, so LVS still passes while the cell computes the wrong function. Check faults of `signoff run` passes only when check logic then fails on MUX2_X1.
+
+Each generator gives its device sizes in a table with a reason for every width, and the CDL in `cells/` states the same sizes on its own, so that LVS compares two sources.
+
+### Sizing at the slow corner
+
+The thin-oxide devices are slower at -40 C than at 125 C for slow inputs at 1.08 V, so the cells are sized against the slower of the two. `make sizing` (part of `make test`) simulates INV_X1, MUX2_X1 and EBUFN_X2 from their extracted netlists, beside the kit's inv_1, mux2_1 and ebufn_2, at mos_ss and 1.08 V, with 100 ps and 500 ps input ramps and 5 fF. It also checks its own kit-cell delays at 125 C and 100 ps against the kit's slow Liberty file, within a factor of 1.35 (0.935 to 1.117 in the run below). In every arc of every cell -40 C was the slower end. The slowest arcs at 500 ps and -40 C were these (delays in ps, from the run of `make sizing` on this commit):
+
+| cell | slowest arc | ours | kit cell |
+|---|---|---|---|
+| INV_X1 | A to Y falling | 228.8 | 228.1 |
+| MUX2_X1 | S to Y falling, D0 = 1, D1 = 0 | 413.1 | 464.6 |
+| EBUFN_X2 | A to Z rising, EN_N = 0 | 316.1 | 329.2 |
+
+Only 5 fF was simulated, where EBUFN_X2's narrower stage is as fast as the kit's. Its stage is about 80 % as wide as the kit's, so expect its delay to grow faster with load. The enable and disable arcs are not part of this study.
 
 ## Views
 
@@ -91,7 +127,7 @@ The build and the tests need these tools on `PATH`. `.ci/run` installs the Pytho
 
 | path | holds |
 |---|---|
-| `kadensemux/` | rule table, row template reader, device PCells, cell generators, LEF and Verilog writers, XOR study and rule comparison |
+| `kadensemux/` | rule table, row template reader, device PCells, cell generators, LEF and Verilog writers, XOR study, rule comparison and sizing study |
 | `tech/` | row template, and the layout rules' values for the rule comparison |
 | `cells/` | CDL schematics |
 | `lef/`, `verilog/` | committed views |
