@@ -79,7 +79,7 @@ INV_X1 uses a 0.74 um NMOS and a 1.12 um PMOS with 0.13 um gates.
 
 MUX2_X1 is a select inverter, an AOI-style mux onto the inner node n_yb (the inverse of Y) and an output inverter, as in the kit's mux2_1. All NMOS are 0.74 um and all PMOS 1.12 um wide, each on one diffusion strip of six gates. The two data gates change places between the strips, so the NMOS data gates stand 0.31 um left of the PMOS data gates. The D0 gate jogs across in poly on the lower gap row (Metal1 track 3), and D1 joins its two halves in Metal1 over that jog. The gap between the strips is 0.86 um and holds two rows of gate contacts, on tracks 3 and 4, staggered so that no column holds two. Sb runs over the PMOS strip on track 5, and n_yb on track 2 over the NMOS strip and on track 6 over the PMOS strip, so the source contacts under those wires sit only below them on the NMOS side and above them on the PMOS side.
 
-EBUFN_X2 has an enable inverter, a data inverter and an output stage of two stacked fingers with Z between them. The stage's PMOS gates take EN_N from a poly bar over the PMOS strip, which also joins the enable inverter's gate, and its NMOS gates take en from a poly bar under the NMOS strip, contacted below the enable inverter's drain. Both bars must clear the end caps of the data gates, so the PMOS strip is 0.91 um and the NMOS strip 0.63 um, against the kit's 1.12 and 0.74 um a finger. The 0.62 um gap holds one row of gate contacts, between Metal1 tracks 3 and 4. The data inverter stands on its own diffusion at the right.
+EBUFN_X2 has an enable inverter, a data inverter and an output stage of two stacked fingers with Z between them. The stage's PMOS gates take EN_N from a poly bar over the PMOS strip, which also joins the enable inverter's gate, and its NMOS gates take en from a poly bar under the NMOS strip, which is contacted beside the enable inverter's drain. Both bars must clear the end caps of the data gates, so the PMOS strip is 0.91 um and the NMOS strip 0.63 um, against the kit's 1.12 and 0.74 um a finger. The 0.62 um gap holds one row of gate contacts, between Metal1 tracks 3 and 4. The data inverter stands on its own diffusion at the right.
 
 The fault `tests/faults/mux2_select_d1_swap.patch` swaps S and D1 in the MUX2_X1 generator and in its CDL alike, so LVS still passes while the cell computes the wrong function. Check faults of `signoff run` passes only when check logic then fails on MUX2_X1.
 
