@@ -141,12 +141,15 @@ class Stack:
         if not self.contacts[0] or not self.contacts[-1]:
             raise PCellError("both ends of a stack need contacts")
         self.spaces = dict(self.spaces or {})
+        self.windows = dict(self.windows or {})
+        for index in [*self.spaces, *self.windows]:
+            if not 0 <= index < len(self.contacts):
+                raise PCellError(f"column {index} is no column of a stack of {len(self.gates)} gates")
         for index, space in self.spaces.items():
             if self.contacts[index]:
                 raise PCellError(f"column {index} has contacts, so it takes no space of its own")
             if space < rules.Gat_b - 1e-9:
                 raise PCellError(f"column {index} of {space} um is under Gat.b {rules.Gat_b} um")
-        self.windows = dict(self.windows or {})
         for index, (low, high) in self.windows.items():
             if not self.contacts[index]:
                 raise PCellError(f"column {index} has no contacts to place in a window")

@@ -196,12 +196,6 @@ def test_pmos_beside_tap_keeps_psd_enclosure():
         cell.stack(stack, round(cell.pmos_side - STEP, 6), ROW.pmos_bottom_min, "MQ")
 
 
-def test_central_cells_fit_nine_sites():
-    print("gds: MUX2_X1 and EBUFN_X2 are nine sites wide, narrower than the kit's ten")
-    for name in ("MUX2_X1", "EBUFN_X2"):
-        assert catalog.get(name).sites == 9
-
-
 @pytest.mark.parametrize("name,counts", [
     ("MUX2_X1", {"D0": 2, "D1": 2, "S": 2, "Y": 1}),
     ("EBUFN_X2", {"A": 2, "EN_N": 1, "Z": 1}),

@@ -127,6 +127,7 @@ def test_uncontacted_column_takes_its_space():
 @pytest.mark.parametrize("spaces,message", [
     ({1: rules.Gat_b - rules.GRID}, "under Gat.b"),
     ({0: 0.30}, "column 0 has contacts"),
+    ({3: 0.30}, "column 3 is no column"),
 ])
 def test_bad_space_fails(spaces, message):
     print(f"pcells: a column space of {spaces} must fail")

@@ -1,8 +1,10 @@
 # Tri-state buffer family
 
+import math
+
 from kadensemux import catalog, rules
 from kadensemux.cells.row import LayoutError, RowCell, strip_width
-from kadensemux.pcells import Stack, stack_geometry
+from kadensemux.pcells import Stack
 
 # Device sizes in um, with the reason for each width. The EN_N bar over the
 # PMOS strip and the en contact under the NMOS strip set the strips, so the
@@ -56,15 +58,18 @@ def build(layout, name, template=None):
     if en_y - half < t.vss_y + t.rail_width / 2 + rules.M1_b - 1e-6:
         raise LayoutError(f"{name}: the en contact meets the VSS rail")
 
+    # VDD contacts start M1.b above the Metal1 of a Via1 landing on the pin row, on the grid
+    clear = pin_row + rules.V1_a / 2 + rules.V1_c1 + rules.M1_b - p_bottom
+    vdd_window = (math.ceil(clear / rules.GRID - 1e-6) * rules.GRID, width_p - rules.Cnt_c)
+
     # output strip: enable inverter, two fingers of the stacked stage, moved right
     # until the en pad left of the enable gate keeps the GatPoly keep-out
     gate_offset = rules.Cnt_c + rules.Cnt_a + rules.Cnt_f
     x0 = max(cell.pmos_side, t.side_gatpoly + pad + space - gate_offset)
-    window_p = {index: (rules.Cnt_c + 0.07, width_p - rules.Cnt_c) for index in (1, 5)}
     stage_n = Stack("nmos", width_n, [length] * 5, contacts=[True, True, False, True, False, True],
                     spaces={4: pad + space - length})
     stage_p = Stack("pmos", width_p, [length] * 5, contacts=[True, True, False, True, False, True],
-                    spaces={4: pad + space - length}, windows=window_p)
+                    spaces={4: pad + space - length}, windows={1: vdd_window, 5: vdd_window})
     full_top = p_top + rules.Gat_c
     full_bottom = n_bottom - rules.Gat_c
     n_geometry = cell.stack(stage_n, x0, n_bottom, "MN",
@@ -79,7 +84,7 @@ def build(layout, name, template=None):
     # data inverter strip after an Act.b break
     x1 = n_geometry.diffusion[2] + rules.Act_b
     data_n = Stack("nmos", width_n, [length])
-    data_p = Stack("pmos", width_p, [length], windows={1: (rules.Cnt_c + 0.07, width_p - rules.Cnt_c)})
+    data_p = Stack("pmos", width_p, [length], windows={1: vdd_window})
     data_n_geometry = cell.stack(data_n, x1, n_bottom, "MN_A", poly_above=[full_top])
     data_p_geometry = cell.stack(data_p, x1, p_bottom, "MP_A", poly_below=[full_bottom])
     data_gate = data_n_geometry.gates[0]

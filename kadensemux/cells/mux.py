@@ -2,7 +2,7 @@
 
 from kadensemux import catalog, rules
 from kadensemux.cells.row import LayoutError, RowCell, strip_width
-from kadensemux.pcells import Stack, stack_geometry
+from kadensemux.pcells import Stack
 
 EPSILON = 1e-6
 
@@ -49,14 +49,13 @@ def build(layout, name, template=None):
     band_low = (row_low - half - rules.Cnt_d, row_low + half + rules.Cnt_d)
     band_high = (row_high - half - rules.Cnt_d, row_high + half + rules.Cnt_d)
 
-    # spacings of the D0 and D1 crossing, with the P stack 0.31 right of the N stack
-    column = 2 * rules.Cnt_f + rules.Cnt_a
+    # spacings of the D0 and D1 crossing, the PMOS data gates one gate and Gat.b right of the NMOS ones
     q1 = pad + space - length
     p1 = q1 + length + space
     p2 = 2 * pad + space - 2 * length
     q2 = p2 + length + space
 
-    # gates: select inverter, S, the crossing pair, Sb, n6
+    # gates: select inverter, S, the crossing pair, Sb, n_yb
     x0 = cell.pmos_side
     nmos = Stack("nmos", width_n, [length] * 6, contacts=[True, True, False, True, False, True, True],
                  spaces={2: q1, 4: q2},
@@ -68,17 +67,14 @@ def build(layout, name, template=None):
                           5: (lane_p + wire + spacing - p_bottom, width_p - rules.Cnt_c)})
     full_top = p_top + rules.Gat_c
     full_bottom = n_bottom - rules.Gat_c
-    n_geometry, _ = stack_geometry(nmos, x0, n_bottom)
-    p_geometry, _ = stack_geometry(pmos, x0, p_bottom)
-    for index in (0, 1, 4, 5):
-        if abs(n_geometry.gates[index][0] - p_geometry.gates[index][0]) > EPSILON:
-            raise LayoutError(f"{name}: full gate {index} is not aligned between the stacks")
-    cell.stack(nmos, x0, n_bottom, "MN",
-               poly_above=[full_top, full_top, band_low[1], band_low[1], full_top, full_top])
-    cell.stack(pmos, x0, p_bottom, "MP",
-               poly_below=[full_bottom, full_bottom, band_low[0], band_low[0], full_bottom, full_bottom])
-    select_inv, select, d1_n, d0_n, select_bar, n6_gate = n_geometry.gates
+    n_geometry = cell.stack(nmos, x0, n_bottom, "MN",
+                            poly_above=[full_top, full_top, band_low[1], band_low[1], full_top, full_top])
+    p_geometry = cell.stack(pmos, x0, p_bottom, "MP",
+                            poly_below=[full_bottom, full_bottom, band_low[0], band_low[0], full_bottom, full_bottom])
+    select_inv, select, d1_n, d0_n, select_bar, inverse_gate = n_geometry.gates
     _, _, d0_p, d1_p, _, _ = p_geometry.gates
+    if [n_geometry.gates[index] for index in (0, 1, 4, 5)] != [p_geometry.gates[index] for index in (0, 1, 4, 5)]:
+        raise LayoutError(f"{name}: the full gates are not aligned between the stacks")
 
     # S: both S gates joined by a pad on the upper row, over the VDD column
     cell.poly(select_inv[0], band_high[0], select[1], band_high[1])
@@ -100,13 +96,13 @@ def build(layout, name, template=None):
     d0_x = d0_p[0] + pad / 2
     cell.poly_contact("D0", d0_x, row_high)
 
-    # Sb and n6 gate pads on the upper row, left of their gates
+    # Sb and n_yb gate pads on the upper row, left of their gates
     sb_x = select_bar[1] - pad / 2
     cell.poly(select_bar[1] - pad, band_high[0], select_bar[1], band_high[1])
     cell.poly_contact("n_sb", sb_x, row_high, endcaps="y")
-    n6_x = n6_gate[1] - pad / 2
-    cell.poly(n6_gate[1] - pad, band_high[0], n6_gate[1], band_high[1])
-    cell.poly_contact("n_yb", n6_x, row_high, endcaps="y")
+    inverse_x = inverse_gate[1] - pad / 2
+    cell.poly(inverse_gate[1] - pad, band_high[0], inverse_gate[1], band_high[1])
+    cell.poly_contact("n_yb", inverse_x, row_high, endcaps="y")
 
     # rails: select and output sources, the mux sources under and over the lanes
     for index in (1, 5):
@@ -114,20 +110,20 @@ def build(layout, name, template=None):
         cell.column("VDD", p_geometry, index, high=t.vdd_y)
 
     # Sb: inverter drains joined through the gap, then along the Sb lane to its gate
-    left, right = cell.column("n_sb", n_geometry, 0, endcaps="y")
+    left, _ = cell.column("n_sb", n_geometry, 0, endcaps="y")
     cell.column("n_sb", p_geometry, 0, endcaps="y", low=n_geometry.contacts[0][0])
     cell.wire("n_sb", left, lane_sb - wire, sb_x + half, lane_sb + wire)
     cell.wire("n_sb", sb_x - half, row_high - half - rules.M1_c1, sb_x + half, lane_sb + wire)
 
-    # n6: N drain along the N lane, P drain along the P lane, joined by a bar on the n6 gate contact
+    # n_yb: N drain along the N lane, P drain along the P lane, joined by a bar on its gate contact
     left, _ = cell.column("n_yb", n_geometry, 3)
-    cell.wire("n_yb", left, lane_n - wire, n6_x + half, lane_n + wire)
+    cell.wire("n_yb", left, lane_n - wire, inverse_x + half, lane_n + wire)
     left, _ = cell.column("n_yb", p_geometry, 3)
-    cell.wire("n_yb", left, lane_p - wire, n6_x + half, lane_p + wire)
-    cell.wire("n_yb", n6_x - half, lane_n - wire, n6_x + half, lane_p + wire)
+    cell.wire("n_yb", left, lane_p - wire, inverse_x + half, lane_p + wire)
+    cell.wire("n_yb", inverse_x - half, lane_n - wire, inverse_x + half, lane_p + wire)
 
     # Y: output drains joined through the gap
-    y_left, y_right = cell.column("Y", n_geometry, 6, endcaps="y")
+    y_left, _ = cell.column("Y", n_geometry, 6, endcaps="y")
     cell.column("Y", p_geometry, 6, endcaps="y", low=n_geometry.contacts[6][0])
 
     # pins: S and D0 on the upper row, D1 on the lower, Y on the last Metal2 track
