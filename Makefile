@@ -52,8 +52,8 @@ views: lef verilog
 	cp $(VERILOG) verilog/
 
 # simulated cases of the second plan review, on the kit's cells
-review:
-	python3 benches/review/run_cases.py
+review: $(VENV)/.done
+	$(PY) benches/review/run_cases.py
 
 # XOR study of the device PCells and the rule comparison with ihp-gdsfactory
 xor: $(VENV)/.done $(GF_VENV)/.done

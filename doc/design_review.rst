@@ -1,35 +1,294 @@
 Design review
 =============
 
-The review table follows each finding against the kadensemux plan from the
-failing case to the change it made in the plan and to the test or run that
-covers it. The first review read the plan before any design work and found
-DR-1 to DR-11. The second review read the plan and the specification and
-raised four cases, SR-1 to SR-4, which were then simulated on the kit's own
-cells where a circuit was involved. A third review read the plan as changed
-by the second and found DR-12 to DR-16. When you change a part of the plan,
-find its rows here first, because the covering test is what keeps the
-finding closed.
+kadensemux is signed off from -40 C to 125 C on a 3.36 um row of its own. Its
+cells are drawn from a rule table, characterised by the project's own
+ngspice runs, routed in a block of the project's own, and judged by
+``signoff``, with a few checks that ``signoff`` leaves to the project. Each
+finding below was raised against the plan by a reviewer, worked as a failing
+case, and turned into a rule of the plan. The table gives that rule and what
+keeps it in force: a test or run of the project, or the key under which it
+waits in ``signoff/pending`` for its part. When you change a part of the
+design, find its rows here first, because the covering test is what keeps the
+finding closed. A row leaves the pending list only when its test exists and
+passes.
 
-Most covering tests belong to parts that are not built yet. Today INV_X1,
-MUX2_X1, EBUFN_X2, TAP and FILL1 go through sign-off, and the XOR study of
-the device PCells and the sizing study of the logic cells run in CI. A row whose test is
-not built says so and names the key under which it stands in
-``signoff/pending``. The row leaves the pending list only when its test exists
-and passes.
+Today INV_X1, MUX2_X1, EBUFN_X2, TAP and FILL1 go through sign-off, and the
+XOR study of the device PCells, the rule comparison and the sizing study run
+in CI. Most covering tests belong to parts that are not built yet.
 
-Findings of the first review
-----------------------------
+Findings and their cover
+------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 9 30 25
+   :widths: 7 45 48
+
+   * - Id
+     - Rule in the plan
+     - Covered by
+   * - DR-1
+     - The project's tri-state check measures Z capacitance again with the
+       driver off by AC runs, and takes the supply leakage with Z floating
+       from the off-state bench (DR-13). Each must agree with every Liberty
+       file within a factor of 1.35. The fault that measures Z with the
+       driver on is caught by that check.
+     - Not built. The check stands under ``plan:check:tristate``, the fault
+       under ``plan:fault:tristate_cap_driver_on``.
+   * - DR-2
+     - A slow -40 C Liberty file of the project's own is binding in
+       ``make temp-all``. The block is timed there, cells are sized against
+       the slower of the two slow corners, and the datasheets name that
+       corner for each arc.
+     - ``make sizing`` simulates INV_X1, MUX2_X1 and EBUFN_X2 from their
+       extracted netlists beside the kit's cells at the ``ss_cold`` and
+       ``ss`` rows of the corner table, and -40 C is the slower end of every
+       arc it takes. The Liberty corner stands under
+       ``plan:corner:ss_cold``, the block timing at slow -40 C under
+       ``plan:block:mux_bus``.
+   * - DR-3
+     - The mislabel fault moves every slow-corner run (timing, leakage and
+       energy) to 27 C, and the leakage items of check arcs catch it.
+     - Not built. The fault stands under
+       ``plan:fault:liberty_27c_labelled_125c``.
+   * - DR-4
+     - The XOR study compares the union of both cells' layers. Both cells
+       must draw the device's required layers, so an empty kit cell, a cell
+       without Cont or another required layer, and anything KLayout prints
+       while a set is drawn are errors of that set. ``make xor`` fails on any
+       miss that is not on the committed list of known misses.
+     - ``make xor`` on the 91 sets of ``tests/cases/xor_sweep.toml``, and
+       ``tests/test_xor.py``: the hand-drawn pair with a one-step offset, an
+       empty kit cell, a transistor without Cont on either side, a pair that
+       both lack Metal1 (which a plain union XOR would call a match), a
+       garbled kit parameter in a real KLayout session, and a stand-in
+       KLayout for the harness errors. The contact-row fault is a
+       ``[[fault]]`` entry. The known misses are listed under "XOR study"
+       below.
+   * - DR-5
+     - The disable delay runs from EN_N at 50 % to the moment the driver's
+       current, taken through a 0 V source in series with Z, falls to 10 %
+       of its settled value, with 10 kohm to the opposite rail and the
+       table's load on Z (the rule of DR-15).
+     - Not built. The disable-delay comparison stands under
+       ``plan:check:disable_delay``.
+   * - DR-6
+     - ``make temp-all`` runs a binding configuration with ff and slow at
+       -40 C and ff at 125 C (SR-3), and a separate 150 C configuration that
+       is reported only.
+     - Not built. The corner stands under ``plan:corner:ff``.
+   * - DR-7
+     - The project's own Yosys script without ABC (``tribuf``,
+       ``muxcover -mux4``, a techmap onto the cells and ``hilomap``) hands its
+       netlist to ORFS through ``SYNTH_NETLIST_FILES``. The bus enables are
+       block ports.
+     - Not built. Check routed on the block stands under
+       ``plan:block:mux_bus``.
+   * - DR-8
+     - Row cells draw no nBuLay. The TAP draws plain tie diffusion, with the
+       ntap between y = 1.80 and 3.02 um and 0.24 um in from both side edges,
+       and the ptap under its own pSD, which stays 0.155 um in from the side
+       edges and at or below y = 1.25 um.
+     - Checks drc and abutment of ``signoff run signoff/kadensemux.toml``
+       pass with the TAP beside INV_X1, MUX2_X1, EBUFN_X2, FILL1 and itself
+       in every flip, as ``.ci/run`` runs them. Two more rules came out of
+       drawing the TAP. A TAP whose ptap pSD reaches the bottom edge fails
+       abutment on pSD.a ("Min. pSD width = 0.31"), because two TAPs in
+       neighbouring rows one site apart join their pSD in a 0.17 um neck
+       (``signoff run --only abutment`` on a copy drawn so). The pSD
+       therefore stops half of pSD.b (0.155 um) above the bottom edge. The
+       TAP also draws no pSD over its NWell, so a PMOS beside it needs pSD.c
+       (0.18 um) from its own cell's edge, more than the 0.105 um Activ
+       keep-out, and the row frame places PMOS stacks at pSD.c.
+   * - DR-9
+     - The platform passes ``-distance 19.20 -endcap_master TAP``, and the
+       TAP LEF has ``SYMMETRY X Y``.
+     - Partly built. The TAP LEF came with the first cells. Check routed,
+       whose kit deck runs LU.a, LU.b and NW.c, needs the block and stands
+       under ``plan:block:mux_bus``.
+   * - DR-10
+     - ``make`` rebuilds the datasheets and ``[[rebuilt]]`` lists them.
+       ``make temp-all`` compares the other corners in its own
+       ``[[rebuilt]]`` entries, and the README says that CI does not rebuild
+       them.
+     - Not built. The corner files stand under
+       ``plan:rebuilt:temp_corners``, the datasheets under
+       ``plan:rebuilt:datasheets``.
+   * - DR-11
+     - Every fault build re-makes one cell at one corner (for example
+       ``make lib CELLS=EBUFN_X2 CORNERS=ss``), and measured stage times
+       replace the estimates.
+     - Not built. The fault builds of today are a GDS build and
+       ``make xor``, and CI prints their stage times inside ``make test``.
+       The budget with Liberty faults stands under ``plan:budget:ci``.
+   * - SR-1
+     - After its binding ``signoff run``, ``make temp-all`` writes a stamp
+       with the verdict and a digest of everything the verdict rests on. A
+       release is cut only from a commit whose stamp matches and records
+       SIGNOFF PASS (with the change of DR-14).
+     - Not built. The stamp stands under ``plan:release:temp_all``.
+   * - SR-2
+     - Every side state of an arc is screened at the four corner points of
+       the grid, and the states that are slowest or fastest at one of them
+       are simulated over the whole grid (DR-12). The unconditional table
+       takes the slowest at each grid point, and the slowest and fastest
+       states are also written as their own ``when`` arcs.
+     - Not built. The characteriser stands under ``plan:arcs:side_states``.
+   * - SR-3
+     - ``make temp-all`` has a binding corner ``ff_hot`` (fast process,
+       1.32 V, 125 C), which carries the Liberty leakage states and the
+       tri-state off-state table.
+     - The row ``ff_hot`` is in the corner table. Its Liberty file stands
+       under ``plan:corner:ff_hot``.
+   * - SR-4
+     - The disable delay ends on the driver's current, never on a threshold
+       of Z's voltage (DR-15). The enable arc starts with Z at the opposite
+       rail, set by ``.ic``, and no pull.
+     - Not built. It stands under ``plan:check:disable_delay``.
+   * - DR-12
+     - Every side state is screened at the four corner points of the grid,
+       and only the slowest and fastest are simulated over the whole grid.
+     - Not built. The screen stands under ``plan:arcs:side_states``, the
+       cost measurement under ``plan:make:bench-char``.
+   * - DR-13
+     - The off-state bench prints the supply leakage with Z floating for
+       each level of A, and only that figure is compared with Liberty. The
+       currents into a held Z are reported in the off-state table.
+     - Not built. It stands under ``plan:check:tristate``.
+   * - DR-14
+     - A stale stamp stands in ``signoff/pending`` and fails nothing. A test
+       fails only when that row and the stamp disagree. The digest covers the
+       generators, PCells, rules, template, CDL, characteriser, the committed
+       temperature-corner Liberty, ``block/``, ``platform/``,
+       ``signoff/*.toml`` and the versions of the kit and the tools.
+     - Not built. The stamp and its test stand under
+       ``plan:release:temp_all``.
+   * - DR-15
+     - The disable delay ends when the driver's current through a 0 V source
+       at Z falls to 10 % of its settled value. The enable arc starts with Z
+       at the opposite rail by ``.ic`` and no pull.
+     - Not built. The second disable run and its test with a weak driver
+       stand under ``plan:check:disable_delay``.
+   * - DR-16
+     - Typical 1.20 V at 150 C joins the off-state list.
+     - The row ``tt150`` is in the corner table. The off-state bench stands
+       under ``plan:bench:tristate_offstate``, the check under
+       ``plan:check:tristate``.
+   * - DR-17
+     - EBUFN_X2's stage fingers take the kit's widths (1.12 um PMOS and
+       0.74 um NMOS) on at most 10 sites. The sizing study runs 5, 20, 50
+       and 100 fF, and a delay or transition more than 3 % above the kit
+       cell's at 50 or 100 fF stands in ``signoff/pending`` until the cell
+       is redrawn.
+     - Not built. The drive of today's EBUFN_X2 stands under
+       ``plan:drive:EBUFN_X2``, the study at bus loads under
+       ``plan:sizing:bus_loads``.
+   * - DR-18
+     - Z's capacitance is taken by AC runs at five biases from 0 V to VDD
+       for each level of A and averaged by the trapezoid rule, the same
+       quantity as the characteriser's charge over the swing.
+     - Not built. It stands under ``plan:check:tristate``.
+   * - DR-19
+     - The bus keeper is sized against the weakest enabled driver at the
+       slow corner at -40, 125 and 150 C, and the bus test runs again with
+       it.
+     - Not built. The keeper stands under ``plan:cell:BUSKEEP_X1``, the bus
+       test under ``plan:bench:bus8``.
+   * - DR-20
+     - Each check of the project has a test that fails when the check is
+       deleted or weakened.
+     - The sizing study: ``test_verdict_reaches_the_exit_status``,
+       ``test_liberty_extrapolates_past_the_index``, ``test_rail_limit``,
+       ``test_run_job_checks_rails``, ``test_liberty_corner``,
+       ``test_wrong_liberty_corner_fails_the_study``,
+       ``test_slowest_line_takes_the_largest`` and
+       ``test_slowest_line_in_both_orders`` in ``tests/test_sizing.py``, and
+       ``test_word_failed_alone_fails`` in ``tests/test_spice.py``. The XOR
+       harness: ``test_line_outside_sets_fails_the_session``,
+       ``test_klayout_status_fails_a_clean_session``,
+       ``test_result_without_exactly_the_sets_fails`` and
+       ``test_pair_without_metal1_is_an_error`` in ``tests/test_xor.py``.
+       The rule comparison: ``test_our_layer_differs_from_document``,
+       ``test_wrong_kind_literal_fails``,
+       ``test_unstated_entry_with_value_fails`` and
+       ``test_garbled_gds_fails`` in ``tests/test_rulecompare.py``. Each of
+       these failed when its check was deleted in a scratch copy.
+   * - DR-21
+     - One ngspice module and one corner table in the package, read by the
+       sizing study, the review benches and later the characteriser and
+       ``make temp-all``. The catalogue is the one cell list, and the known
+       XOR misses stand only in ``signoff/pending`` and the sweep file.
+     - ``kadensemux/spice.py`` with ``tests/test_spice.py``,
+       ``kadensemux/corners.py`` with ``tests/test_corners.py`` (its CI rows
+       against the corners of the locked limits, and cases where they
+       differ), ``tests/test_catalog.py`` (the catalogue against
+       ``signoff/kadensemux.toml``, the generators and the ``plan:cell``
+       rows), ``test_pairs_follow_the_catalogue`` in
+       ``tests/test_sizing.py``, and ``test_committed_misses_match_pending``
+       in ``tests/test_xor.py``.
+   * - DR-22
+     - A ``PRE_FLOORPLAN_TCL`` hook sets ``dont_touch`` on every net with more
+       than one driver, and the gate-level simulation runs on the final
+       routed netlist (``6_final.v``) with every single-driver enable.
+     - Not built. It stands under ``plan:block:mux_bus`` and
+       ``plan:block:gatesim``.
+
+XOR study
+---------
+
+``make xor`` draws the kit's SG13_dev PCells and ours in one KLayout session
+per device and compares them on the union of both cells' layers, labels
+included. Both cells must draw the device's required layers (Cont, Activ,
+GatPoly and Metal1 for nmos, with pSD and NWell added for pmos, and Cont,
+Activ, Metal1 and NWell or pSD for the ties). ``make xor`` reports 75 of the
+91 sets as matches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 62 16
+
+   * - Sets or fault
+     - Result
+     - Finding
+   * - The 16 known misses
+     - The kit's nmos and pmos draw no Cont on fingers under 0.30 um that are
+       no multiple of 10 nm (0.155, 0.175, 0.215, 0.225 and 0.295 um), so each
+       of these sets is an error and never a match. Our PCells contact such
+       fingers. The sets are the ``kadensemux-xor:`` rows of
+       ``signoff/pending`` and the ``[[miss]]`` entries of
+       ``tests/cases/xor_sweep.toml``, and ``make xor`` stops when the two
+       lists differ.
+     - DR-4
+   * - ``nmos_contact_row_shift.patch``
+     - The patch moves the nmos PCell's contacts up by one 5 nm grid step.
+       Each moved contact differs from the kit's by two slivers of
+       0.16 x 0.005 um (0.0016 um2), so ``make xor`` fails on the documented
+       example, whose four fingers have five contacts, with
+       ``Cont 0.008000 um2``. Check faults of ``signoff run`` runs it and
+       looks for that line. In a run of the study on a patched copy, every
+       other nmos set that matches also failed, each with 0.0016 um2 for
+       every contact (0.0032 to 0.0448 um2), so the run gave 32 new misses.
+     - DR-4
+
+History of the reviews
+----------------------
+
+First review
+~~~~~~~~~~~~
+
+Three reviewers read the plan before any design work, each hunting one kind
+of failure: ordinary operation, limits and mode changes, and budgets. Their
+cases were worked with ngspice on the kit's cells extracted by
+``signoff extract``, with KLayout on the kit's PCells, and with Yosys and
+OpenROAD where stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 75 18
 
    * - Id
      - Failing case
      - Severity
-     - Fix in the plan
-     - Covered by
    * - DR-1
      - ``signoff`` compares capacitance only on inputs and skips leakage states
        in which an output floats. The kit's ebufn_2 Z reads 4.37 fF with the
@@ -37,14 +296,6 @@ Findings of the first review
        ``signoff`` item changes, so a characteriser that measures Z with the
        driver on is never caught.
      - Blocks the release
-     - The project's tri-state check measures Z capacitance again with the
-       driver off by an AC run, and takes the supply leakage with Z floating
-       from the off-state bench (DR-13). Each must agree with every Liberty
-       file within a factor of 1.35. The driver-on fault is caught by that
-       check.
-     - Not built. The check and its tests stand under
-       ``plan:check:tristate``, the fault under
-       ``plan:fault:tristate_cap_driver_on``.
    * - DR-2
      - The thin-oxide devices show temperature inversion at 1.08 V. At the
        slow corner the kit's inv_1 with a 500 ps input and 1 fF takes 168 ps
@@ -52,26 +303,13 @@ Findings of the first review
        at -40 C (200 ps input, 2 fF). Timing at slow 125 C alone misses the
        slowest point of the range.
      - Wrong result
-     - A slow -40 C Liberty file of the project's own, binding in
-       ``make temp-all``. The block is timed there, cells are sized against
-       the slower of the two slow corners, and the datasheets name that
-       corner for each arc.
-     - ``make sizing`` simulates INV_X1, MUX2_X1 and EBUFN_X2 from their
-       extracted netlists beside the kit's cells at mos_ss and 1.08 V, at
-       -40 C and 125 C, and -40 C is the slower end of every arc it takes.
-       The Liberty corner is not built and stands under
-       ``plan:corner:ss_cold``, the block timing at slow -40 C under
-       ``plan:block:mux_bus``.
    * - DR-3
      - A table written at 27 C but labelled 125 C differs from the true one by
        less than 5 % at most points with input slews up to 100 ps (inv_1 at
        18.6 ps and 1 fF gives 24.5 against 24.4 ps). ``signoff`` compares one
-       grid point, so a mislabel of timing alone can pass.
+       grid point, so a mislabel of timing alone can pass. The ebufn_2
+       off-state leakage is 1.4 pA at 27 C against 211 pA at 125 C.
      - Blocks the release
-     - The mislabel fault moves every slow-corner run (timing, leakage and
-       energy) to 27 C. The leakage items of check arcs catch it, because the
-       ebufn_2 off-state leakage is 1.4 pA at 27 C against 211 pA at 125 C.
-     - Not built. The fault stands under ``plan:fault:liberty_27c_labelled_125c``.
    * - DR-4
      - The kit's SG13_dev PCells draw no Cont for nmos w = 0.45 um with ng = 2
        and for several other sets, and return an empty cell with exit status 0
@@ -79,51 +317,23 @@ Findings of the first review
        alone counts these as matches, and a study whose misses never fail
        cannot catch the contact-row fault.
      - Wrong result
-     - The XOR study compares the union of both cells' layers plus a fixed
-       list for each device. An empty kit cell, a transistor without Cont or a
-       traceback in KLayout's log is an error of that set. ``make xor`` fails
-       on any miss that is not on the committed list of known misses.
-     - ``make xor`` on 91 sets of ``tests/cases/xor_sweep.toml``; the tests of
-       ``tests/test_xor.py`` (a hand-drawn pair with a one-step offset, an
-       empty kit cell, a kit transistor without Cont, a garbled kit parameter
-       in a real KLayout session); the contact-row ``[[fault]]``. The 16 sets
-       whose kit cell draws no Cont are known misses, listed below and under
-       ``kadensemux-xor:`` in ``signoff/pending``.
    * - DR-5
      - A disable delay taken at 50 % with a pull to mid-rail measures only the
        leakage offset. The kit's ebufn_2 with 10 kohm to VDD/2 and 10 fF
        crosses 50 % after 1.13 to 1.29 ns, while Z leaves its rail by 10 % of
        VDD within 29 to 62 ps.
      - Wrong result
-     - The disable delay runs from EN_N at 50 % to the moment the driver's
-       current, taken through a 0 V source in series with Z, falls to 10 % of
-       its settled value, with 10 kohm to the opposite rail and the table's
-       load on Z. The characteriser and the second run use the same
-       definition. This is the rule of DR-15, which replaced a threshold on
-       Z's voltage.
-     - Not built. The disable-delay comparison stands under
-       ``plan:check:disable_delay``.
    * - DR-6
      - The fast corner was only reported. A characteriser that drops the
        temperature at ff writes an inv_1 leakage of 0.212 nA instead of
        0.057 nA, and the library ships.
      - Wrong result
-     - ``make temp-all`` runs a binding configuration with ff at -40 C and
-       slow at -40 C, and a separate 150 C configuration that is reported
-       only. SR-3 adds ff at 125 C.
-     - Not built. The corner stands under ``plan:corner:ff``.
    * - DR-7
      - The library has no two-input gate, so yosys-abc stops with an
        assertion (or "Could not match both phases of AIG node") on the 8:1
        mux. ORFS's synthesis never runs ``tribuf``, so four drivers on one bus
        stop Yosys.
      - Blocks the release
-     - The project's own Yosys script without ABC (``tribuf``,
-       ``muxcover -mux4``, a techmap onto the cells and ``hilomap``) hands its
-       netlist to ORFS through ``SYNTH_NETLIST_FILES``. The bus enables are
-       block ports.
-     - Not built. Check routed on the block stands under
-       ``plan:block:mux_bus``.
    * - DR-8
      - A TAP drawn with the kit-style ntap1 carries nBuLay 0.24 um around the
        tie. It lies 0.31 um from a neighbour's NMOS active against NBL.e's
@@ -132,23 +342,6 @@ Findings of the first review
        0.21 um. Every drc item places the TAP beside the cell, so every item
        fails.
      - Blocks the release
-     - Row cells draw no nBuLay. The TAP draws plain tie diffusion, with the
-       ntap between y = 1.80 and 3.02 um and 0.24 um in from both side edges,
-       and the ptap under its own pSD, which stays 0.155 um in from the side
-       edges and at or below y = 1.25 um.
-     - Built with the first cells. Checks drc and abutment of
-       ``signoff run signoff/kadensemux.toml`` pass with the TAP beside
-       INV_X1, FILL1 and itself in every flip, as ``.ci/run`` runs them.
-       Two more rules came out of drawing it. A TAP whose ptap pSD reaches
-       the bottom edge fails abutment on pSD.a ("Min. pSD width = 0.31"),
-       because two TAPs in neighbouring rows one site apart join their pSD
-       in a 0.17 um neck. ``signoff run --only abutment`` on a copy drawn so
-       reported that rule. The pSD therefore stops half of pSD.b (0.155 um)
-       above the bottom edge, so the two regions stay pSD.b apart. The TAP
-       also draws no pSD over its NWell, so a PMOS beside it needs pSD.c
-       (0.18 um) from its own cell's edge, more than the 0.105 um Activ
-       keep-out. An INV_X1 drawn at the keep-out failed drc and abutment on
-       pSD.c, and the row frame now places PMOS stacks at pSD.c.
    * - DR-9
      - OpenROAD's ``tapcell -distance D`` places taps every 2D within a row
        and none at a row end without an endcap master. With D = 38.40 a block
@@ -156,50 +349,35 @@ Findings of the first review
        that ends in a logic cell leaves PMOS active 0.105 um from the NWell
        end against NW.c's 0.31 um.
      - Blocks the release
-     - The platform passes ``-distance 19.20 -endcap_master TAP``, and the
-       TAP LEF has ``SYMMETRY X Y``.
-     - Partly built. The TAP LEF comes with the first cells. Check routed,
-       whose kit deck runs LU.a, LU.b and NW.c, needs the block and stands
-       under ``plan:block:mux_bus``.
    * - DR-10
      - The committed ff and 150 C Liberty files and the datasheets are never
        rebuilt in CI, and a ``[[rebuilt]]`` entry of ``lib/*.lib`` against
        ``build/lib/*.lib`` fails on five committed against two built files.
      - Wrong result
-     - ``make`` rebuilds the datasheets and ``[[rebuilt]]`` lists them.
-       ``make temp-all`` compares the other corners in its own ``[[rebuilt]]``
-       entries, and users are told that CI does not rebuild them. SR-1 ties
-       those files to the release.
-     - Not built. The corner files stand under
-       ``plan:rebuilt:temp_corners``, the datasheets under
-       ``plan:rebuilt:datasheets``.
    * - DR-11
      - The CI budget left out the fault builds. Characterising tt and ss takes
        about 17 CPU-minutes, and a Liberty fault rebuilt with a whole
        ``make lib`` adds 9 to 27 minutes, which passes the 60-minute limit on
        2 cores.
      - Costly
-     - Every fault build re-makes one cell at one corner (for example
-       ``make lib CELLS=EBUFN_X2 CORNERS=ss``), and measured stage times
-       replace the estimates.
-     - Not built. No fault build exists yet, so CI's printed stage times
-       leave them out. The budget stands under ``plan:budget:ci``.
 
-Cases of the second review
---------------------------
+Second review
+~~~~~~~~~~~~~
 
-The three circuit cases were simulated with ngspice 45 on the kit's cells
+A second review of the plan and the specification raised four cases. The
+three circuit cases were simulated with ngspice 45 on the kit's cells
 (sg13g2_inv_1, sg13g2_mux2_1 and sg13g2_ebufn_2), extracted from the kit's
 GDS by ``signoff extract``, and on a TINV_X1 analogue written as a schematic
-netlist with the kit's models. You can reproduce every figure below from the
-repository root with::
+netlist with the kit's models. You can reproduce every figure of this section
+from the repository root with::
 
    make review
 
-The script extracts the kit cells into ``build/review/kit/`` when their
-netlists are missing, runs 20 decks at most three at a time, and writes the
-tables to ``build/review/results.txt``. It stops with an error when ngspice, a
-netlist or a measure is missing.
+The script extracts the kit cells into ``build/kit/`` when their netlists are
+missing, takes its corners from the corner table, runs 20 decks at most three
+at a time through the project's ngspice module, and writes the tables to
+``build/review/results.txt``. It stops with an error when ngspice, a netlist
+or a measure is missing.
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +473,7 @@ netlist or a measure is missing.
      - ``plan:check:disable_delay``
 
 Figures of the second review
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 SR-2, kit mux2_1 S to X falling at mos_ss, 1.08 V and 2 fF. Delays are in ps
 from S at 50 % to X at 50 %.
@@ -448,24 +626,8 @@ at ss 1.08 V with 10 kohm to the opposite rail.
      - 48.0 %
      - 32.2 %
 
-What was not run
-----------------
-
-Every figure above comes from a kit cell or from a schematic analogue, one
-cell at a time, because no central or core cell of the project was drawn
-when the cases were run. MUX2_X1 and EBUFN_X2 are drawn now, and differ from
-the kit's cells in size and wiring (EBUFN_X2's stage is 0.91 and 0.63 um a
-finger against the kit's 1.12 and 0.74 um). ``make sizing`` takes MUX2_X1's
-S to Y arcs in both side states at 5 fF, where falling at -40 C they differ
-by 12 % with a 500 ps input and 26 % with 100 ps. The SR-2 grid and the SR-4
-case have not been run on the drawn cells, and each rule is checked on the
-drawn cell when its part (the characteriser, the bus test) is built. The SR-2 delays were
-taken at 2 fF only, and the SR-4 case was judged from the settled level
-without a disable transient. The TINV_X1 analogue carries no wiring
-capacitance. SR-1 is a matter of process and was reasoned, not simulated.
-
-Findings of the review of the changed plan
-------------------------------------------
+Review of the changed plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A third review read the parts of the plan that the second review had
 changed, and worked its cases in ngspice on the kit's extracted cells and on
@@ -473,48 +635,30 @@ a TINV_X1 stage. None of its cases is repeated by ``make review``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 9 30 25
+   :widths: 7 75 18
 
    * - Id
      - Failing case
      - Severity
-     - Fix in the plan
-     - Covered by
    * - DR-12
      - Simulating every side state over the whole grid costs 128 full tables
        a corner for MUX4_X1, about 36 CPU-minutes, and about 84 CPU-minutes
        for tt and ss over the central and core cells. That is 42 minutes on
-       2 workers, so CI passes its 60 minutes.
+       2 workers, so CI passes its 60 minutes. The screen brings it to about
+       26 CPU-minutes.
      - Blocks the release
-     - Every side state is screened at the four corner points of the grid.
-       Only the states that are slowest or fastest at one of those points are
-       simulated over the whole grid, and the slowest and fastest get their
-       own ``when`` arcs. This is about 26 CPU-minutes for tt and ss.
-     - Not built. The screen stands under ``plan:arcs:side_states``, the
-       cost measurement under ``plan:make:bench-char``.
    * - DR-13
      - The off-state bench prints the current into Z with Z held at a rail,
        while a Liberty leakage state is the supply power with Z floating. For
        the kit's ebufn_2 at ss 125 C the two differ by 1.36 to 12.5 times, so
        a comparison of one with the other within 1.35 fails a correct cell.
      - Blocks the release
-     - The bench also prints the supply leakage with Z floating for each
-       level of A, and only that figure is compared with Liberty. The
-       currents into a held Z are reported in the off-state table.
-     - Not built. The check stands under ``plan:check:tristate``.
    * - DR-14
      - A stamp whose digest fails ``make test`` on every changed source keeps
        CI red after each cell change until ``make temp-all`` runs again. A
        change to the block's SDC, RTL or platform, or an old slow -40 C
        Liberty file put back, leaves such a stamp matching.
      - Wrong result
-     - A stale stamp stands in ``signoff/pending`` and fails nothing. A test
-       fails only when that row and the stamp disagree. The digest covers the
-       generators, PCells, rules, template, CDL, characteriser, the committed
-       temperature-corner Liberty, ``block/``, ``platform/``,
-       ``signoff/*.toml`` and the versions of the kit and the tools.
-     - Not built. The stamp and its test stand under
-       ``plan:release:temp_all``.
    * - DR-15
      - With a 10 % move of Z's voltage from its settled level as the disable
        point, a TINV_X1 stage against 10 kohm settles near 0.56 V at ss and
@@ -523,124 +667,90 @@ a TINV_X1 stage. None of its cases is repeated by ``make review``.
        2.5 ns. With the pull left on, the enable arc takes 359 ps against
        117 ps from the rail.
      - Wrong result
-     - The disable delay ends when the driver's current through a 0 V source
-       at Z falls to 10 % of its settled value. The enable arc starts with Z
-       at the opposite rail by ``.ic`` and no pull.
-     - Not built. The second disable run and its test with a weak driver
-       stand under ``plan:check:disable_delay``.
    * - DR-16
      - The tt 150 C Liberty is written, but the off-state list had typical
        process only at 27 C. Z capacitance at tt 150 C was never measured with
        the driver off, so the tri-state check had nothing to compare it with.
      - Wrong result
-     - Typical 1.20 V at 150 C joins the off-state list.
-     - Not built. The off-state bench stands under
-       ``plan:bench:tristate_offstate``, the check under
-       ``plan:check:tristate``.
 
-XOR study
----------
+Review of the central cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make xor`` draws the kit's SG13_dev PCells and ours in one KLayout session
-per device and compares them on the union of both cells' layers and a fixed
-list (Activ, GatPoly, Cont, Metal1, pSD, nSD, NWell, nBuLay, ThickGateOx,
-SalBlock, HeatTrans and Substrate), labels included. ``make xor`` reports 75
-of the 91 sets as matches. The other 16 are known misses, each an error because the kit's cell has no Cont on fingers
-under 0.30 um that are no multiple of 10 nm. Their rows and the contact-row
-fault follow.
+When MUX2_X1 and EBUFN_X2 were drawn, three reviewers who had no part in them
+worked cases on the extracted cells beside the kit's, deleted the project's
+own checks one at a time in a scratch copy, and read the code as a newcomer
+would. A routing probe placed the central cells in ORFS. No command of the
+project repeats these cases.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 40 12
+   :widths: 7 75 18
 
-   * - Set or fault
-     - Parameters or change
-     - Result
-     - Finding
-   * - ``nmos_w0.155_l0.13_ng1``
-     - nmos, w = 0.155 um, ng = 1, fingers of 0.155 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``nmos_w0.215_l0.13_ng1``
-     - nmos, w = 0.215 um, ng = 1, fingers of 0.215 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``nmos_w0.295_l0.13_ng1``
-     - nmos, w = 0.295 um, ng = 1, fingers of 0.295 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``nmos_w0.45_l0.13_ng2``
-     - nmos, w = 0.45 um, ng = 2, fingers of 0.225 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``nmos_w0.645_l0.13_ng3``
-     - nmos, w = 0.645 um, ng = 3, fingers of 0.215 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``nmos_w0.775_l0.13_ng5``
-     - nmos, w = 0.775 um, ng = 5, fingers of 0.155 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``nmos_w0.93_l0.13_ng6``
-     - nmos, w = 0.93 um, ng = 6, fingers of 0.155 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``nmos_w1.225_l0.13_ng7``
-     - nmos, w = 1.225 um, ng = 7, fingers of 0.175 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``pmos_w0.155_l0.13_ng1``
-     - pmos, w = 0.155 um, ng = 1, fingers of 0.155 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``pmos_w0.215_l0.13_ng1``
-     - pmos, w = 0.215 um, ng = 1, fingers of 0.215 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``pmos_w0.295_l0.13_ng1``
-     - pmos, w = 0.295 um, ng = 1, fingers of 0.295 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``pmos_w0.45_l0.13_ng2``
-     - pmos, w = 0.45 um, ng = 2, fingers of 0.225 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``pmos_w0.645_l0.13_ng3``
-     - pmos, w = 0.645 um, ng = 3, fingers of 0.215 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``pmos_w0.775_l0.13_ng5``
-     - pmos, w = 0.775 um, ng = 5, fingers of 0.155 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``pmos_w0.93_l0.13_ng6``
-     - pmos, w = 0.93 um, ng = 6, fingers of 0.155 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``pmos_w1.225_l0.13_ng7``
-     - pmos, w = 1.225 um, ng = 7, fingers of 0.175 um
-     - The kit's cell draws no Cont, so the set is an error and is never
-       counted as a match.
-     - DR-4
-   * - ``nmos_contact_row_shift.patch``
-     - The nmos PCell's contacts moved up by one 5 nm grid step
-     - ``make xor`` reports ``Cont 0.008000 um2`` on the documented example
-       (five contacts, each 0.16 um wide and shifted 0.005 um, give
-       5 x 2 x 0.16 x 0.005 um2) and on every other nmos set that matched,
-       and fails. Check faults of ``signoff run`` runs it.
-     - DR-4
+   * - Id
+     - Failing case
+     - Severity
+   * - DR-17
+     - EBUFN_X2 has about 0.8 of ebufn_2's drive. A to Z at the slow corner
+       and 125 C is 377.9 against 334.9 ps at 50 fF (+12.8 %) and 655.0
+       against 561.1 ps at 100 fF (+16.7 %), with transitions 21 % longer,
+       because its stage fingers are 0.91 and 0.63 um against 1.12 and
+       0.74 um. The sizing study ran 5 fF only. The same netlist with 1.12
+       and 0.74 um stage devices matched ebufn_2 within 2 %.
+     - Wrong result
+   * - DR-18
+     - Z's AC capacitance with the driver off moves with bias (2.17 to
+       4.63 fF for EBUFN_X2 from 0 V to VDD), so an AC check at one bias
+       against the charge-based Liberty value within 1.35 can fail a correct
+       cell. At a rail the kit's own AC figure falls to 2.66 fF against its
+       Liberty value of 5.95 fF, while a three-point trapezoid over the swing
+       gives 5.17 and 5.41 fF for A at 0 and 1.
+     - Wrong result
+   * - DR-19
+     - With 10 kohm to the opposite rail, EBUFN_X2 rests 30.5 % below VDD at
+       the slow corner and 125 C (0.751 V against VIH 0.756 V). The bus test
+       has no pull, so a keeper or a resistive load is never tried.
+     - Costly (second ring)
+   * - DR-20
+     - 18 of 28 deletions of the project's own checks left their test files
+       green. Among them: the sizing study's verdict could be cut from its
+       exit code and its Liberty extrapolation clamped (the ebufn_2 ratio
+       moves from 1.117 to 1.017), its rail and corner checks removed; the
+       XOR harness accepted a stray line outside every set, a non-zero
+       KLayout exit and a short result; a wrong layer number of ours passed
+       the rule comparison.
+     - Wrong result
+   * - DR-21
+     - The sizing study loaded a review bench script by its file path and
+       copied its helpers. The cell list was kept in four places, the corners
+       in three and the 16 known XOR misses in three, so a corner or cell
+       added in one place was silently missing in another.
+     - Costly
+   * - DR-22
+     - ORFS's floorplan step deleted 3 of the 4 EBUFN_X2 on every shared bus
+       net (``eliminate_dead_logic`` keeps one driver of a net). The block
+       still routed clean and check routed passed, because its LVS compares
+       the GDS with the routed database, which no longer held those drivers
+       (400 of 544 devices). A gate-level simulation on the final netlist
+       caught the loss with 600 errors in 200 vectors.
+     - Blocks the release
+
+What was not run
+----------------
+
+The figures of the second review come from kit cells or from a schematic
+analogue, one cell at a time, because no central or core cell of the project
+was drawn when the cases were run. MUX2_X1 and EBUFN_X2 differ from the kit's
+cells in size and wiring (EBUFN_X2's stage is 0.91 and 0.63 um a finger
+against the kit's 1.12 and 0.74 um). ``make sizing`` takes MUX2_X1's S to Y
+arcs in both side states at 5 fF, where falling at -40 C they differ by 12 %
+with a 500 ps input and 26 % with 100 ps. The SR-2 grid and the SR-4 case
+have not been run on the drawn cells, and each rule is checked on the drawn
+cell when its part (the characteriser, the bus test) is built. The SR-2
+delays were taken at 2 fF only, and the SR-4 case was judged from the settled
+level without a disable transient. The TINV_X1 analogue carries no wiring
+capacitance. SR-1 is a matter of process and was reasoned, not simulated.
+
+The figures of the first review, of the review of the changed plan and of the
+review of the central cells come from the reviewers' own runs. No command of
+the project repeats them, and the DR-17 figures in particular are not checked
+here until ``make sizing`` runs at bus loads.

@@ -63,13 +63,6 @@ CELLS = {
     "FILL1": Cell(name="FILL1", kind="filler", sites=1),
 }
 
-# Cells of the plan that are not drawn yet
-PLANNED = [
-    "INV_X4", "BUF_X2", "TIEHI", "TIELO", "FILL4",
-    "MUX2_X2", "MUX4_X1", "TINV_X1", "BUSKEEP_X1", "EBUFN_X4", "TINV_X4", "MUX2I_X1",
-]
-
-
 def get(name):
     try:
         return CELLS[name]

@@ -1,27 +1,27 @@
 # Sizing study at the slow corner
 
 import argparse
-import importlib.util
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from kadensemux import catalog, corners, kitcells, spice
+
 ROOT = Path(__file__).resolve().parents[1]
-REVIEW_SCRIPT = ROOT / "benches" / "review" / "run_cases.py"
 EXTRACTED = ROOT / "build" / "extracted"
 SCHEMATICS = ROOT / "cells"
 OUT = ROOT / "build" / "sizing"
 
-KIT = "ihp-sg13g2"
-MODEL_SECTION = "mos_ss"
-VDD = 1.08
-TEMPS = (-40, 125)
+# slow corner at both ends of the range, coldest first
+STUDY_CORNERS = (corners.get("ss_cold"), corners.get("ss"))
+LIBERTY_CORNER = corners.get("ss")
+MODEL_SECTION = LIBERTY_CORNER.section
+VDD = LIBERTY_CORNER.vdd
+TEMPS = tuple(corner.temp for corner in STUDY_CORNERS)
 SLEWS = (100e-12, 500e-12)
 LOAD = 5e-15
 
@@ -33,14 +33,12 @@ MAX_STEP = 5e-12
 RAIL_MARGIN = 0.1
 
 LIBERTY_NAME = "sg13g2_stdcell_slow_1p08V_125C.lib"
-LIBERTY_TEMP = 125
+LIBERTY_TEMP = LIBERTY_CORNER.temp
 COMPARE_SLEW = 100e-12
 COMPARE_LIMIT = 1.35
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
-NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
-MEASURE_LINE = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)")
-MEASURE_VALUE = re.compile(rf"\s*({NUMBER})(?:\s+(?:targ|trig|at|from|to)=\s*{NUMBER})*\s*")
+NUMBER = spice.NUMBER
 TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 CAP_UNITS = {"f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15}
 
@@ -77,13 +75,18 @@ class Pair:
     arcs: tuple
 
 
+def pair(cell, output, kit_pins, arcs):
+    """Our cell beside the nearest kit cell that the catalogue names for it."""
+    return Pair(cell, catalog.get(cell).nearest_kit_cell, output, kit_pins, arcs)
+
+
 # The S arcs are taken in both side states, because the kit's Liberty
 # gives each its own timing group and the states differ in delay.
 PAIRS = {
-    "INV_X1": Pair("INV_X1", "sg13g2_inv_1", "Y",
+    "INV_X1": pair("INV_X1", "Y",
                    {"A": "A", "Y": "Y", "VDD": "VDD", "VSS": "VSS"},
                    (Arc("A", "fall", "rise"), Arc("A", "rise", "fall"))),
-    "MUX2_X1": Pair("MUX2_X1", "sg13g2_mux2_1", "Y",
+    "MUX2_X1": pair("MUX2_X1", "Y",
                     {"D0": "A0", "D1": "A1", "S": "S", "Y": "X", "VDD": "VDD", "VSS": "VSS"},
                     (Arc("D0", "rise", "rise", (("D1", 0), ("S", 0))),
                      Arc("D0", "fall", "fall", (("D1", 0), ("S", 0))),
@@ -91,7 +94,7 @@ PAIRS = {
                      Arc("S", "fall", "fall", (("D0", 0), ("D1", 1)), True),
                      Arc("S", "fall", "rise", (("D0", 1), ("D1", 0)), True),
                      Arc("S", "rise", "fall", (("D0", 1), ("D1", 0)), True))),
-    "EBUFN_X2": Pair("EBUFN_X2", "sg13g2_ebufn_2", "Z",
+    "EBUFN_X2": pair("EBUFN_X2", "Z",
                      {"A": "A", "EN_N": "TE_B", "Z": "Z", "VDD": "VDD", "VSS": "VSS"},
                      (Arc("A", "rise", "rise", (("EN_N", 0),)),
                       Arc("A", "fall", "fall", (("EN_N", 0),)))),
@@ -109,32 +112,23 @@ class Netlist:
 @dataclass(frozen=True)
 class Job:
     netlist: Netlist
-    temp: int
+    corner: corners.Corner
     pins: dict
     output: str
     arcs: tuple
 
-
-def kit_paths():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        fail("PDK_ROOT is not set")
-    kit = Path(pdk_root) / KIT
-    return {
-        "spiceinit": kit / "libs.tech" / "ngspice" / ".spiceinit",
-        "models": kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib",
-        "liberty": kit / "libs.ref" / "sg13g2_stdcell" / "lib" / LIBERTY_NAME,
-    }
+    @property
+    def temp(self):
+        return self.corner.temp
 
 
 def check_tools():
-    if shutil.which("ngspice") is None:
-        fail("ngspice is not on PATH")
-    paths = kit_paths()
-    for name, path in paths.items():
-        if not path.is_file():
-            fail(f"the kit's {name} file is missing: {path}")
-    return paths
+    """The kit's ngspice files and its slow Liberty file."""
+    kit = spice.kit_files()
+    liberty = spice.kit_folder() / "libs.ref" / "sg13g2_stdcell" / "lib" / LIBERTY_NAME
+    if not liberty.is_file():
+        fail(f"the kit's Liberty file is missing: {liberty}")
+    return kit, liberty
 
 
 # netlists
@@ -212,30 +206,14 @@ def our_netlist(cell, schematic, extracted=EXTRACTED, schematics=SCHEMATICS):
     return Netlist(cell, text, subckt_ports(text, cell, path), "extracted")
 
 
-def load_review_cases():
-    spec = importlib.util.spec_from_file_location("run_cases", REVIEW_SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def kit_netlists(cells):
-    # Extract the kit's cells with the review runner, which writes a scratch
-    # signoff configuration for the kit's layouts and reuses earlier results.
-    review = load_review_cases()
-    missing = [cell for cell in cells if cell not in review.KIT_CELLS]
-    if missing:
-        fail(f"{REVIEW_SCRIPT} does not extract {', '.join(missing)}")
     try:
-        review.extract_kit_cells()
-    except review.CaseError as error:
+        paths = kitcells.extract(cells)
+    except kitcells.KitCellError as error:
         fail(str(error))
 
     netlists = {}
-    for cell in cells:
-        path = review.EXTRACTED / f"{cell}.spice"
-        if not path.is_file():
-            fail(f"{cell}: extracted netlist missing: {path}")
+    for cell, path in paths.items():
         text = path.read_text()
         netlists[cell] = Netlist(cell, text, subckt_ports(text, cell, path), "extracted")
     return netlists
@@ -272,28 +250,28 @@ def instance_nodes(job, index, arc):
 
 def deck_text(job, models):
     cell = job.netlist.cell
+    vdd = job.corner.vdd
     stop = stop_time()
-    lines = [f"{cell} sizing, {MODEL_SECTION} {VDD:.2f} V, {job.temp} C",
-             f".lib {models} {MODEL_SECTION}",
-             f".temp {job.temp}",
+    lines = [f"{cell} sizing, {job.corner.section} {vdd:.2f} V, {job.temp} C",
+             *spice.corner_lines(job.corner, models),
              f".include {cell}.spice",
              "",
-             f"vdd vdd 0 {VDD}",
+             f"vdd vdd 0 {vdd}",
              "vss vss 0 0"]
     measures = {}
     index = 0
     for arc_index, arc in enumerate(job.arcs):
         for slew in SLEWS:
             index += 1
-            first, last = (0.0, VDD) if arc.input_edge == "rise" else (VDD, 0.0)
+            first, last = (0.0, vdd) if arc.input_edge == "rise" else (vdd, 0.0)
             end = START + ramp_time(slew)
             lines += ["",
                       f"* {arc.label(job.pins, job.output)} {arc.output_edge}, {slew * 1e12:g} ps",
                       f"vin{index} in{index} 0 pwl(0 {first} {START:.6g} {first} {end:.6g} {last})",
                       f"x{index} {' '.join(instance_nodes(job, index, arc))} {cell}",
                       f"cload{index} out{index} 0 {LOAD:.6g}",
-                      f".meas tran delay{index} trig v(in{index}) val={VDD / 2:.6g} {arc.input_edge}=1 "
-                      f"targ v(out{index}) val={VDD / 2:.6g} {arc.output_edge}=1",
+                      f".meas tran delay{index} trig v(in{index}) val={vdd / 2:.6g} {arc.input_edge}=1 "
+                      f"targ v(out{index}) val={vdd / 2:.6g} {arc.output_edge}=1",
                       f".meas tran start{index} find v(out{index}) at={START:.6g}",
                       f".meas tran end{index} find v(out{index}) at={stop - 10e-12:.6g}"]
             for kind in ("delay", "start", "end"):
@@ -310,62 +288,19 @@ def deck_text(job, models):
     return "\n".join(lines) + "\n", measures
 
 
-def read_measures(text, names, log):
-    # reject failed measures and errors before reading any value
-    for line in text.splitlines():
-        if "failed" in line.lower() or line.lstrip().lower().startswith("error"):
-            fail(f"{log}: ngspice reports: {line.strip()}")
-
-    # read each expected measure, one finite number with optional targ=, trig= or at=
-    values = {}
-    for line in text.splitlines():
-        match = MEASURE_LINE.fullmatch(line)
-        if not match or match.group(1).lower() not in names:
-            continue
-        name = match.group(1).lower()
-        value_match = MEASURE_VALUE.fullmatch(match.group(2))
-        value = float(value_match.group(1)) if value_match else math.nan
-        if not math.isfinite(value):
-            fail(f"{log}: unparsed measure line: {line.strip()}")
-        if name in values:
-            fail(f"{log}: measure {name} given twice")
-        values[name] = value
-
-    missing = [name for name in names if name not in values]
-    if missing:
-        fail(f"{log}: measures missing: {' '.join(missing)}")
-    return values
-
-
 def check_rails(job, arc, slew, start, end):
-    expected = {"rise": (0.0, VDD), "fall": (VDD, 0.0)}[arc.output_edge]
+    vdd = job.corner.vdd
+    expected = {"rise": (0.0, vdd), "fall": (vdd, 0.0)}[arc.output_edge]
     for what, value, rail in (("starts", start, expected[0]), ("ends", end, expected[1])):
-        if abs(value - rail) > RAIL_MARGIN * VDD:
+        if abs(value - rail) > RAIL_MARGIN * vdd:
             fail(f"{job.netlist.cell} at {job.temp} C, {arc.label(job.pins, job.output)} "
                  f"{arc.output_edge} at {slew * 1e12:g} ps: output {what} at {value:.3f} V, not {rail:.2f} V")
 
 
-def run_job(job, paths, out=OUT):
-    folder = out / f"{job.netlist.cell}_{job.temp}C"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-
-    # write the deck, the netlist and the kit's .spiceinit side by side
-    shutil.copy(paths["spiceinit"], folder / ".spiceinit")
-    (folder / f"{job.netlist.cell}.spice").write_text(job.netlist.text)
-    deck, measures = deck_text(job, paths["models"])
-    (folder / "sizing.sp").write_text(deck)
-
-    # run ngspice on one thread
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    log = folder / "ngspice.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "sizing.sp"], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT, env=environment)
-    if result.returncode != 0:
-        fail(f"{log}: ngspice exited with {result.returncode}")
-    values = read_measures(log.read_text(errors="replace"), measures, log)
+def run_job(job, kit, out=OUT):
+    deck, measures = deck_text(job, kit.models)
+    values = spice.run(out / f"{job.netlist.cell}_{job.temp}C", "sizing.sp", deck, list(measures),
+                       {f"{job.netlist.cell}.spice": job.netlist.text}, kit)
 
     # check both rails of every output, then collect the delays
     delays = {}
@@ -582,7 +517,7 @@ def liberty_report(pairs, results, library, liberty_path):
 # study
 
 def study(cells, schematic, workers, out=OUT):
-    paths = check_tools()
+    kit, liberty_path = check_tools()
     pairs = [PAIRS[cell] for cell in cells]
 
     # read our netlists first, so a missing one fails before the kit's extraction
@@ -594,21 +529,21 @@ def study(cells, schematic, workers, out=OUT):
     jobs = []
     for pair in pairs:
         for cell, pins in ((pair.ours, {pin: pin for pin in pair.kit_pins}), (pair.kit, pair.kit_pins)):
-            for temp in TEMPS:
-                jobs.append(Job(netlists[cell], temp, pins, pair.output, pair.arcs))
+            for corner in STUDY_CORNERS:
+                jobs.append(Job(netlists[cell], corner, pins, pair.output, pair.arcs))
     print(f"sizing: running {len(jobs)} ngspice decks, {workers} at a time")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        delays = list(pool.map(lambda job: run_job(job, paths, out), jobs))
+        delays = list(pool.map(lambda job: run_job(job, kit, out), jobs))
     results = {(job.netlist.cell, job.temp): values for job, values in zip(jobs, delays)}
 
     # print the tables, the Liberty comparison and the slowest arcs
-    print(f"sizing: reading {paths['liberty']}")
-    library = read_liberty(paths["liberty"], {pair.kit for pair in pairs})
+    print(f"sizing: reading {liberty_path}")
+    library = read_liberty(liberty_path, {pair.kit for pair in pairs})
     check_liberty_corner(library)
     report = []
     for pair in pairs:
         report += pair_table(pair, results, sources) + [""]
-    comparison, passed = liberty_report(pairs, results, library, paths["liberty"])
+    comparison, passed = liberty_report(pairs, results, library, liberty_path)
     report += comparison + [""]
     for pair in pairs:
         report.append(slowest_line(pair.ours, pair, {}, results))
@@ -642,7 +577,7 @@ def main(argv=None):
         if unknown:
             fail(f"--schematic names cells that are not studied: {' '.join(unknown)}")
         passed = study(cells, schematic, max(1, args.workers), args.out)
-    except (SizingError, OSError) as error:
+    except (SizingError, spice.SpiceError, OSError) as error:
         print(f"sizing: error: {error}", file=sys.stderr)
         return 1
     if not passed:

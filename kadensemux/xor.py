@@ -22,10 +22,14 @@ AREA_TOLERANCE = 1e-6
 
 PARAMETERS = {"nmos": ("w", "l", "ng"), "pmos": ("w", "l", "ng"), "ntap1": ("w", "l"), "ptap1": ("w", "l")}
 
-# compared for every device, drawn or not, so a layer one side leaves out counts
-FIXED_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "nSD", "NWell", "nBuLay",
-                "ThickGateOx", "SalBlock", "HeatTrans", "Substrate")
-CHECKED_LAYERS = dict.fromkeys(PARAMETERS, FIXED_LAYERS)
+# Layers both cells of a set must draw, or the set is an error. Cont comes
+# first because the known misses match on the message of a kit cell without it.
+REQUIRED_LAYERS = {
+    "nmos": ("Cont", "Activ", "GatPoly", "Metal1"),
+    "pmos": ("Cont", "Activ", "GatPoly", "Metal1", "pSD", "NWell"),
+    "ntap1": ("Cont", "Activ", "Metal1", "NWell"),
+    "ptap1": ("Cont", "Activ", "Metal1", "pSD"),
+}
 EXAMPLE = {"device": "nmos", "w": 1.0, "l": 0.13, "ng": 4}
 
 BEGIN = "xor-set-begin"
@@ -225,7 +229,7 @@ def layer_name(key):
 
 
 def compare(layout, kit, ours, device, name):
-    """XOR of two cells on the union of their layers and the device's fixed list."""
+    """XOR of two cells on the union of their layers, once both draw the device's required layers."""
     import klayout.db as db
 
     kit_regions, kit_texts = _regions(layout, kit)
@@ -234,14 +238,16 @@ def compare(layout, kit, ours, device, name):
         return SetResult(name, "error", message=f"the kit's {device} cell is empty")
     if not our_regions:
         return SetResult(name, "error", message=f"our {device} cell is empty")
-    cont = rules.layer("Cont")
-    if device in ("nmos", "pmos"):
-        if cont not in kit_regions or kit_regions[cont].is_empty():
-            return SetResult(name, "error", message=f"the kit's {device} draws no Cont")
-        if cont not in our_regions or our_regions[cont].is_empty():
-            return SetResult(name, "error", message=f"our {device} draws no Cont")
 
-    keys = set(kit_regions) | set(our_regions) | {rules.layer(layer) for layer in CHECKED_LAYERS[device]}
+    # Check the required layers, the kit's cell first. A label alone leaves
+    # its region non-empty, so a layer counts as drawn only with some area.
+    for layer in REQUIRED_LAYERS[device]:
+        key = rules.layer(layer)
+        for side, regions in ((f"the kit's {device}", kit_regions), (f"our {device}", our_regions)):
+            if key not in regions or regions[key].area() == 0:
+                return SetResult(name, "error", message=f"{side} draws no {layer}")
+
+    keys = set(kit_regions) | set(our_regions)
     scale = layout.dbu ** 2
     differs, labels = {}, {}
     for key in sorted(keys):

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from kadensemux import corners
+
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "review" / "run_cases.py"
 
 
@@ -17,134 +19,7 @@ def load_script():
 
 
 cases = load_script()
-VDD = cases.CORNERS["ss"][1]
-LOG = Path("build/review/runs/mux2_ss_125C_a_20ps/ngspice.log")
-
-MUX_JOB = {
-    "name": "mux2_ss_125C_a_20ps",
-    "deck": "mux2_select.sp",
-    "measures": ["delay", "out_slew", "x_start", "x_end"],
-}
-
-# excerpt of a mux2_select.sp log from ngspice 45
-MUX_LOG = """\
-Circuit: mux2 select to output, one side state
-
-Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
-
-Initial Transient Solution
---------------------------
-
-Node                                   Voltage
-----                                   -------
-vdd                                       1.08
-x                                         1.08
-vdd#branch                        -1.35827e-09
-
- Reference value :  0.00000e+00 Reference value :  4.37833e-10
-No. of Data Rows : 1747
-
-  Measurements for Transient Analysis
-
-delay               =  1.621545e-10 targ=  3.788212e-10 trig=  2.166667e-10
-out_slew            =  4.486010e-11 targ=  4.001476e-10 trig=  3.552875e-10
-x_start             =  1.080000e+00
-x_end               =  8.123082e-07
-
-
-Total analysis time (seconds) = 0.7391
-"""
-
-LEAK_JOB = {
-    "name": "leakage_ss_125C",
-    "deck": "leakage.sp",
-    "measures": ["inv_a0_ivdd", "inv_a1_ivdd", "buf_z0_a1_iz"],
-}
-
-# excerpt of a leakage.sp log, where print writes each let vector
-LEAK_LOG = """\
-Using SPARSE 1.3 as Direct Linear Solver
- Reference value :  0.00000e+00
-No. of Data Rows : 1
-inv_a0_ivdd = 1.221431e-10
-inv_a1_ivdd = 4.358309e-10
-buf_z0_a1_iz = -1.15259e-09
-Note: Simulation executed from .control section
-"""
-
-
-def with_line(old, new):
-    assert old in MUX_LOG
-    return MUX_LOG.replace(old, new)
-
-
-# measure parser
-
-def test_mux_log_parses():
-    print("log: a mux2 log with targ= and trig= fields gives its four measures")
-    values = cases.read_log(MUX_JOB, 0, MUX_LOG, LOG)
-    assert values == {"delay": 1.621545e-10, "out_slew": 4.486010e-11,
-                      "x_start": 1.08, "x_end": 8.123082e-07}
-
-
-def test_at_field_parses():
-    print("log: a find measure followed by at= parses")
-    text = with_line("x_start             =  1.080000e+00",
-                     "x_start             =  1.08000e+00 at=  2.00000e-10")
-    assert cases.read_log(MUX_JOB, 0, text, LOG)["x_start"] == 1.08
-
-
-def test_print_output_parses():
-    print("log: print output of let vectors in a leakage log parses, signs kept")
-    values = cases.read_log(LEAK_JOB, 0, LEAK_LOG, LOG)
-    assert values == {"inv_a0_ivdd": 1.221431e-10, "inv_a1_ivdd": 4.358309e-10,
-                      "buf_z0_a1_iz": -1.15259e-09}
-
-
-GARBLED = ["1.2.3e-10", "abc", "nan", "-inf", "1e999", "", "1.6e-10 2.0e-10",
-           "1.6e-10 targ=  abc"]
-
-
-@pytest.mark.parametrize("value", GARBLED)
-def test_garbled_measure_fails(value):
-    line = f"delay = {value}"
-    print(f"log: the garbled measure line '{line}' must fail naming the deck and the line")
-    text = with_line("delay               =  1.621545e-10 targ=  3.788212e-10 trig=  2.166667e-10", line)
-    with pytest.raises(cases.CaseError, match=rf"mux2_select\.sp.*{re.escape(line.strip())}$"):
-        cases.read_log(MUX_JOB, 0, text, LOG)
-
-
-def test_missing_measure_fails():
-    print("log: a log without the x_end measure must fail")
-    text = with_line("x_end               =  8.123082e-07\n", "")
-    with pytest.raises(cases.CaseError, match="measure x_end missing"):
-        cases.read_log(MUX_JOB, 0, text, LOG)
-
-
-def test_repeated_measure_fails():
-    print("log: a measure reported twice must fail")
-    text = with_line("x_end               =  8.123082e-07\n",
-                     "x_end               =  8.123082e-07\nx_end = 5.0e-01\n")
-    with pytest.raises(cases.CaseError, match="measure x_end twice"):
-        cases.read_log(MUX_JOB, 0, text, LOG)
-
-
-# failed runs
-
-def test_nonzero_exit_fails():
-    print("log: a complete log from an ngspice run that exited with 1 must fail")
-    with pytest.raises(cases.CaseError, match="ngspice exited with 1"):
-        cases.read_log(MUX_JOB, 1, MUX_LOG, LOG)
-
-
-def test_failed_measure_fails():
-    print("log: a failed measure must fail even when every expected measure is present")
-    text = MUX_LOG + (
-        "Error: measure  rise_delay  trig(TARG) : out of interval\n"
-        " .meas tran rise_delay trig v(s) val=0.54 rise=1 targ v(x) val=0.54 rise=1 failed!\n"
-    )
-    with pytest.raises(cases.CaseError, match="a measure failed"):
-        cases.read_log(MUX_JOB, 0, text, LOG)
+VDD = corners.get("ss").vdd
 
 
 # MUX2 report
@@ -206,21 +81,21 @@ def test_slowest_state():
 
 def leak_results(values):
     results = {}
-    for process, temp in cases.LEAK_CORNERS:
-        results[cases.leak_name(process, temp)] = {state: 0.1e-9 for state in cases.LEAK_STATES}
+    for corner in cases.LEAK_CORNERS:
+        results[cases.leak_name(corner)] = {state: 0.1e-9 for state in cases.LEAK_STATES}
     for state in cases.LEAK_STATES:
-        results[cases.leak_name("ff", 125)][state] = 10e-9
-    for (process, temp, state), value in values.items():
-        results[cases.leak_name(process, temp)][state] = value
+        results[cases.leak_name(corners.get("ff_hot"))][state] = 10e-9
+    for (name, state), value in values.items():
+        results[cases.leak_name(corners.get(name))][state] = value
     return results
 
 
 BINDING_CASES = [
-    pytest.param("inv_a0_ivdd", {("ss", 125): 2e-9, ("ff", -40): 1e-9}, "(ss 125 C)", 5.0,
+    pytest.param("inv_a0_ivdd", {"ss": 2e-9, "ff": 1e-9}, "(ss 125 C)", 5.0,
                  id="ss_125_larger"),
-    pytest.param("inv_a1_ivdd", {("ss", 125): 1e-9, ("ff", -40): 2e-9}, "(ff -40 C)", 5.0,
+    pytest.param("inv_a1_ivdd", {"ss": 1e-9, "ff": 2e-9}, "(ff -40 C)", 5.0,
                  id="ff_-40_larger"),
-    pytest.param("buf_z0_a1_iz", {("ss", 125): -2e-9, ("tt", 27): 1e-9, ("ff", 125): -30e-9},
+    pytest.param("buf_z0_a1_iz", {"ss": -2e-9, "tt": 1e-9, "ff_hot": -30e-9},
                  "(ss 125 C)", 15.0, id="negative_larger"),
 ]
 
@@ -228,7 +103,7 @@ BINDING_CASES = [
 @pytest.mark.parametrize("state, values, corner, ratio", BINDING_CASES)
 def test_largest_binding_corner(state, values, corner, ratio):
     print(f"leakage: {state} is set against the binding corner of largest magnitude {corner}")
-    results = leak_results({(process, temp, state): value for (process, temp), value in values.items()})
+    results = leak_results({(name, state): value for name, value in values.items()})
     lines = cases.leak_report(results)
     row = [line for line in lines if line.startswith(f"  {state} ")]
     assert len(row) == 1
@@ -248,7 +123,7 @@ def settled_results(ivdd_factor=1.0, iz_factor=1.0):
     op["buf_z0_a1_ivdd"] = OP_IVDD
     op["buf_z0_a1_iz"] = OP_IZ
     settled = {"settled_ivdd": OP_IVDD * ivdd_factor, "settled_iz": OP_IZ * iz_factor}
-    return {cases.leak_name(*cases.SETTLED_CORNER): op, cases.SETTLED_NAME: settled}
+    return {cases.leak_name(cases.SETTLED_CORNER): op, cases.SETTLED_NAME: settled}
 
 
 def settled_cases():
@@ -290,6 +165,36 @@ def test_settled_report_figures():
 def test_settled_zero_op_fails():
     print("second method: an op current of exactly 0 must fail rather than divide")
     results = settled_results()
-    results[cases.leak_name(*cases.SETTLED_CORNER)]["buf_z0_a1_iz"] = 0.0
+    results[cases.leak_name(cases.SETTLED_CORNER)]["buf_z0_a1_iz"] = 0.0
     with pytest.raises(cases.CaseError, match="op gives I\\(Z\\) = 0"):
         cases.settled_report(results)
+
+
+# runs
+
+def test_run_deck_writes_the_corner(monkeypatch):
+    print("run: a mux2 job runs through the ngspice module with its corner, levels and the kit's netlist")
+    seen = {}
+
+    def record(folder, deck, text, measures, files, kit):
+        seen.update(folder=folder, deck=deck, text=text, measures=measures, files=files)
+        return {name: 0.0 for name in measures}
+
+    monkeypatch.setattr(cases.spice, "run", record)
+    kit = cases.spice.KitFiles(Path("/kit/.spiceinit"), Path("/kit/cornerMOSlv.lib"))
+    job = next(job for job in cases.mux_jobs() if job["name"] == "mux2_ss_-40C_b_500ps")
+    name, values = cases.run_deck(kit, job)
+    assert name == job["name"] and set(values) == set(job["measures"])
+    assert seen["folder"] == cases.OUT / "runs" / job["name"] and seen["deck"] == "mux2_select.sp"
+    assert seen["text"] == (cases.DECKS / "mux2_select.sp").read_text()
+    corner = seen["files"]["corner.inc"].splitlines()
+    assert corner[1:] == [".lib /kit/cornerMOSlv.lib mos_ss", ".temp -40", ".param vdd=1.08",
+                          ".param a0=1", ".param a1=0", ".param sfrom=0", ".param slew=500p"]
+    assert seen["files"]["sg13g2_mux2_1.spice"] == cases.kitcells.netlist_path("sg13g2_mux2_1")
+
+
+def test_every_job_has_a_table_corner():
+    print("run: every review job takes its corner from the corner table")
+    jobs = cases.mux_jobs() + cases.leak_jobs() + cases.settled_jobs() + cases.pull_jobs()
+    assert len(jobs) == 20
+    assert all(corners.get(job["corner"].name) is job["corner"] for job in jobs)

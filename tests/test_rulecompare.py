@@ -101,3 +101,99 @@ def test_m1a_against_layout_rules():
     assert (row.name, row.reference.section) == ("M1_a", "5.16")
     assert row.reference.value == m1_a and row.ours == m1_a and row.package == 0.14
     assert row.package_differs and not row.ours_differs
+
+
+def write_document(tmp_path, old, new):
+    document = rulecompare.DOCUMENT_PATH.read_text()
+    return write(tmp_path, replace(document, old, new), "rules.toml")
+
+
+OUR_LAYER_ERRORS = [
+    ("Metal1.pin", (8, 3), "8/3", "8/2"),
+    ("Via1", (18, 0), "18/0", "19/0"),
+]
+
+
+@pytest.mark.parametrize("name,layer,ours,document", OUR_LAYER_ERRORS, ids=[c[0] for c in OUR_LAYER_ERRORS])
+def test_our_layer_differs_from_document(monkeypatch, name, layer, ours, document):
+    print(f"rulecompare: our {name} given as {ours} against {document} in section 2 fails")
+    monkeypatch.setattr(rules, "LAYERS", {**rules.LAYERS, name: layer})
+    status, lines, _ = run(SMALL)
+    assert status == 1
+    assert f"DEFECT   {name}  ours {ours} differs from layout rules {document} (2); fix kadensemux/rules.py" in lines
+    assert lines[-1].endswith("; 1 of ours differ from the layout rules")
+
+
+def test_our_layers_match_document():
+    print("rulecompare: every layer of ours agrees with section 2 where the document lists it")
+    status, lines, err = run(SMALL)
+    assert status == 0, err
+    assert not any(line.startswith("DEFECT") for line in lines)
+
+    # check the data itself, not only the verdict
+    document = rulecompare.load_document()
+    for name, layer in rules.LAYERS.items():
+        reference = document.layers[name].value
+        assert reference is None or tuple(layer) == reference, f"{name}: ours {layer}, document {reference}"
+
+
+WRONG_KINDS = [
+    ("string number", "metal1_width: float = 0.14", 'metal1_width: float = "0.14"',
+     "TechIHP.metal1_width = '0.14' is not a plain number literal"),
+    ("boolean number", "metal1_width: float = 0.14", "metal1_width: float = True",
+     "TechIHP.metal1_width = True is not a plain number literal"),
+    ("three-part layer", "Metal1pin: Layer = (8, 2)", "Metal1pin: Layer = (8, 2, 0)",
+     "LayerMapIHP.Metal1pin = (8, 2, 0) is not a plain (layer, datatype) literal"),
+    ("list layer", "Metal1pin: Layer = (8, 2)", "Metal1pin: Layer = [8, 2]",
+     "LayerMapIHP.Metal1pin = [8, 2] is not a plain (layer, datatype) literal"),
+    ("string datatype", "Metal1pin: Layer = (8, 2)", 'Metal1pin: Layer = (8, "2")',
+     "LayerMapIHP.Metal1pin = (8, '2') is not a plain (layer, datatype) literal"),
+    ("boolean datatype", "Metal1pin: Layer = (8, 2)", "Metal1pin: Layer = (8, True)",
+     "LayerMapIHP.Metal1pin = (8, True) is not a plain (layer, datatype) literal"),
+]
+
+
+@pytest.mark.parametrize("case,old,new,reason", WRONG_KINDS, ids=[c[0] for c in WRONG_KINDS])
+def test_wrong_kind_literal_fails(tmp_path, case, old, new, reason):
+    print(f"rulecompare: a shared entry with a {case} fails, naming the file, line and field")
+    text = replace(SMALL_TEXT, old, new)
+    line = text[:text.index(new)].count("\n") + 1
+    path = write(tmp_path, text)
+    status, lines, err = run(path)
+    assert status == 2 and lines == []
+    assert f"{path}:{line}: {reason}" in err, err
+
+
+FLAG_CASES = [
+    ("stated", "TAP_SIZE_MIN = { stated = false,", "TAP_SIZE_MIN = { stated = false, value = 0.3,",
+     "[rules] TAP_SIZE_MIN: stated = false with a value"),
+    ("listed", "prBoundary = { listed = false,", "prBoundary = { listed = false, gds = [189, 4],",
+     "[layers] prBoundary: listed = false with a gds"),
+]
+
+
+@pytest.mark.parametrize("flag,old,new,reason", FLAG_CASES, ids=[c[0] for c in FLAG_CASES])
+def test_unstated_entry_with_value_fails(tmp_path, flag, old, new, reason):
+    print(f"rulecompare: {flag} = false next to a value in the document table fails")
+    path = write_document(tmp_path, old, new)
+    status, lines, err = run(SMALL, "--rules", path)
+    assert status == 2 and lines == []
+    assert f"{path}: {reason}" in err, err
+
+
+GARBLED_GDS = [
+    ("[8]", "[8]"),
+    ('"8/2"', "'8/2'"),
+    ('[8, "2"]', "[8, '2']"),
+    ("[8, 2, 0]", "[8, 2, 0]"),
+    ("[8, true]", "[8, True]"),
+]
+
+
+@pytest.mark.parametrize("gds,shown", GARBLED_GDS, ids=[c[0] for c in GARBLED_GDS])
+def test_garbled_gds_fails(tmp_path, gds, shown):
+    print(f"rulecompare: Metal1.pin with gds = {gds} in the document table fails, naming the layer")
+    path = write_document(tmp_path, '"Metal1.pin" = { gds = [8, 2] }', f'"Metal1.pin" = {{ gds = {gds} }}')
+    status, lines, err = run(SMALL, "--rules", path)
+    assert status == 2 and lines == []
+    assert f"{path}: [layers] Metal1.pin: gds must be [layer, datatype], not {shown}" in err, err

@@ -1,6 +1,8 @@
 # XOR study tests
 
+import os
 import re
+import sys
 
 import klayout.db as db
 import pytest
@@ -63,7 +65,7 @@ def test_equal_pair_matches(layout):
 
 
 def test_layer_drawn_on_one_side_only_differs(layout):
-    print("xor: a layer of the fixed list drawn by one cell only is a difference")
+    print("xor: a layer drawn by one cell only is a difference")
     kit, ours = draw_pair(layout)
     pcells.Drawer(layout, ours).rect("nBuLay", 0.0, 0.0, 0.74, 0.30)
     result = xor.compare(layout, kit, ours, "nmos", "pair")
@@ -75,7 +77,7 @@ def test_moved_label_differs(layout):
     kit, ours = draw_pair(layout)
     pcells.Drawer(layout, kit).label("NWell", "well", 0.39, 0.01)
     pcells.Drawer(layout, ours).label("NWell", "well", 0.391, 0.01)
-    result = xor.compare(layout, kit, ours, "ntap1", "pair")
+    result = xor.compare(layout, kit, ours, "nmos", "pair")
     assert result.status == "miss"
     assert result.labels == {"NWell": 2}
 
@@ -106,6 +108,60 @@ def test_our_transistor_without_contacts_is_an_error(layout):
     result = xor.compare(layout, kit, ours, "pmos", "pair")
     assert result.status == "error"
     assert "our pmos draws no Cont" in result.message
+
+
+def clear(layout, cell, layer):
+    cell.shapes(layout.layer(*rules.layer(layer))).clear()
+
+
+def test_pair_without_metal1_is_an_error(layout, monkeypatch):
+    print("xor: two cells that both leave out Metal1 match on the union of their layers, but are an error")
+    kit, ours = draw_pair(layout)
+    clear(layout, kit, "Metal1")
+    clear(layout, ours, "Metal1")
+    with monkeypatch.context() as patch:
+        patch.setitem(xor.REQUIRED_LAYERS, "nmos", ())
+        assert xor.compare(layout, kit, ours, "nmos", "pair").status == "match"
+    result = xor.compare(layout, kit, ours, "nmos", "pair")
+    assert result.status == "error"
+    assert result.message == "the kit's nmos draws no Metal1"
+
+
+def test_our_cell_without_metal1_is_an_error(layout):
+    print("xor: our cell without Metal1 is an error, not a Metal1 difference")
+    kit, ours = draw_pair(layout)
+    clear(layout, ours, "Metal1")
+    result = xor.compare(layout, kit, ours, "nmos", "pair")
+    assert result.status == "error"
+    assert result.message == "our nmos draws no Metal1"
+
+
+def test_label_alone_does_not_draw_a_layer(layout):
+    print("xor: a Metal1 label without Metal1 area still leaves the layer undrawn")
+    kit, ours = draw_pair(layout)
+    clear(layout, ours, "Metal1")
+    pcells.Drawer(layout, ours).label("Metal1", "D", 0.15, 0.15)
+    result = xor.compare(layout, kit, ours, "nmos", "pair")
+    assert result.message == "our nmos draws no Metal1"
+
+
+def test_kit_without_contacts_is_reported_before_other_layers(layout):
+    print("xor: a kit transistor without Cont or Metal1 reports Cont, the error of the known misses")
+    kit, ours = draw_pair(layout)
+    clear(layout, kit, "Cont")
+    clear(layout, kit, "Metal1")
+    clear(layout, ours, "Metal1")
+    result = xor.compare(layout, kit, ours, "nmos", "pair")
+    assert result.message == "the kit's nmos draws no Cont"
+
+
+def test_tap_without_its_well_is_an_error(layout):
+    print("xor: an ntap1 pair without NWell is an error, with NWell on both it matches")
+    kit, ours = draw_pair(layout)
+    assert xor.compare(layout, kit, ours, "ntap1", "pair").message == "the kit's ntap1 draws no NWell"
+    for cell in (kit, ours):
+        pcells.Drawer(layout, cell).rect("NWell", -0.31, -0.31, 1.05, 0.61)
+    assert xor.compare(layout, kit, ours, "ntap1", "pair").status == "match"
 
 
 # Sweep file
@@ -284,6 +340,94 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     sets = xor.load_sweep(SWEEP).sets[:1]
     with pytest.raises(xor.HarnessError, match="KLayout folder"):
         xor.run_session("nmos", sets, tmp_path / "run")
+
+
+# A stand-in for KLayout that writes the markers and the result as the
+# session does, with at most one fault picked by STAND_IN_FAULT
+STAND_IN = """\
+import json
+import os
+import sys
+
+fault = os.environ["STAND_IN_FAULT"]
+arguments = dict(sys.argv[index + 1].split("=", 1) for index, word in enumerate(sys.argv) if word == "-rd")
+with open(arguments["job"]) as stream:
+    names = [entry["name"] for entry in json.load(stream)["sets"]]
+
+# print the markers of every set
+if fault == "line before":
+    print("Warning: before the sets")
+for index, name in enumerate(names):
+    if fault == "line between" and index == 1:
+        print("Warning: between the sets")
+    print("xor-set-begin", name)
+    print("xor-set-end", name)
+if fault == "line after":
+    print("Warning: after the sets")
+
+# write the result
+written = list(names)
+if fault == "set missing":
+    del written[1]
+elif fault == "sets swapped":
+    written[0], written[1] = written[1], written[0]
+elif fault == "set extra":
+    written.append("nmos_w9_l0.13_ng1")
+with open(arguments["result"], "w") as stream:
+    json.dump([{"name": name, "status": "match", "differs": {}, "labels": {}, "message": ""}
+               for name in written], stream, indent=1)
+
+# end with the status
+sys.exit(1 if fault == "status 1" else 0)
+"""
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """Run an nmos session of three sets on the stand-in with one fault."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "klayout"
+    script.write_text(f"#!{sys.executable}\n{STAND_IN}")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "klayout"
+    kit.mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    sets = [item for item in xor.load_sweep(SWEEP).sets if item.device == "nmos"][:3]
+
+    def run(fault):
+        monkeypatch.setenv("STAND_IN_FAULT", fault)
+        return sets, xor.run_session("nmos", sets, tmp_path / "run")
+    return run
+
+
+def test_stand_in_klayout_returns_results(stand_in, tmp_path):
+    print("xor: a stand-in KLayout that behaves gives one match per set, so the faults below are its only ones")
+    sets, results = stand_in("none")
+    assert [item.name for item in results] == [item.name for item in sets]
+    assert [item.status for item in results] == ["match"] * 3
+    assert "xor-set-end " + sets[2].name in (tmp_path / "run" / "klayout.log").read_text()
+
+
+def test_klayout_status_fails_a_clean_session(stand_in):
+    print("xor: KLayout ending with status 1 fails the session, even with a clean log and a full result")
+    with pytest.raises(xor.HarnessError, match="status 1"):
+        stand_in("status 1")
+
+
+@pytest.mark.parametrize("fault", ["line before", "line between", "line after"])
+def test_line_outside_sets_fails_the_session(stand_in, fault):
+    print(f"xor: a session whose log has a {fault} the sets fails")
+    with pytest.raises(xor.HarnessError, match="printed outside any set of nmos: Warning"):
+        stand_in(fault)
+
+
+@pytest.mark.parametrize("fault", ["set missing", "sets swapped", "set extra"])
+def test_result_without_exactly_the_sets_fails(stand_in, fault):
+    print(f"xor: a session whose result has a {fault} fails")
+    with pytest.raises(xor.HarnessError, match="does not hold exactly the sets"):
+        stand_in(fault)
 
 
 def test_session_on_the_kit(tmp_path):

@@ -10,20 +10,22 @@ On a fresh machine with the tools below, two commands do everything:
 
 ```
 make          # virtual environment, GDS, LEF, Verilog and extracted netlists under build/
-make test     # pytest, then signoff run signoff/kadensemux.toml
+make test     # pytest, the XOR study, the sizing study, then signoff run signoff/kadensemux.toml
 ```
+
+Each stage of `make test` ends with its time in a line such as `make: xor took N s`, and `.ci/run` prints the time of each of its own stages, so the log of a CI run gives the stage times of that run.
 
 `make sizing` compares the delays of the logic cells with the kit's cells at the slow corner, at -40 C and 125 C (see "Sizing at the slow corner").
 
 `make review` repeats the simulations of the second review of the plan on the kit's cells (see `doc/design_review.rst`).
 
-`make xor` checks the device PCells and the rule table, and `make test` runs it too. It prints one line for each set, the documented example first, then the known misses, then the rule comparison, and it ends with `make: xor took N s` (7 s on this machine's 8 cores).
+`make xor` checks the device PCells and the rule table. It prints one line for each set, the documented example first, then the known misses, then the rule comparison.
 
 ## Device PCells and rule table
 
 The generators draw every transistor and tie from `kadensemux/pcells.py`, which takes its values from the rule table `kadensemux/rules.py`. The PCells `nmos`, `pmos`, `ntap1` and `ptap1` take the kit's parameters (`w`, `l` and `ng` in um) and draw the kit's geometry, so you can check them against the kit's own SG13_dev PCells.
 
-The XOR study draws both in one KLayout session per device and compares them on every layer that either cell draws, plus a fixed list of layers, labels included. The sets are fixed in `tests/cases/xor_sweep.toml`. A set fails when any area or label differs, when the kit's cell is empty, when either transistor has no Cont, or when KLayout prints a traceback while the set is drawn. Sets that fail for a known reason are listed in the same file and in `signoff/pending` under `kadensemux-xor:`, and `make xor` fails on any other miss. Today 75 of the 91 sets match. The other 16 are transistors whose kit cell has no Cont, because the kit leaves out the contacts on fingers under 0.30 um that are no multiple of 10 nm. Our PCells contact such fingers, and the row cells use the same drawing code.
+The XOR study draws both in one KLayout session per device and compares them on every layer that either cell draws, labels included. Each device also has a list of layers that both cells must draw (Cont, Activ, GatPoly and Metal1 for nmos, with pSD and NWell added for pmos, and Cont, Activ, Metal1 and NWell or pSD for the ties). The sets are fixed in `tests/cases/xor_sweep.toml`. A set fails when any area or label differs, when the kit's cell is empty, when either cell lacks a layer of its list, or when KLayout prints anything while the set is drawn. Sets that fail for a known reason are listed in the same file and in `signoff/pending` under `kadensemux-xor:`, and `make xor` fails on any other miss. Today 75 of the 91 sets match. The other 16 are transistors whose kit cell has no Cont, because the kit leaves out the contacts on fingers under 0.30 um that are no multiple of 10 nm. Our PCells contact such fingers, and the row cells use the same drawing code.
 
 The rule comparison reads the tech module of ihp-gdsfactory 2.0.1, which `make xor` installs without its dependencies into `build/gf-venv` under Python 3.12, and sets each layer and rule value that it shares with our table beside ours and beside the SG13G2 Layout Rules. The document's values are kept in `tech/layout_rules.toml`. A value of ours that differs from the document fails `make xor`, while a package value that differs is only printed. In ihp-gdsfactory 2.0.1 six values differ from the document:
 
@@ -36,17 +38,17 @@ The rule comparison reads the tech module of ihp-gdsfactory 2.0.1, which `make x
 | `via1_size` | 0.26 | V1.a | 0.19 |
 | `via1_spacing` | 0.36 | V1.b | 0.22 |
 
-The fault `tests/faults/nmos_contact_row_shift.patch` moves the nmos PCell's contacts up by one 5 nm grid step. Check faults of `signoff run` applies it to a copy of the project and passes only when `make xor` fails there with `Cont 0.008000 um2` on the documented example, the area of five contacts 0.16 um wide, each shifted by 0.005 um.
+The fault `tests/faults/nmos_contact_row_shift.patch` moves the nmos PCell's contacts up by one 5 nm grid step. Check faults of `signoff run` applies it to a copy of the project and passes only when `make xor` fails there with `Cont 0.008000 um2` on the documented example. Each shifted contact differs from the kit's by two slivers of 0.16 x 0.005 um (0.0016 um2), and the example's four 0.25 um fingers have five contacts.
 
 `make views` copies the rebuilt LEF and Verilog over the committed files in `lef/` and `verilog/`. Run it after a change to a generator, and commit the result: sign-off compares the committed views with the rebuilt ones.
 
 ## Sign-off
 
-The library is judged by the sign-off command `signoff`, which runs the kit's DRC and LVS decks, abutment, extraction, LEF, logic and Liberty checks, and the specification of `signoff/kadensemux.limits.toml`. That file is locked and must never be edited. Only a run whose last line is `SIGNOFF PASS` is signed off. While the library is incomplete, the verdict is `SIGNOFF OPEN`, and every item that is not met or not built yet stands in `signoff/pending` with its reason. A release can't be cut while that list holds a row. Today `make test` ends with these two lines (the time varies):
+The library is judged by the sign-off command `signoff`, which runs the kit's DRC and LVS decks, abutment, extraction, LEF, logic and Liberty checks, and the specification of `signoff/kadensemux.limits.toml`. That file is locked and must never be edited. Only a run whose last line is `SIGNOFF PASS` is signed off. While the library is incomplete, the verdict is `SIGNOFF OPEN`, and every item that is not met or not built yet stands in `signoff/pending` with its reason. A release can't be cut while that list holds a row. Today `make test` ends with these two lines, N being the time of that run:
 
 ```
 SIGNOFF OPEN kadensemux (not signed off): 10 passed; open: routed, liberty, arcs, spec, goals
-make: signoff run took 30 s
+make: signoff run took N s
 ```
 
 ## Cells
@@ -95,7 +97,25 @@ The thin-oxide devices are slower at -40 C than at 125 C for slow inputs at 1.08
 | MUX2_X1 | S to Y falling, D0 = 1, D1 = 0 | 413.1 | 464.6 |
 | EBUFN_X2 | A to Z rising, EN_N = 0 | 316.1 | 329.2 |
 
-Only 5 fF was simulated, where EBUFN_X2's narrower stage is as fast as the kit's. Its stage is about 80 % as wide as the kit's, so expect its delay to grow faster with load. The enable and disable arcs are not part of this study.
+Only 5 fF was simulated, where EBUFN_X2's narrower stage is as fast as the kit's. At bus loads it is not: the review of the central cells found A to Z 12.8 % slower than ebufn_2's at 50 fF and 16.7 % at 100 fF (slow 1.08 V, 125 C), because the stage fingers are 0.91 and 0.63 um against the kit's 1.12 and 0.74 um. Until the stage is redrawn, EBUFN_X2 does not give the drive that its name promises, and `signoff/pending` holds that as `plan:drive:EBUFN_X2`. The enable and disable arcs are not part of this study.
+
+## Corners and simulation
+
+Every corner of the library is one row of the table in `kadensemux/corners.py`. The sizing study and the review benches take their corners from it, and a test checks that its rows run by CI equal the corners of the locked limits.
+
+| corner | models | VDD | temperature | Liberty file | run by |
+|---|---|---|---|---|---|
+| tt | mos_tt | 1.20 V | 27 C | `kadensemux_tt_1p20V_27C.lib` | CI, binding |
+| ss | mos_ss | 1.08 V | 125 C | `kadensemux_ss_1p08V_125C.lib` | CI, binding |
+| ff | mos_ff | 1.32 V | -40 C | `kadensemux_ff_1p32V_m40C.lib` | `make temp-all`, binding |
+| ff_hot | mos_ff | 1.32 V | 125 C | `kadensemux_ff_1p32V_125C.lib` | `make temp-all`, binding |
+| ss_cold | mos_ss | 1.08 V | -40 C | `kadensemux_ss_1p08V_m40C.lib` | `make temp-all`, binding |
+| ss150 | mos_ss | 1.08 V | 150 C | `kadensemux_ss_1p08V_150C.lib` | `make temp-all`, reported only |
+| tt150 | mos_tt | 1.20 V | 150 C | `kadensemux_tt_1p20V_150C.lib` | `make temp-all`, reported only |
+
+None of the Liberty files and no `make temp-all` exist yet. Each stands in `signoff/pending`.
+
+Every ngspice run goes through `kadensemux/spice.py`. It writes the deck into a run folder of its own beside a copy of the kit's `.spiceinit` (with `set num_threads=1` added), runs `ngspice -b` with `PDK=ihp-sg13g2` on one thread, and reads the measures by name. A run fails, naming its deck, on a non-zero exit, on any log line that starts with "error" or holds the word "failed", and on a measure that is missing, given twice or not a finite number. The kit's own cells are extracted once by `signoff extract` into `build/kit/` (`kadensemux/kitcells.py`) and reused by the sizing study and the review benches.
 
 ## Views
 
@@ -127,7 +147,7 @@ The build and the tests need these tools on `PATH`. `.ci/run` installs the Pytho
 
 | path | holds |
 |---|---|
-| `kadensemux/` | rule table, row template reader, device PCells, cell generators, LEF and Verilog writers, XOR study, rule comparison and sizing study |
+| `kadensemux/` | rule table, row template reader, device PCells, cell generators, LEF and Verilog writers, XOR study, rule comparison, corner table, ngspice runner, kit-cell extraction and sizing study |
 | `tech/` | row template, and the layout rules' values for the rule comparison |
 | `cells/` | CDL schematics |
 | `lef/`, `verilog/` | committed views |
