@@ -51,6 +51,8 @@ SIGNOFF OPEN kadensemux (not signed off): 10 passed; open: routed, liberty, arcs
 make: signoff run took N s
 ```
 
+Where the lock's own copy of the limits is not present, check lock has nothing to compare and is reported as not applicable, so the line reads `9 passed` and ends with `not applicable: lock`.
+
 ## Cells
 
 | cell | function | sites | area (um2) | status |
