@@ -90,8 +90,8 @@ Findings and their cover
        and the ptap under its own pSD, which stays 0.155 um in from the side
        edges and at or below y = 1.25 um.
      - Checks drc and abutment of ``signoff run signoff/kadensemux.toml``
-       pass with the TAP beside INV_X1, MUX2_X1, EBUFN_X2, FILL1 and itself
-       in every flip, as ``.ci/run`` runs them. Two more rules came out of
+       pass with the TAP in the library, as ``.ci/run`` runs them. Two more
+       rules came out of
        drawing the TAP. A TAP whose ptap pSD reaches the bottom edge fails
        abutment on pSD.a ("Min. pSD width = 0.31"), because two TAPs in
        neighbouring rows one site apart join their pSD in a 0.17 um neck
