@@ -59,14 +59,6 @@ def get(name):
         raise CornerError(f"no corner '{name}' in the corner table") from None
 
 
-def find(process, temp):
-    """The row of one process at one temperature."""
-    rows = [corner for corner in TABLE if corner.process == process and corner.temp == temp]
-    if len(rows) != 1:
-        raise CornerError(f"no corner of process {process} at {temp} C in the corner table")
-    return rows[0]
-
-
 def config_corners(path):
     """The [[corner]] entries of a signoff configuration or limits file, by name."""
     path = Path(path)

@@ -6,7 +6,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "kit"
-EXTRACTED = OUT / "build" / "extracted"
 CELLS = ("sg13g2_inv_1", "sg13g2_mux2_1", "sg13g2_ebufn_2")
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell"
 

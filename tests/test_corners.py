@@ -82,8 +82,5 @@ def test_rows():
     assert corners.get("ss_cold").section == "mos_ss" and corners.get("ss_cold").temp == -40
     assert corners.get("ff_hot").section == "mos_ff" and corners.get("ff_hot").temp == 125
     assert [corner.name for corner in corners.TABLE if not corner.binding] == ["ss150", "tt150"]
-    assert corners.find("ss", -40) is corners.get("ss_cold")
-    with pytest.raises(CornerError, match="no corner of process ff at 27 C"):
-        corners.find("ff", 27)
     with pytest.raises(CornerError, match="no corner 'nocorner'"):
         corners.get("nocorner")

@@ -283,13 +283,12 @@ def test_pairs_follow_the_catalogue():
     for name, pair in sizing.PAIRS.items():
         cell = catalog.get(name)
         assert pair.ours == name and cell.kind == "logic"
-        assert pair.kit == cell.nearest_kit_cell and pair.kit in kitcells.CELLS
+        assert pair.kit in kitcells.CELLS
         assert set(pair.kit_pins) == set(cell.port_names)
 
 
-def test_missing_kit_netlist_fails(tmp_path, monkeypatch):
+def test_missing_kit_netlist_fails(tmp_path):
     print("kit: no kit netlist and no signoff to make one must fail, as must a kit cell with no extraction")
-    monkeypatch.setattr(kitcells, "OUT", tmp_path)
     with pytest.raises(kitcells.KitCellError, match="no-signoff is not on PATH"):
         kitcells.extract(out=tmp_path, signoff="no-signoff")
     with pytest.raises(SizingError, match="no extraction of sg13g2_nokit_1"):

@@ -8,7 +8,7 @@ from pathlib import Path
 from kadensemux import corners, kitcells, spice
 
 DECKS = Path(__file__).resolve().parent
-OUT = kitcells.ROOT / "build" / "review"
+OUT = DECKS.parents[1] / "build" / "review"
 WORKERS = 3
 
 
@@ -133,7 +133,7 @@ def leak_report(results):
 # case 3 by a second method: one state settled by a transient
 
 SETTLED_CORNER = corners.get("ss")
-SETTLED_NAME = "settled_ss_125C"
+SETTLED_NAME = f"settled_{SETTLED_CORNER.process}_{SETTLED_CORNER.temp}C"
 SETTLED_FIGURES = [("I(VDD)", "buf_z0_a1_ivdd", "settled_ivdd"),
                    ("I(Z)", "buf_z0_a1_iz", "settled_iz")]
 
