@@ -180,9 +180,16 @@ Findings and their cover
        and 100 fF, and a delay or transition more than 3 % above the kit
        cell's at 50 or 100 fF stands in ``signoff/pending`` until the cell
        is redrawn.
-     - Not built. The drive of today's EBUFN_X2 stands under
-       ``plan:drive:EBUFN_X2``, the study at bus loads under
-       ``plan:sizing:bus_loads``.
+     - ``make sizing`` in ``make test``. EBUFN_X2 is drawn on 10 sites
+       with 1.12 and 0.74 um stage fingers, and in the run of ``make
+       sizing`` on the redrawn cell its A to Z delays lie 0.5 to 1.6 %
+       under ebufn_2's and its transitions at most 0.3 % over them at 50
+       and 100 fF, at -40 C and 125 C. The study compares its misses with
+       the ``plan:drive:`` rows of ``signoff/pending`` (none today), and the
+       bench ``benches/sizing/ebufn_a_rise_100ff.sp`` repeats one 100 fF
+       point. Tests: ``test_drive_limit``, ``test_compare_misses``,
+       ``test_drive_verdict_reaches_the_exit_status`` and
+       ``test_bench_swapped_edge_fails`` in ``tests/test_sizing.py``.
    * - DR-18
      - Z's capacitance is taken by AC runs at five biases from 0 V to VDD
        for each level of A and averaged by the trapezoid rule, the same
@@ -740,10 +747,9 @@ What was not run
 The figures of the second review come from kit cells or from a schematic
 analogue, one cell at a time, because no central or core cell of the project
 was drawn when the cases were run. MUX2_X1 and EBUFN_X2 differ from the kit's
-cells in size and wiring (EBUFN_X2's stage is 0.91 and 0.63 um a finger
-against the kit's 1.12 and 0.74 um). ``make sizing`` takes MUX2_X1's S to Y
-arcs in both side states at 5 fF, where falling at -40 C they differ by 12 %
-with a 500 ps input and 26 % with 100 ps. The SR-2 grid and the SR-4 case
+cells in wiring, and MUX2_X1's select inverter in size. ``make sizing`` takes
+MUX2_X1's S to Y arcs in both side states from 5 to 100 fF, where falling at
+-40 C and 5 fF they differ by 12 % with a 500 ps input and 26 % with 100 ps. The SR-2 grid and the SR-4 case
 have not been run on the drawn cells, and each rule is checked on the drawn
 cell when its part (the characteriser, the bus test) is built. The SR-2
 delays were taken at 2 fF only, and the SR-4 case was judged from the settled
@@ -752,5 +758,6 @@ capacitance. SR-1 is a matter of process and was reasoned, not simulated.
 
 The figures of the first review, of the review of the changed plan and of the
 review of the central cells come from the reviewers' own runs. No command of
-the project repeats them, and the DR-17 figures in particular are not checked
-here until ``make sizing`` runs at bus loads.
+the project repeats them. The DR-17 figures were taken on the first EBUFN_X2,
+which is no longer drawn; ``make sizing`` runs the same comparison at bus
+loads on the redrawn cell.

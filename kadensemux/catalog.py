@@ -53,7 +53,7 @@ CELLS = {
     "EBUFN_X2": Cell(
         name="EBUFN_X2",
         kind="logic",
-        sites=9,
+        sites=10,
         pins=(Pin("A", "input"), Pin("EN_N", "input"), Pin("Z", "output")),
         function={"Z": "A"},
         three_state={"Z": "!EN_N"},

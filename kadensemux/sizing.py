@@ -6,7 +6,7 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from kadensemux import catalog, corners, kitcells, spice
@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 SCHEMATICS = ROOT / "cells"
 OUT = ROOT / "build" / "sizing"
+PENDING = ROOT / "signoff" / "pending"
 
 # slow corner at both ends of the range, coldest first
 STUDY_CORNERS = (corners.get("ss_cold"), corners.get("ss"))
@@ -23,7 +24,7 @@ MODEL_SECTION = LIBERTY_CORNER.section
 VDD = LIBERTY_CORNER.vdd
 TEMPS = tuple(corner.temp for corner in STUDY_CORNERS)
 SLEWS = (100e-12, 500e-12)
-LOAD = 5e-15
+LOADS = (5e-15, 20e-15, 50e-15, 100e-15)
 
 # The ramp is straight, so its 20-80 % time is 0.6 of its 0-100 % time.
 RAMP_SHARE = 0.6
@@ -31,11 +32,46 @@ START = 100e-12
 SETTLE = 3e-9
 MAX_STEP = 5e-12
 RAIL_MARGIN = 0.1
+TRANSITION_LOW = 0.2
+TRANSITION_HIGH = 0.8
 
 LIBERTY_NAME = "sg13g2_stdcell_slow_1p08V_125C.lib"
 LIBERTY_TEMP = LIBERTY_CORNER.temp
 COMPARE_SLEW = 100e-12
+COMPARE_LOAD = 5e-15
 COMPARE_LIMIT = 1.35
+
+# drive rule at bus loads
+DRIVE_PREFIX = "plan:drive:"
+DRIVE_LOADS = (50e-15, 100e-15)
+DRIVE_LIMIT = 1.03
+QUANTITIES = ("delay", "transition")
+
+# Ratios are rounded to six places before they are judged, so a ratio of
+# exactly 1.03 in decimal is not failed by the last bit of a division.
+# ngspice prints its measures to seven digits, so nothing real is lost.
+RATIO_PLACES = 6
+
+# input capacitance at the typical corner, one kit pin checked against the kit's typical Liberty
+CAP_CORNER = corners.get("tt")
+CAP_SLEW = 100e-12
+CAP_SETTLE = 2e-9
+CAP_LIBERTY_NAME = "sg13g2_stdcell_typ_1p20V_25C.lib"
+CAP_COMPARE = ("INV_X1", "A")
+
+# second simulation, one hand-written deck
+BENCH = ROOT / "benches" / "sizing" / "ebufn_a_rise_100ff.sp"
+BENCH_PORTS = {"EBUFN_X2": ("A", "EN_N", "Z", "VDD", "VSS"),
+               "sg13g2_ebufn_2": ("Z", "A", "TE_B", "VDD", "VSS")}
+BENCH_PAIR = "EBUFN_X2"
+BENCH_PIN = "A"
+BENCH_EDGE = "rise"
+BENCH_SLEW = 500e-12
+BENCH_LOAD = 100e-15
+BENCH_CORNER = corners.get("ss")
+BENCH_LIMIT = 0.05
+BENCH_MEASURES = ("in_start", "in_end", "ours_delay", "ours_start", "ours_end",
+                  "kit_delay", "kit_start", "kit_end")
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 NUMBER = spice.NUMBER
@@ -66,6 +102,19 @@ class Arc:
         return text
 
 
+# A drive key is plan:drive:<CELL>:<arc>. The arc token is our input pin
+# and the output edge, followed for a conditional arc by its side states
+# (A_rise, S_fall_D0=1_D1=0).
+ARC_TOKEN = re.compile(r"[A-Za-z]\w*_(rise|fall)(_[A-Za-z]\w*=[01])*")
+
+
+def arc_token(arc):
+    parts = [arc.pin, arc.output_edge]
+    if arc.conditional:
+        parts += [f"{pin}={level}" for pin, level in arc.levels]
+    return "_".join(parts)
+
+
 @dataclass(frozen=True)
 class Pair:
     ours: str
@@ -73,19 +122,26 @@ class Pair:
     output: str
     kit_pins: dict
     arcs: tuple
+    sides: dict = field(default_factory=dict)
+
+    def drive_key(self, arc):
+        return f"{DRIVE_PREFIX}{self.ours}:{arc_token(arc)}"
 
 
-def pair(cell, output, kit_pins, arcs):
+def pair(cell, output, kit_pins, arcs, sides):
     """Our cell beside the nearest kit cell that the catalogue names for it."""
-    return Pair(cell, catalog.get(cell).nearest_kit_cell, output, kit_pins, arcs)
+    return Pair(cell, catalog.get(cell).nearest_kit_cell, output, kit_pins, arcs, sides)
 
 
 # The S arcs are taken in both side states, because the kit's Liberty
-# gives each its own timing group and the states differ in delay.
+# gives each its own timing group and the states differ in delay. The
+# sides hold the other inputs while a pin's capacitance is taken, at levels
+# where the pin switches the output, except that EN_N is taken with A low.
 PAIRS = {
     "INV_X1": pair("INV_X1", "Y",
                    {"A": "A", "Y": "Y", "VDD": "VDD", "VSS": "VSS"},
-                   (Arc("A", "fall", "rise"), Arc("A", "rise", "fall"))),
+                   (Arc("A", "fall", "rise"), Arc("A", "rise", "fall")),
+                   {"A": ()}),
     "MUX2_X1": pair("MUX2_X1", "Y",
                     {"D0": "A0", "D1": "A1", "S": "S", "Y": "X", "VDD": "VDD", "VSS": "VSS"},
                     (Arc("D0", "rise", "rise", (("D1", 0), ("S", 0))),
@@ -93,11 +149,13 @@ PAIRS = {
                      Arc("S", "rise", "rise", (("D0", 0), ("D1", 1)), True),
                      Arc("S", "fall", "fall", (("D0", 0), ("D1", 1)), True),
                      Arc("S", "fall", "rise", (("D0", 1), ("D1", 0)), True),
-                     Arc("S", "rise", "fall", (("D0", 1), ("D1", 0)), True))),
+                     Arc("S", "rise", "fall", (("D0", 1), ("D1", 0)), True)),
+                    {"D0": (("D1", 0), ("S", 0)), "D1": (("D0", 0), ("S", 1)), "S": (("D0", 0), ("D1", 1))}),
     "EBUFN_X2": pair("EBUFN_X2", "Z",
                      {"A": "A", "EN_N": "TE_B", "Z": "Z", "VDD": "VDD", "VSS": "VSS"},
                      (Arc("A", "rise", "rise", (("EN_N", 0),)),
-                      Arc("A", "fall", "fall", (("EN_N", 0),)))),
+                      Arc("A", "fall", "fall", (("EN_N", 0),))),
+                     {"A": (("EN_N", 0),), "EN_N": (("A", 0),)}),
 }
 
 
@@ -122,13 +180,56 @@ class Job:
         return self.corner.temp
 
 
+@dataclass(frozen=True)
+class PinJob:
+    netlist: Netlist
+    corner: corners.Corner
+    pins: dict
+    output: str
+    sides: dict
+
+
+@dataclass(frozen=True)
+class Timing:
+    delay: float
+    transition: float
+
+
+@dataclass(frozen=True)
+class Figure:
+    quantity: str
+    load: float
+    slew: float
+    temp: int
+    ours: float
+    kit: float
+
+    @property
+    def ratio(self):
+        return ratio_of(self.ours, self.kit)
+
+
+def ratio_of(ours, kit):
+    if ours <= 0 or kit <= 0:
+        fail(f"a ratio of {ours:.6g} to {kit:.6g} has no meaning, both must be positive")
+    return round(ours / kit, RATIO_PLACES)
+
+
+def misses_drive(value):
+    return value > DRIVE_LIMIT
+
+
+def kit_liberty(name):
+    path = spice.kit_folder() / "libs.ref" / "sg13g2_stdcell" / "lib" / name
+    if not path.is_file():
+        fail(f"the kit's Liberty file is missing: {path}")
+    return path
+
+
 def check_tools():
-    """The kit's ngspice files and its slow Liberty file."""
+    """The kit's ngspice files, its slow Liberty file and its typical one."""
     kit = spice.kit_files()
-    liberty = spice.kit_folder() / "libs.ref" / "sg13g2_stdcell" / "lib" / LIBERTY_NAME
-    if not liberty.is_file():
-        fail(f"the kit's Liberty file is missing: {liberty}")
-    return kit, liberty
+    return kit, kit_liberty(LIBERTY_NAME), kit_liberty(CAP_LIBERTY_NAME)
 
 
 # netlists
@@ -213,8 +314,11 @@ def kit_netlists(cells):
         fail(str(error))
 
     netlists = {}
-    for cell, path in paths.items():
-        text = path.read_text()
+    for cell in cells:
+        path = paths.get(cell)
+        if path is None or not Path(path).is_file():
+            fail(f"{cell}: kit netlist missing: {path} (remove build/kit to extract the kit's cells again)")
+        text = Path(path).read_text()
         netlists[cell] = Netlist(cell, text, subckt_ports(text, cell, path), "extracted")
     return netlists
 
@@ -229,23 +333,55 @@ def stop_time():
     return START + ramp_time(max(SLEWS)) + SETTLE
 
 
-def instance_nodes(job, index, arc):
-    nodes = {"VDD": "vdd", "VSS": "vss", arc.pin: f"in{index}", job.output: f"out{index}"}
-    for pin, level in arc.levels:
-        nodes[pin] = "vdd" if level else "vss"
-
-    # connect by name, every port and every driven pin exactly once
+def port_nodes(netlist, pins, nodes):
+    """Nodes in the order of the netlist's ports, from nodes by our pin name."""
     by_port = {}
     for pin, node in nodes.items():
-        port = job.pins[pin]
-        matches = [name for name in job.netlist.ports if name.lower() == port.lower()]
+        port = pins[pin]
+        matches = [name for name in netlist.ports if name.lower() == port.lower()]
         if len(matches) != 1:
-            fail(f"{job.netlist.cell}: pin {port} is not a port of the netlist ({' '.join(job.netlist.ports)})")
+            fail(f"{netlist.cell}: pin {port} is not a port of the netlist ({' '.join(netlist.ports)})")
         by_port[matches[0]] = node
-    unconnected = [port for port in job.netlist.ports if port not in by_port]
+    unconnected = [port for port in netlist.ports if port not in by_port]
     if unconnected:
-        fail(f"{job.netlist.cell}: ports {' '.join(unconnected)} are not driven by the study")
-    return [by_port[port] for port in job.netlist.ports]
+        fail(f"{netlist.cell}: ports {' '.join(unconnected)} are not driven by the study")
+    return [by_port[port] for port in netlist.ports]
+
+
+def held_nodes(index, pin, output, levels):
+    nodes = {"VDD": "vdd", "VSS": "vss", pin: f"in{index}", output: f"out{index}"}
+    for side, level in levels:
+        nodes[side] = "vdd" if level else "vss"
+    return nodes
+
+
+def instance_nodes(job, index, arc):
+    return port_nodes(job.netlist, job.pins, held_nodes(index, arc.pin, job.output, arc.levels))
+
+
+def ramp_source(index, edge, slew, vdd):
+    first, last = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    end = START + ramp_time(slew)
+    return f"vin{index} in{index} 0 pwl(0 {first} {START:.6g} {first} {end:.6g} {last})"
+
+
+def transition_measure(name, node, edge, vdd):
+    """20 % to 80 % of VDD on a rising edge, 80 % to 20 % on a falling one."""
+    low, high = TRANSITION_LOW * vdd, TRANSITION_HIGH * vdd
+    first, last = (low, high) if edge == "rise" else (high, low)
+    return (f".meas tran {name} trig v({node}) val={first:.6g} {edge}=1 "
+            f"targ v({node}) val={last:.6g} {edge}=1")
+
+
+def deck_end(stop):
+    return ["",
+            f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}",
+            "",
+            ".control",
+            "set num_threads=1",
+            ".endc",
+            "",
+            ".end"]
 
 
 def deck_text(job, models):
@@ -262,39 +398,34 @@ def deck_text(job, models):
     index = 0
     for arc_index, arc in enumerate(job.arcs):
         for slew in SLEWS:
-            index += 1
-            first, last = (0.0, vdd) if arc.input_edge == "rise" else (vdd, 0.0)
-            end = START + ramp_time(slew)
-            lines += ["",
-                      f"* {arc.label(job.pins, job.output)} {arc.output_edge}, {slew * 1e12:g} ps",
-                      f"vin{index} in{index} 0 pwl(0 {first} {START:.6g} {first} {end:.6g} {last})",
-                      f"x{index} {' '.join(instance_nodes(job, index, arc))} {cell}",
-                      f"cload{index} out{index} 0 {LOAD:.6g}",
-                      f".meas tran delay{index} trig v(in{index}) val={vdd / 2:.6g} {arc.input_edge}=1 "
-                      f"targ v(out{index}) val={vdd / 2:.6g} {arc.output_edge}=1",
-                      f".meas tran start{index} find v(out{index}) at={START:.6g}",
-                      f".meas tran end{index} find v(out{index}) at={stop - 10e-12:.6g}"]
-            for kind in ("delay", "start", "end"):
-                measures[f"{kind}{index}"] = (arc_index, slew, kind)
+            for load in LOADS:
+                index += 1
+                lines += ["",
+                          f"* {arc.label(job.pins, job.output)} {arc.output_edge}, "
+                          f"{slew * 1e12:g} ps, {load * 1e15:g} fF",
+                          ramp_source(index, arc.input_edge, slew, vdd),
+                          f"x{index} {' '.join(instance_nodes(job, index, arc))} {cell}",
+                          f"cload{index} out{index} 0 {load:.6g}",
+                          f".meas tran delay{index} trig v(in{index}) val={vdd / 2:.6g} {arc.input_edge}=1 "
+                          f"targ v(out{index}) val={vdd / 2:.6g} {arc.output_edge}=1",
+                          transition_measure(f"transition{index}", f"out{index}", arc.output_edge, vdd),
+                          f".meas tran start{index} find v(out{index}) at={START:.6g}",
+                          f".meas tran end{index} find v(out{index}) at={stop - 10e-12:.6g}"]
+                for kind in ("delay", "transition", "start", "end"):
+                    measures[f"{kind}{index}"] = (arc_index, slew, load, kind)
 
-    lines += ["",
-              f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}",
-              "",
-              ".control",
-              "set num_threads=1",
-              ".endc",
-              "",
-              ".end"]
+    lines += deck_end(stop)
     return "\n".join(lines) + "\n", measures
 
 
-def check_rails(job, arc, slew, start, end):
+def check_rails(job, arc, slew, load, start, end):
     vdd = job.corner.vdd
     expected = {"rise": (0.0, vdd), "fall": (vdd, 0.0)}[arc.output_edge]
     for what, value, rail in (("starts", start, expected[0]), ("ends", end, expected[1])):
         if abs(value - rail) > RAIL_MARGIN * vdd:
             fail(f"{job.netlist.cell} at {job.temp} C, {arc.label(job.pins, job.output)} "
-                 f"{arc.output_edge} at {slew * 1e12:g} ps: output {what} at {value:.3f} V, not {rail:.2f} V")
+                 f"{arc.output_edge} at {slew * 1e12:g} ps, {load * 1e15:g} fF: "
+                 f"output {what} at {value:.3f} V, not {rail:.2f} V")
 
 
 def run_job(job, kit, out=OUT):
@@ -302,14 +433,88 @@ def run_job(job, kit, out=OUT):
     values = spice.run(out / f"{job.netlist.cell}_{job.temp}C", "sizing.sp", deck, list(measures),
                        {f"{job.netlist.cell}.spice": job.netlist.text}, kit)
 
-    # check both rails of every output, then collect the delays
-    delays = {}
-    for index in range(1, len(measures) // 3 + 1):
-        arc_index, slew, _ = measures[f"delay{index}"]
-        check_rails(job, job.arcs[arc_index], slew, values[f"start{index}"], values[f"end{index}"])
-        delays[arc_index, slew] = values[f"delay{index}"]
-    print(f"sizing: done {job.netlist.cell} at {job.temp} C ({len(delays)} delays)")
-    return delays
+    # check both rails of every output, then collect the delays and transitions
+    timings = {}
+    for index in range(1, len(measures) // 4 + 1):
+        arc_index, slew, load, _ = measures[f"delay{index}"]
+        arc = job.arcs[arc_index]
+        check_rails(job, arc, slew, load, values[f"start{index}"], values[f"end{index}"])
+        transition = values[f"transition{index}"]
+        if transition <= 0:
+            fail(f"{job.netlist.cell} at {job.temp} C, {arc.label(job.pins, job.output)} {arc.output_edge} "
+                 f"at {slew * 1e12:g} ps, {load * 1e15:g} fF: transition measured as {transition:.4g} s")
+        timings[arc_index, slew, load] = Timing(values[f"delay{index}"], transition)
+    print(f"sizing: done {job.netlist.cell} at {job.temp} C ({len(timings)} points)")
+    return timings
+
+
+# input capacitance
+
+def input_pins(pair):
+    pins = [pin for pin in pair.kit_pins if pin not in (pair.output, "VDD", "VSS")]
+    if sorted(pins) != sorted(pair.sides):
+        fail(f"{pair.ours}: side states are given for {' '.join(sorted(pair.sides))}, "
+             f"the inputs are {' '.join(sorted(pins))}")
+    return pins
+
+
+def pin_deck_text(job, models):
+    cell = job.netlist.cell
+    vdd = job.corner.vdd
+    stop = START + ramp_time(CAP_SLEW) + CAP_SETTLE
+    lines = [f"{cell} input capacitance, {job.corner.section} {vdd:.2f} V, {job.corner.temp} C",
+             *spice.corner_lines(job.corner, models),
+             f".include {cell}.spice",
+             "",
+             f"vdd vdd 0 {vdd}",
+             "vss vss 0 0"]
+    measures = {}
+    for index, (pin, levels) in enumerate(job.sides.items(), 1):
+        nodes = port_nodes(job.netlist, job.pins, held_nodes(index, pin, job.output, levels))
+        lines += ["",
+                  f"* {job.pins[pin]} rising, output open",
+                  ramp_source(index, "rise", CAP_SLEW, vdd),
+                  f"x{index} {' '.join(nodes)} {cell}",
+                  f".meas tran charge{index} integ i(vin{index}) from={START:.6g} to={stop:.6g}"]
+        measures[f"charge{index}"] = pin
+    lines += deck_end(stop)
+    return "\n".join(lines) + "\n", measures
+
+
+def run_pin_job(job, kit, out=OUT):
+    deck, measures = pin_deck_text(job, kit.models)
+    values = spice.run(out / f"{job.netlist.cell}_pins", "pins.sp", deck, list(measures),
+                       {f"{job.netlist.cell}.spice": job.netlist.text}, kit)
+
+    # ngspice counts a source's current as positive when it flows into the
+    # positive terminal, so the charge that lifts the pin integrates negative.
+    capacitances = {}
+    for name, pin in measures.items():
+        capacitance = -values[name] / job.corner.vdd
+        if not capacitance > 0:
+            fail(f"{job.netlist.cell}: pin {job.pins[pin]} takes {capacitance * 1e15:.3f} fF, not a positive value")
+        capacitances[pin] = capacitance
+    print(f"sizing: done {job.netlist.cell} input capacitance ({len(capacitances)} pins)")
+    return capacitances
+
+
+def side_text(levels):
+    return " ".join(f"{pin}={level}" for pin, level in levels) or "none"
+
+
+def capacitance_report(pairs, capacitances):
+    corner = CAP_CORNER
+    lines = [f"input capacitance at {corner.label}, charge of one {CAP_SLEW * 1e12:g} ps rising edge "
+             f"over VDD, output open, in fF",
+             f"{'cell':<9} {'pin':<5} {'side state':<12} {'ours':>6}   {'kit cell':<15} {'pin':<5} "
+             f"{'kit':>6} {'ratio':>6}"]
+    for pair in pairs:
+        for pin, levels in pair.sides.items():
+            ours, kit = capacitances[pair.ours][pin], capacitances[pair.kit][pin]
+            lines.append(f"{pair.ours:<9} {pin:<5} {side_text(levels):<12} {ours * 1e15:>6.2f}   "
+                         f"{pair.kit:<15} {pair.kit_pins[pin]:<5} {kit * 1e15:>6.2f} {ratio_of(ours, kit):>6.3f}")
+    lines.append("ours are reported, not judged")
+    return lines
 
 
 # Liberty
@@ -441,6 +646,36 @@ def check_liberty_corner(library):
         fail(f"Liberty is for {voltage} V, {temperature} C, not {VDD} V, {LIBERTY_TEMP} C")
 
 
+def liberty_capacitance(library, cell, pin):
+    _, cap_scale = liberty_units(library)
+    cells = library.get_groups("cell", cell)
+    if len(cells) != 1:
+        fail(f"Liberty has no cell {cell}")
+    pins = cells[0].get_groups("pin", pin)
+    if len(pins) != 1:
+        fail(f"Liberty cell {cell} has no pin {pin}")
+    value = unwrap(pins[0].get("capacitance"))
+    try:
+        return float(value) * cap_scale
+    except (TypeError, ValueError):
+        fail(f"Liberty pin {cell} {pin} has no readable capacitance: {value}")
+
+
+def capacitance_check(pair, pin, capacitances, library, liberty_path):
+    """The study's capacitance of one kit pin against the kit's typical Liberty, and whether it is within the limit."""
+    voltage = float(library.get("nom_voltage", math.nan))
+    if not math.isclose(voltage, CAP_CORNER.vdd):
+        fail(f"{Path(liberty_path).name} is for {voltage} V, not {CAP_CORNER.vdd} V")
+    temperature = float(library.get("nom_temperature", math.nan))
+    reference = liberty_capacitance(library, pair.kit, pair.kit_pins[pin])
+    study = capacitances[pair.kit][pin]
+    ratio, ok = within_limit(study, reference)
+    return [f"{pair.kit} {pair.kit_pins[pin]} against {Path(liberty_path).name} ({temperature:g} C): "
+            f"study {study * 1e15:.2f} fF, Liberty {reference * 1e15:.2f} fF, ratio {ratio:.3f}"
+            f"{'' if ok else '  OUTSIDE'}",
+            f"limit: ratio between 1/{COMPARE_LIMIT} and {COMPARE_LIMIT}"], ok
+
+
 def within_limit(study, liberty, limit=COMPARE_LIMIT):
     if study <= 0 or liberty <= 0:
         return math.nan, False
@@ -450,46 +685,46 @@ def within_limit(study, liberty, limit=COMPARE_LIMIT):
 
 # report
 
-def slower_temperature(delays):
-    """The temperature of the larger delay, or None when both are equal."""
-    cold, hot = delays[TEMPS[0]], delays[TEMPS[1]]
-    if cold == hot:
-        return None
-    return TEMPS[0] if cold > hot else TEMPS[1]
-
-
-def temperature_text(temp):
-    return "equal" if temp is None else f"{temp} C"
-
-
 def pair_table(pair, results, sources):
     lines = [f"{pair.ours} ({sources[pair.ours]}) beside {pair.kit} ({sources[pair.kit]}), "
-             f"{MODEL_SECTION} {VDD:.2f} V, {LOAD * 1e15:g} fF, delay in ps",
-             f"{'arc':<16} {'edge':<4} {'slew':>5}   {'ours -40C':>9} {'125C':>7} {'slower':>7}"
-             f"   {'kit -40C':>9} {'125C':>7} {'slower':>7}"]
+             f"{MODEL_SECTION} {VDD:.2f} V, times in ps, ratio ours/kit",
+             f"{'arc':<14} {'edge':<4} {'slew':>4} {'load':>4} {'temp':>6}   "
+             f"{'delay ours':>10} {'kit':>6} {'ratio':>6}   {'trans ours':>10} {'kit':>6} {'ratio':>6}"]
     for arc_index, arc in enumerate(pair.arcs):
         for slew in SLEWS:
-            row = f"{arc.label({}, pair.output):<16} {arc.output_edge:<4} {slew * 1e12:>5.0f}"
-            for cell in (pair.ours, pair.kit):
-                delays = {temp: results[cell, temp][arc_index, slew] for temp in TEMPS}
-                row += (f"   {delays[TEMPS[0]] * 1e12:>9.1f} {delays[TEMPS[1]] * 1e12:>7.1f}"
-                        f" {temperature_text(slower_temperature(delays)):>7}")
-            lines.append(row)
+            for load in LOADS:
+                for temp in TEMPS:
+                    ours = results[pair.ours, temp][arc_index, slew, load]
+                    kit = results[pair.kit, temp][arc_index, slew, load]
+                    row = (f"{arc.label({}, pair.output):<14} {arc.output_edge:<4} {slew * 1e12:>4.0f} "
+                           f"{load * 1e15:>4.0f} {f'{temp} C':>6}")
+                    missed = []
+                    for quantity in QUANTITIES:
+                        mine, theirs = getattr(ours, quantity), getattr(kit, quantity)
+                        value = ratio_of(mine, theirs)
+                        row += f"   {mine * 1e12:>10.1f} {theirs * 1e12:>6.1f} {value:>6.3f}"
+                        if load in DRIVE_LOADS and misses_drive(value):
+                            missed.append(quantity)
+                    if missed:
+                        row += "  miss: " + ", ".join(missed)
+                    lines.append(row)
+    loads = " and ".join(f"{load * 1e15:g}" for load in DRIVE_LOADS)
+    lines.append(f"miss: ours above {DRIVE_LIMIT} times the kit's at {loads} fF")
     return lines
 
 
 def slowest_line(cell, pair, names, results):
-    worst = max(((results[cell, temp][arc_index, slew], arc_index, slew, temp)
-                 for arc_index in range(len(pair.arcs)) for slew in SLEWS for temp in TEMPS))
-    delay, arc_index, slew, temp = worst
+    worst = max(((results[cell, temp][arc_index, slew, load].delay, arc_index, slew, load, temp)
+                 for arc_index in range(len(pair.arcs)) for slew in SLEWS for load in LOADS for temp in TEMPS))
+    delay, arc_index, slew, load, temp = worst
     arc = pair.arcs[arc_index]
     return (f"{cell:<15} slowest {arc.label(names, pair.output)} {arc.output_edge} "
-            f"at {slew * 1e12:g} ps, {temp} C: {delay * 1e12:.1f} ps")
+            f"at {slew * 1e12:g} ps, {load * 1e15:g} fF, {temp} C: {delay * 1e12:.1f} ps")
 
 
 def liberty_report(pairs, results, library, liberty_path):
     lines = [f"kit cells against {Path(liberty_path).name} at {COMPARE_SLEW * 1e12:g} ps, "
-             f"{LOAD * 1e15:g} fF, {LIBERTY_TEMP} C, delay in ps",
+             f"{COMPARE_LOAD * 1e15:g} fF, {LIBERTY_TEMP} C, delay in ps",
              f"{'cell':<15} {'arc':<18} {'edge':<4} {'study':>7} {'Liberty':>8} {'ratio':>6}"]
     passed = True
     extrapolated = False
@@ -500,8 +735,8 @@ def liberty_report(pairs, results, library, liberty_path):
                 when = " & ".join(("" if level else "!") + pair.kit_pins[pin] for pin, level in arc.levels)
             reference, outside = liberty_delay(library, pair.kit, pair.kit_pins[pair.output],
                                                pair.kit_pins[arc.pin], arc.output_edge, arc.input_edge,
-                                               when, COMPARE_SLEW, LOAD)
-            study = results[pair.kit, LIBERTY_TEMP][arc_index, COMPARE_SLEW]
+                                               when, COMPARE_SLEW, COMPARE_LOAD)
+            study = results[pair.kit, LIBERTY_TEMP][arc_index, COMPARE_SLEW, COMPARE_LOAD].delay
             ratio, ok = within_limit(study, reference)
             passed = passed and ok
             extrapolated = extrapolated or outside
@@ -514,40 +749,229 @@ def liberty_report(pairs, results, library, liberty_path):
     return lines, passed
 
 
+# drive rule
+
+def drive_misses(pair, results):
+    """Figures above the drive limit at bus loads, by pending key, in the order of the arcs."""
+    misses = {}
+    for arc_index, arc in enumerate(pair.arcs):
+        for load in DRIVE_LOADS:
+            for slew in SLEWS:
+                for temp in TEMPS:
+                    ours = results[pair.ours, temp][arc_index, slew, load]
+                    kit = results[pair.kit, temp][arc_index, slew, load]
+                    for quantity in QUANTITIES:
+                        figure = Figure(quantity, load, slew, temp, getattr(ours, quantity), getattr(kit, quantity))
+                        if misses_drive(figure.ratio):
+                            misses.setdefault(pair.drive_key(arc), []).append(figure)
+    return misses
+
+
+def worst_figure(figures):
+    return max(figures, key=lambda figure: figure.ratio)
+
+
+def miss_reason(pair, figures):
+    worst = worst_figure(figures)
+    count = "the one point" if len(figures) == 1 else f"the worst of {len(figures)} points"
+    loads = " and ".join(f"{load * 1e15:g}" for load in DRIVE_LOADS)
+    return (f"{count.capitalize()} above {DRIVE_LIMIT} times {pair.kit} at {loads} fF is the {worst.quantity} "
+            f"at {worst.load * 1e15:g} fF, {worst.slew * 1e12:g} ps and {worst.temp} C, "
+            f"{worst.ours * 1e12:.1f} ps against {worst.kit * 1e12:.1f} ps (ratio {worst.ratio:.3f}).")
+
+
+def drive_report(pairs, misses_by_pair, pending):
+    lines = [f"drive misses, each a {DRIVE_PREFIX} row of {shown(pending)} with its reason"]
+    for pair in pairs:
+        for key, figures in misses_by_pair[pair.ours].items():
+            lines.append(f"{key:<39} {miss_reason(pair, figures)}")
+    if len(lines) == 1:
+        lines.append("none")
+    return lines
+
+
+PENDING_ROW = re.compile(r"(\S+)\s+(\S.*)")
+
+
+def drive_rows(path):
+    """Keys of the plan:drive:<CELL>:<arc> rows of a pending list."""
+    path = Path(path)
+    if not path.is_file():
+        fail(f"pending list missing: {path}")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        fail(f"{path}: not a text file: {error}")
+
+    keys = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = PENDING_ROW.fullmatch(line.rstrip())
+        if not match:
+            fail(f"{path}:{number}: not a key followed by a reason: {line.strip()}")
+        key = match.group(1)
+        if not key.startswith(DRIVE_PREFIX):
+            continue
+        parts = key[len(DRIVE_PREFIX):].split(":")
+        whole_cell = len(parts) == 1
+        if whole_cell:
+            continue
+        if len(parts) != 2 or parts[0] not in PAIRS or not ARC_TOKEN.fullmatch(parts[1]):
+            fail(f"{path}:{number}: {key} is not {DRIVE_PREFIX}<CELL>:<arc> with a studied cell "
+                 f"({' '.join(PAIRS)}) and an arc such as A_rise or S_fall_D0=1_D1=0")
+        if key in keys:
+            fail(f"{path}:{number}: {key} is listed twice")
+        keys.append(key)
+    return keys
+
+
+def compare_misses(measured, listed, pending_path):
+    """A failure message when the measured miss keys and the listed rows differ, else None."""
+    only_measured = sorted(set(measured) - set(listed))
+    only_listed = sorted(set(listed) - set(measured))
+    if not only_measured and not only_listed:
+        return None
+    return (f"the drive misses and the {DRIVE_PREFIX} rows of {pending_path} differ: "
+            f"only measured {only_measured}, only listed {only_listed}")
+
+
+# second simulation
+
+def bench_edge(start, end, vdd, what):
+    if start < RAIL_MARGIN * vdd and end > (1 - RAIL_MARGIN) * vdd:
+        return "rise"
+    if start > (1 - RAIL_MARGIN) * vdd and end < RAIL_MARGIN * vdd:
+        return "fall"
+    fail(f"bench: {what} goes from {start:.3f} V to {end:.3f} V, not from rail to rail")
+
+
+def bench_arc(pair):
+    arcs = [arc for arc in pair.arcs if arc.pin == BENCH_PIN and arc.output_edge == BENCH_EDGE]
+    if len(arcs) != 1:
+        fail(f"bench: {pair.ours} has {len(arcs)} arcs from {BENCH_PIN} with the output {BENCH_EDGE}, expected 1")
+    return arcs[0]
+
+
+def run_bench(netlists, kit, out=OUT):
+    if not BENCH.is_file():
+        fail(f"bench: deck missing: {BENCH}")
+    for cell, ports in BENCH_PORTS.items():
+        if tuple(netlists[cell].ports) != ports:
+            fail(f"bench: {shown(BENCH)} connects {cell} as {' '.join(ports)}, "
+                 f"the netlist has {' '.join(netlists[cell].ports)}")
+    files = {f"{cell}.spice": netlists[cell].text for cell in BENCH_PORTS}
+    values = spice.run(out / "bench", BENCH.name, BENCH.read_text(), list(BENCH_MEASURES), files, kit)
+    print(f"sizing: done {shown(BENCH)}")
+    return values
+
+
+def check_bench(arc, values, study, vdd, names):
+    """Lines for the bench beside the study at one point, and failures when the edges or values differ."""
+    lines, failures = [], []
+    input_edge = bench_edge(values["in_start"], values["in_end"], vdd, "the input")
+    for side, cell in zip(("ours", "kit"), names):
+        output_edge = bench_edge(values[f"{side}_start"], values[f"{side}_end"], vdd, f"the output of {cell}")
+        bench = values[f"{side}_delay"]
+        share = study[side] / bench - 1
+        ok = (input_edge, output_edge) == (arc.input_edge, arc.output_edge) and abs(share) <= BENCH_LIMIT
+        lines.append(f"{cell:<15} bench input {input_edge}, output {output_edge}: {bench * 1e12:.1f} ps, "
+                     f"study {arc.input_edge} to {arc.output_edge}: {study[side] * 1e12:.1f} ps, "
+                     f"{share * 100:+.2f} %{'' if ok else '  DIFFERS'}")
+        if not ok:
+            failures.append(f"the bench and the study differ for {cell}: {lines[-1]}")
+    lines.append(f"limit: the same edges, and the study within {BENCH_LIMIT * 100:g} % of the bench")
+    return lines, failures
+
+
+def bench_report(pair, values, results):
+    arc = bench_arc(pair)
+    arc_index = pair.arcs.index(arc)
+    point = (arc_index, BENCH_SLEW, BENCH_LOAD)
+    study = {"ours": results[pair.ours, BENCH_CORNER.temp][point].delay,
+             "kit": results[pair.kit, BENCH_CORNER.temp][point].delay}
+    heading = (f"second simulation {shown(BENCH)}: {arc.label({}, pair.output)} {arc.output_edge} delay at "
+               f"{BENCH_SLEW * 1e12:g} ps, {BENCH_LOAD * 1e15:g} fF, {BENCH_CORNER.label}")
+    lines, failures = check_bench(arc, values, study, BENCH_CORNER.vdd, (pair.ours, pair.kit))
+    return [heading, *lines], failures
+
+
 # study
 
-def study(cells, schematic, workers, out=OUT):
-    kit, liberty_path = check_tools()
+def study(cells, schematic, workers, out=OUT, pending=PENDING):
+    kit, liberty_path, cap_liberty_path = check_tools()
     pairs = [PAIRS[cell] for cell in cells]
+
+    # check the pending list and the side states before any run
+    listed = [key for key in drive_rows(pending) if key.split(":")[2] in cells]
+    for pair in pairs:
+        input_pins(pair)
 
     # read our netlists first, so a missing one fails before the kit's extraction
     netlists = {pair.ours: our_netlist(pair.ours, pair.ours in schematic) for pair in pairs}
     netlists.update(kit_netlists([pair.kit for pair in pairs]))
     sources = {cell: netlist.source for cell, netlist in netlists.items()}
 
-    # run ngspice once for each cell and temperature
-    jobs = []
+    # run ngspice once for each cell and temperature, once for each cell's pins, and the bench
+    jobs, pin_jobs = [], []
     for pair in pairs:
         for cell, pins in ((pair.ours, {pin: pin for pin in pair.kit_pins}), (pair.kit, pair.kit_pins)):
             for corner in STUDY_CORNERS:
                 jobs.append(Job(netlists[cell], corner, pins, pair.output, pair.arcs))
-    print(f"sizing: running {len(jobs)} ngspice decks, {workers} at a time")
+            pin_jobs.append(PinJob(netlists[cell], CAP_CORNER, pins, pair.output, pair.sides))
+    benched = BENCH_PAIR in cells
+    print(f"sizing: running {len(jobs) + len(pin_jobs) + benched} ngspice decks, {workers} at a time")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        delays = list(pool.map(lambda job: run_job(job, kit, out), jobs))
-    results = {(job.netlist.cell, job.temp): values for job, values in zip(jobs, delays)}
+        bench = pool.submit(run_bench, netlists, kit, out) if benched else None
+        timings = list(pool.map(lambda job: run_job(job, kit, out), jobs))
+        capacitances = list(pool.map(lambda job: run_pin_job(job, kit, out), pin_jobs))
+        bench_values = bench.result() if bench else None
+    results = {(job.netlist.cell, job.temp): values for job, values in zip(jobs, timings)}
+    pin_results = {job.netlist.cell: values for job, values in zip(pin_jobs, capacitances)}
 
     # print the tables, the Liberty comparison and the slowest arcs
     print(f"sizing: reading {liberty_path}")
     library = read_liberty(liberty_path, {pair.kit for pair in pairs})
     check_liberty_corner(library)
+    failures = []
     report = []
     for pair in pairs:
         report += pair_table(pair, results, sources) + [""]
     comparison, passed = liberty_report(pairs, results, library, liberty_path)
     report += comparison + [""]
+    if not passed:
+        failures.append("a kit delay is outside the Liberty limit")
     for pair in pairs:
         report.append(slowest_line(pair.ours, pair, {}, results))
         report.append(slowest_line(pair.kit, pair, pair.kit_pins, results))
+    report += [""] + capacitance_report(pairs, pin_results)
+    cap_cell, cap_pin = CAP_COMPARE
+    if cap_cell in cells:
+        print(f"sizing: reading {cap_liberty_path}")
+        cap_library = read_liberty(cap_liberty_path, {PAIRS[cap_cell].kit})
+        lines, ok = capacitance_check(PAIRS[cap_cell], cap_pin, pin_results, cap_library, cap_liberty_path)
+        report += lines
+        if not ok:
+            failures.append("a kit pin capacitance is outside the Liberty limit")
+    else:
+        report.append(f"capacitance against Liberty: not run, because {cap_cell} is not studied")
+    report.append("")
+
+    # compare the drive misses with the pending list
+    misses = {pair.ours: drive_misses(pair, results) for pair in pairs}
+    report += drive_report(pairs, misses, pending) + [""]
+    measured = [key for found in misses.values() for key in found]
+    difference = compare_misses(measured, listed, pending)
+    if difference:
+        failures.append(difference)
+
+    # compare the bench with the study
+    if benched:
+        lines, bench_failures = bench_report(PAIRS[BENCH_PAIR], bench_values, results)
+        report += lines
+        failures += bench_failures
+    else:
+        report.append(f"second simulation {shown(BENCH)}: not run, because {BENCH_PAIR} is not studied")
 
     text = "\n".join(report) + "\n"
     print()
@@ -555,15 +979,18 @@ def study(cells, schematic, workers, out=OUT):
     out.mkdir(parents=True, exist_ok=True)
     (out / "results.txt").write_text(text)
     print(f"sizing: written {out / 'results.txt'}")
-    return passed
+    return failures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Delay of our cells beside the kit's at ss 1.08 V, -40 C and 125 C")
+    parser = argparse.ArgumentParser(description="Delay and transition of our cells beside the kit's "
+                                                 "at ss 1.08 V, -40 C and 125 C")
     parser.add_argument("cells", nargs="*", metavar="CELL", help=f"our cells to study (default {' '.join(PAIRS)})")
     parser.add_argument("--schematic", nargs="*", metavar="CELL",
                         help="read cells/CELL.cdl instead of the extracted netlist (all cells when none is named)")
     parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--pending", type=Path, default=PENDING,
+                        help=f"pending list with the {DRIVE_PREFIX} rows (default signoff/pending)")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     cells = args.cells or list(PAIRS)
@@ -576,12 +1003,13 @@ def main(argv=None):
         unknown = sorted(schematic - set(cells))
         if unknown:
             fail(f"--schematic names cells that are not studied: {' '.join(unknown)}")
-        passed = study(cells, schematic, max(1, args.workers), args.out)
+        failures = study(cells, schematic, max(1, args.workers), args.out, args.pending)
     except (SizingError, spice.SpiceError, OSError) as error:
         print(f"sizing: error: {error}", file=sys.stderr)
         return 1
-    if not passed:
-        print("sizing: FAILED, a kit delay is outside the Liberty limit", file=sys.stderr)
+    for failure in failures:
+        print(f"sizing: FAILED, {failure}", file=sys.stderr)
+    if failures:
         return 1
     print("sizing: passed")
     return 0

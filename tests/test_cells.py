@@ -198,7 +198,7 @@ def test_pmos_beside_tap_keeps_psd_enclosure():
 
 @pytest.mark.parametrize("name,counts", [
     ("MUX2_X1", {"D0": 2, "D1": 2, "S": 2, "Y": 1}),
-    ("EBUFN_X2", {"A": 2, "EN_N": 1, "Z": 1}),
+    ("EBUFN_X2", {"A": 2, "EN_N": 2, "Z": 2}),
 ])
 def test_pin_landings(monkeypatch, name, counts):
     print(f"gds: {name} pins land on {counts} Metal2 tracks")
@@ -217,8 +217,6 @@ def test_pin_landings(monkeypatch, name, counts):
 @pytest.mark.parametrize("module,name,device", [
     (mux, "MUX2_X1", "MN_SEL"),
     (mux, "MUX2_X1", "MP_OUT"),
-    (ebuf, "EBUFN_X2", "MN_A"),
-    (ebuf, "EBUFN_X2", "MP_EN"),
 ])
 def test_strip_takes_one_width(monkeypatch, module, name, device):
     print(f"gds: {name} with {device} one grid step wider than its strip must fail")
@@ -230,31 +228,42 @@ def test_strip_takes_one_width(monkeypatch, module, name, device):
         build.build_cell(name)
 
 
-def ebuf_sizes(kind, width):
-    sizes = dict(ebuf.SIZES["EBUFN_X2"])
-    for device, (_, length, reason) in list(sizes.items()):
-        if device.startswith(kind):
-            sizes[device] = (width, length, reason)
-    return sizes
-
-
-@pytest.mark.parametrize("kind,width,message", [
-    ("MP", 0.91 + STEP, "EN_N and en bars leave the cell"),
-    ("MN", 0.63 + STEP, "en contact meets the VSS rail"),
+@pytest.mark.parametrize("device,width,message", [
+    ("MN_STAGE", 0.77, None),
+    ("MN_STAGE", 0.775, "leave no end caps"),
+    ("MN_STAGE", 0.69, None),
+    ("MN_STAGE", 0.685, "holds no inner strap"),
+    ("MP_STAGE", 1.19, None),
+    ("MP_STAGE", 1.195, "leave no end caps"),
+    ("MP_STAGE", 1.03, None),
+    ("MP_STAGE", 1.025, "holds no inner strap"),
+    ("MN_EN", 0.77, None),
+    ("MN_EN", 0.775, "GatPoly reaches into the cell's keep-out"),
+    ("MP_A", 1.19, None),
+    ("MP_A", 1.195, "GatPoly reaches into the cell's keep-out"),
 ])
-def test_ebuf_strip_limits(monkeypatch, kind, width, message):
-    print(f"gds: EBUFN_X2 with {kind} strips of {width:.3f} um, one grid step past the limit, must fail")
-    monkeypatch.setitem(ebuf.SIZES, "EBUFN_X2", ebuf_sizes(kind, round(width, 6)))
-    with pytest.raises(row.LayoutError, match=message):
+def test_ebuf_width_limits(monkeypatch, device, width, message):
+    verdict = "builds" if message is None else "must fail"
+    print(f"gds: EBUFN_X2 with {device} of {width} um {verdict}")
+    sizes = dict(ebuf.SIZES["EBUFN_X2"])
+    _, length, reason = sizes[device]
+    sizes[device] = (width, length, reason)
+    monkeypatch.setitem(ebuf.SIZES, "EBUFN_X2", sizes)
+    if message is None:
         build.build_cell("EBUFN_X2")
+    else:
+        with pytest.raises(row.LayoutError, match=message):
+            build.build_cell("EBUFN_X2")
 
 
-def test_ebuf_strips_at_limit():
-    print("gds: EBUFN_X2 builds with its strips of 0.63 and 0.91 um, exactly at both limits")
-    sizes = ebuf.SIZES["EBUFN_X2"]
-    assert {sizes[name][0] for name in sizes if name.startswith("MN")} == {0.63}
-    assert {sizes[name][0] for name in sizes if name.startswith("MP")} == {0.91}
-    build.build_cell("EBUFN_X2")
+def test_ebuf_takes_one_length(monkeypatch):
+    print("gds: EBUFN_X2 with MN_EN one grid step longer than 0.13 um must fail")
+    sizes = dict(ebuf.SIZES["EBUFN_X2"])
+    width, length, reason = sizes["MN_EN"]
+    sizes["MN_EN"] = (width, round(length + STEP, 6), reason)
+    monkeypatch.setitem(ebuf.SIZES, "EBUFN_X2", sizes)
+    with pytest.raises(row.LayoutError, match="every device takes l = 0.13"):
+        build.build_cell("EBUFN_X2")
 
 
 @pytest.mark.parametrize("shift,passes", [(0.03, True), (0.04, False)])

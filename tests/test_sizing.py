@@ -5,9 +5,10 @@ import subprocess
 import pytest
 
 from kadensemux import catalog, corners, kitcells, sizing, spice
-from kadensemux.sizing import Arc, Job, Netlist, Pair, SizingError
+from kadensemux.sizing import Arc, Figure, Job, Netlist, Pair, SizingError, Timing
 
 HOT = corners.get("ss")
+COLD = corners.get("ss_cold")
 
 TINY_LIBERTY = """\
 library (tiny) {
@@ -29,6 +30,7 @@ library (tiny) {
   cell (tiny_inv) {
     pin (A) {
       direction : input;
+      capacitance : 0.0031;
     }
     pin (Y) {
       direction : output;
@@ -52,7 +54,7 @@ library (tiny) {
 # table centre at 100 ps and 5 fF, with 20-80 % thresholds and no derate
 TINY_RISE = 110e-12
 TINY_FALL = 90e-12
-TINY_PAIR = Pair("INV_X1", "tiny_inv", "Y", {"A": "A", "Y": "Y"}, sizing.PAIRS["INV_X1"].arcs)
+TINY_PAIR = Pair("INV_X1", "tiny_inv", "Y", {"A": "A", "Y": "Y"}, sizing.PAIRS["INV_X1"].arcs, {"A": ()})
 
 MUX_CDL = """\
 * MUX2_X1 select inverter only
@@ -67,11 +69,11 @@ MP0 n_sb S VDD VDD sg13_lv_pmos m=1
 KIT_MUX = ".subckt sg13g2_mux2_1 X A0 A1 S VDD VSS\n.ends sg13g2_mux2_1\n"
 
 
-def tiny_path(tmp_path, lower=20, upper=80, derate=1, temperature=125, voltage=1.08):
+def tiny_path(tmp_path, lower=20, upper=80, derate=1, temperature=125, voltage=1.08, name="tiny.lib"):
     text = (TINY_LIBERTY.replace("LOWER", str(lower)).replace("UPPER", str(upper))
             .replace("DERATE", str(derate)).replace("TEMPERATURE", str(temperature))
             .replace("VOLTAGE", str(voltage)))
-    path = tmp_path / "tiny.lib"
+    path = tmp_path / name
     path.write_text(text)
     return path
 
@@ -81,7 +83,8 @@ def tiny_library(tmp_path, **options):
 
 
 def tiny_results(rise, fall):
-    return {("tiny_inv", 125): {(0, 100e-12): rise, (1, 100e-12): fall}}
+    point = (100e-12, sizing.COMPARE_LOAD)
+    return {("tiny_inv", 125): {(0, *point): Timing(rise, 50e-12), (1, *point): Timing(fall, 50e-12)}}
 
 
 def stand_in_kit(tmp_path):
@@ -95,14 +98,6 @@ def inv_job(corner=HOT):
     pair = sizing.PAIRS["INV_X1"]
     netlist = Netlist("INV_X1", ".subckt INV_X1 A Y VDD VSS\n.ends\n", ("A", "Y", "VDD", "VSS"), "extracted")
     return Job(netlist, corner, {pin: pin for pin in pair.kit_pins}, pair.output, pair.arcs)
-
-
-# slower temperature
-
-@pytest.mark.parametrize("cold, hot, expected", [(2.0e-10, 1.5e-10, -40), (1.5e-10, 2.0e-10, 125)])
-def test_slower_temperature(cold, hot, expected):
-    print(f"slower: {cold * 1e12:g} ps at -40 C and {hot * 1e12:g} ps at 125 C give {expected} C")
-    assert sizing.slower_temperature({-40: cold, 125: hot}) == expected
 
 
 # Liberty comparison
@@ -167,19 +162,19 @@ def test_missing_liberty_arc_fails(tmp_path):
 # slowest line
 
 def inv_results(cell, peak, peak_delay):
-    """Delays of every arc, slew and temperature of one cell, one of them raised to peak_delay."""
+    """Timings of every arc, slew, load and temperature of one cell, one delay raised to peak_delay."""
     values = {}
     for temp in sizing.TEMPS:
-        values[cell, temp] = {(arc_index, slew): 100e-12 + slew * 0.1 for arc_index in (0, 1)
-                              for slew in sizing.SLEWS}
-    temp, arc_index, slew = peak
-    values[cell, temp][arc_index, slew] = peak_delay
+        values[cell, temp] = {(arc_index, slew, load): Timing(100e-12 + slew * 0.1 + load * 1e3, 80e-12)
+                              for arc_index in (0, 1) for slew in sizing.SLEWS for load in sizing.LOADS}
+    temp, arc_index, slew, load = peak
+    values[cell, temp][arc_index, slew, load] = Timing(peak_delay, 80e-12)
     return values
 
 
 @pytest.mark.parametrize("peak, text", [
-    ((-40, 0, 100e-12), "A->Y rise at 100 ps, -40 C: 400.0 ps"),
-    ((125, 1, 500e-12), "A->Y fall at 500 ps, 125 C: 400.0 ps"),
+    ((-40, 0, 100e-12, 5e-15), "A->Y rise at 100 ps, 5 fF, -40 C: 400.0 ps"),
+    ((125, 1, 500e-12, 20e-15), "A->Y fall at 500 ps, 20 fF, 125 C: 400.0 ps"),
 ])
 def test_slowest_line_takes_the_largest(peak, text):
     print(f"slowest: the one delay raised above the rest is reported ({text})")
@@ -192,10 +187,10 @@ def test_slowest_line_in_both_orders():
     print("slowest: of two raised delays the larger wins, whichever arc and temperature holds it")
     pair = sizing.PAIRS["INV_X1"]
     for first, second in ((300e-12, 301e-12), (301e-12, 300e-12)):
-        results = inv_results("INV_X1", (-40, 0, 500e-12), first)
-        results["INV_X1", 125][1, 100e-12] = second
+        results = inv_results("INV_X1", (-40, 0, 500e-12, 50e-15), first)
+        results["INV_X1", 125][1, 100e-12, 20e-15] = Timing(second, 80e-12)
         line = sizing.slowest_line("INV_X1", pair, {}, results)
-        expected = "A->Y rise at 500 ps, -40 C" if first > second else "A->Y fall at 100 ps, 125 C"
+        expected = "A->Y rise at 500 ps, 50 fF, -40 C" if first > second else "A->Y fall at 100 ps, 20 fF, 125 C"
         assert expected in line, line
 
 
@@ -206,12 +201,12 @@ def test_rail_limit():
     job = inv_job()
     rise, fall = job.arcs
     margin = sizing.RAIL_MARGIN * HOT.vdd
-    sizing.check_rails(job, fall, 100e-12, HOT.vdd - margin + 1e-4, margin - 1e-4)
-    sizing.check_rails(job, rise, 100e-12, margin - 1e-4, HOT.vdd - margin + 1e-4)
+    sizing.check_rails(job, fall, 100e-12, 5e-15, HOT.vdd - margin + 1e-4, margin - 1e-4)
+    sizing.check_rails(job, rise, 100e-12, 5e-15, margin - 1e-4, HOT.vdd - margin + 1e-4)
     for start, end, arc in ((HOT.vdd, margin + 1e-3, fall), (HOT.vdd - margin - 1e-3, 0.0, fall),
                             (0.0, HOT.vdd - margin - 1e-3, rise), (margin + 1e-3, HOT.vdd, rise)):
         with pytest.raises(SizingError, match="output (starts|ends) at"):
-            sizing.check_rails(job, arc, 100e-12, start, end)
+            sizing.check_rails(job, arc, 100e-12, 5e-15, start, end)
 
 
 def test_run_job_checks_rails(tmp_path, monkeypatch):
@@ -221,45 +216,61 @@ def test_run_job_checks_rails(tmp_path, monkeypatch):
 
     def measures(folder, deck, text, names, files, kit):
         values = {}
-        for name, (arc_index, _, kind) in sizing.deck_text(job, kit.models)[1].items():
+        for name, (arc_index, slew, load, kind) in sizing.deck_text(job, kit.models)[1].items():
             rising = job.arcs[arc_index].output_edge == "rise"
-            values[name] = {"delay": 50e-12, "start": 0.0 if rising else HOT.vdd,
+            values[name] = {"delay": 50e-12, "transition": 40e-12, "start": 0.0 if rising else HOT.vdd,
                             "end": HOT.vdd if rising else 0.0}[kind]
-        values["end4"] = margin + 1e-3
+            if (arc_index, slew, load, kind) == (1, 500e-12, 100e-15, "end"):
+                values[name] = margin + 1e-3
         return values
 
     monkeypatch.setattr(sizing.spice, "run", measures)
-    with pytest.raises(SizingError, match="A->Y fall at 500 ps: output ends at 0.109 V, not 0.00 V"):
+    with pytest.raises(SizingError, match="A->Y fall at 500 ps, 100 fF: output ends at 0.109 V, not 0.00 V"):
         sizing.run_job(job, stand_in_kit(tmp_path), tmp_path)
 
 
 # verdict
 
-def fake_study(monkeypatch, tmp_path, factor, **liberty):
-    """Stand-ins for the kit, the netlists and ngspice; the kit's rise delay at 100 ps is factor times Liberty's."""
+def fake_study(monkeypatch, tmp_path, factor, slow_factor=1.0, slow_temp=125, listed=(), pin_factor=1.0,
+               **liberty):
+    """Stand-ins for the kit, the netlists and ngspice, and a pending list of the listed keys.
+
+    The kit's rise delay at 100 ps is factor times Liberty's, our fall delay
+    at 500 ps and 100 fF is slow_factor times the kit's at slow_temp, and
+    every pin takes pin_factor times the typical Liberty's 3.1 fF.
+    """
     monkeypatch.setattr(sizing, "PAIRS", {"INV_X1": TINY_PAIR})
-    monkeypatch.setattr(sizing, "check_tools", lambda: (stand_in_kit(tmp_path), tiny_path(tmp_path, **liberty)))
+    typical = tiny_path(tmp_path, temperature=25, voltage=1.2, name="typical.lib")
+    monkeypatch.setattr(sizing, "check_tools",
+                        lambda: (stand_in_kit(tmp_path), tiny_path(tmp_path, **liberty), typical))
     ports = ("A", "Y", "VDD", "VSS")
     monkeypatch.setattr(sizing, "our_netlist",
                         lambda cell, schematic: Netlist(cell, "", ports, "extracted"))
     monkeypatch.setattr(sizing, "kit_netlists",
                         lambda cells: {cell: Netlist(cell, "", ports, "extracted") for cell in cells})
 
-    def delays(job, kit, out):
-        values = {(arc_index, slew): 150e-12 for arc_index in (0, 1) for slew in sizing.SLEWS}
+    def timings(job, kit, out):
+        values = {(arc_index, slew, load): Timing(150e-12, 100e-12) for arc_index in (0, 1)
+                  for slew in sizing.SLEWS for load in sizing.LOADS}
         if job.netlist.cell == "tiny_inv":
-            values[0, 100e-12] = TINY_RISE * factor
-            values[1, 100e-12] = TINY_FALL
+            values[0, 100e-12, sizing.COMPARE_LOAD] = Timing(TINY_RISE * factor, 100e-12)
+            values[1, 100e-12, sizing.COMPARE_LOAD] = Timing(TINY_FALL, 100e-12)
+        elif job.temp == slow_temp:
+            values[1, 500e-12, 100e-15] = Timing(150e-12 * slow_factor, 100e-12)
         return values
 
-    monkeypatch.setattr(sizing, "run_job", delays)
+    monkeypatch.setattr(sizing, "run_job", timings)
+    monkeypatch.setattr(sizing, "run_pin_job", lambda job, kit, out: {"A": 3.1e-15 * pin_factor})
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"{key}  listed\n" for key in listed))
+    return pending
 
 
 @pytest.mark.parametrize("factor, status", [(1.0, 0), (1.349, 0), (1.351, 1), (1 / 1.351, 1)])
 def test_verdict_reaches_the_exit_status(tmp_path, monkeypatch, capsys, factor, status):
     print(f"verdict: a kit delay {factor:.4f} times its Liberty value exits with {status}")
-    fake_study(monkeypatch, tmp_path, factor)
-    assert sizing.main(["INV_X1", "--out", str(tmp_path / "out")]) == status
+    pending = fake_study(monkeypatch, tmp_path, factor)
+    assert sizing.main(["INV_X1", "--out", str(tmp_path / "out"), "--pending", str(pending)]) == status
     output = capsys.readouterr()
     if status:
         assert "sizing: FAILED, a kit delay is outside the Liberty limit" in output.err
@@ -271,9 +282,325 @@ def test_verdict_reaches_the_exit_status(tmp_path, monkeypatch, capsys, factor, 
 @pytest.mark.parametrize("liberty", [{"temperature": 27}, {"voltage": 1.2}])
 def test_wrong_liberty_corner_fails_the_study(tmp_path, monkeypatch, capsys, liberty):
     print(f"verdict: a kit Liberty file with {liberty} fails the study")
-    fake_study(monkeypatch, tmp_path, 1.0, **liberty)
-    assert sizing.main(["INV_X1", "--out", str(tmp_path / "out")]) == 1
+    pending = fake_study(monkeypatch, tmp_path, 1.0, **liberty)
+    assert sizing.main(["INV_X1", "--out", str(tmp_path / "out"), "--pending", str(pending)]) == 1
     assert "Liberty is for" in capsys.readouterr().err
+
+
+# pin capacitance against Liberty
+
+def test_liberty_capacitance(tmp_path):
+    print("liberty: pin A of the tiny library takes 0.0031 pF, read as 3.1 fF")
+    library = tiny_library(tmp_path)
+    assert sizing.liberty_capacitance(library, "tiny_inv", "A") == pytest.approx(3.1e-15)
+
+
+def test_liberty_capacitance_missing_fails(tmp_path):
+    print("liberty: a pin without a capacitance, or a pin the cell lacks, must fail")
+    library = tiny_library(tmp_path)
+    with pytest.raises(SizingError, match="no readable capacitance"):
+        sizing.liberty_capacitance(library, "tiny_inv", "Y")
+    with pytest.raises(SizingError, match="has no pin B"):
+        sizing.liberty_capacitance(library, "tiny_inv", "B")
+
+
+@pytest.mark.parametrize("pin_factor, status", [(1.0, 0), (1.349, 0), (1.351, 1), (1 / 1.349, 0), (1 / 1.351, 1)])
+def test_capacitance_verdict_reaches_the_exit_status(tmp_path, monkeypatch, capsys, pin_factor, status):
+    print(f"verdict: a kit pin capacitance {pin_factor:.4f} times its typical Liberty value exits with {status}")
+    pending = fake_study(monkeypatch, tmp_path, 1.0, pin_factor=pin_factor)
+    assert sizing.main(["INV_X1", "--out", str(tmp_path / "out"), "--pending", str(pending)]) == status
+    output = capsys.readouterr()
+    assert "tiny_inv A against typical.lib (25 C)" in output.out
+    assert ("a kit pin capacitance is outside the Liberty limit" in output.err) is bool(status)
+
+
+def test_capacitance_liberty_voltage(tmp_path):
+    print("liberty: a typical file at 1.08 V is not the capacitance corner and must fail")
+    library = tiny_library(tmp_path)
+    with pytest.raises(SizingError, match="is for 1.08 V, not 1.2 V"):
+        sizing.capacitance_check(TINY_PAIR, "A", {"tiny_inv": {"A": 3.1e-15}}, library, "tiny.lib")
+
+
+# drive rule
+
+@pytest.mark.parametrize("ours, kit, misses", [
+    (1.03515e-9, 1.005e-9, False),
+    (103e-12, 100e-12, False),
+    (1.030001e-10, 1e-10, True),
+    (1.0301e-10, 1e-10, True),
+])
+def test_drive_limit(ours, kit, misses):
+    print(f"drive: {ours * 1e12:g} ps against {kit * 1e12:g} ps {'misses' if misses else 'passes'} the limit of 1.03")
+    assert sizing.misses_drive(sizing.ratio_of(ours, kit)) is misses
+
+
+def drive_results(quantity, value, raised_load):
+    """INV_X1 equal to its kit cell everywhere but in one quantity of the fall arc at 500 ps and 125 C."""
+    results = {}
+    for cell in ("INV_X1", "sg13g2_inv_1"):
+        for temp in sizing.TEMPS:
+            results[cell, temp] = {(arc_index, slew, load): Timing(200e-12, 150e-12) for arc_index in (0, 1)
+                                   for slew in sizing.SLEWS for load in sizing.LOADS}
+    kit = results["sg13g2_inv_1", 125][1, 500e-12, raised_load]
+    raised = {"delay": Timing(value, kit.transition), "transition": Timing(kit.delay, value)}
+    results["INV_X1", 125][1, 500e-12, raised_load] = raised[quantity]
+    return results
+
+
+@pytest.mark.parametrize("load, factor, keys", [
+    (100e-15, 1.03, []),
+    (100e-15, 1.0301, ["plan:drive:INV_X1:A_fall"]),
+    (50e-15, 1.0301, ["plan:drive:INV_X1:A_fall"]),
+    (20e-15, 1.5, []),
+])
+def test_drive_misses_at_bus_loads(load, factor, keys):
+    for quantity in sizing.QUANTITIES:
+        print(f"drive: our {quantity} {factor} times the kit's at {load * 1e15:g} fF gives {keys or 'no miss'}")
+        kit = 200e-12 if quantity == "delay" else 150e-12
+        results = drive_results(quantity, kit * factor, load)
+        assert list(sizing.drive_misses(sizing.PAIRS["INV_X1"], results)) == keys
+
+
+def test_arc_tokens():
+    print("drive: keys name our cell, the input pin, the output edge and a conditional arc's side states")
+    mux = sizing.PAIRS["MUX2_X1"]
+    keys = [mux.drive_key(arc) for arc in mux.arcs]
+    assert keys[0] == "plan:drive:MUX2_X1:D0_rise"
+    assert keys[5] == "plan:drive:MUX2_X1:S_fall_D0=1_D1=0"
+    assert len(set(keys)) == len(keys)
+    for pair in sizing.PAIRS.values():
+        for arc in pair.arcs:
+            assert sizing.ARC_TOKEN.fullmatch(sizing.arc_token(arc)), arc
+
+
+def test_worst_figure_in_both_orders():
+    print("drive: the worst figure of a key is the larger ratio, whichever comes first")
+    delay = Figure("delay", 100e-15, 500e-12, 125, 310e-12, 300e-12)
+    transition = Figure("transition", 50e-15, 100e-12, -40, 330e-12, 300e-12)
+    for figures in ([delay, transition], [transition, delay]):
+        assert sizing.worst_figure(figures) is transition
+        reason = sizing.miss_reason(sizing.PAIRS["INV_X1"], figures)
+        assert "the transition at 50 fF, 100 ps and -40 C, 330.0 ps against 300.0 ps (ratio 1.100)" in reason
+        assert reason.startswith("The worst of 2 points")
+
+
+def test_compare_misses():
+    print("drive: the measured misses and the listed rows must be the same set")
+    rise, fall = "plan:drive:EBUFN_X2:A_rise", "plan:drive:EBUFN_X2:A_fall"
+    assert sizing.compare_misses([rise, fall], [fall, rise], "pending") is None
+
+    print("drive: a measured miss that is not listed fails")
+    message = sizing.compare_misses([rise, fall], [rise], "pending")
+    assert "only measured ['plan:drive:EBUFN_X2:A_fall'], only listed []" in message
+
+    print("drive: a listed row that no longer misses fails")
+    message = sizing.compare_misses([rise], [rise, fall], "pending")
+    assert "only measured [], only listed ['plan:drive:EBUFN_X2:A_fall']" in message
+
+
+@pytest.mark.parametrize("slow_factor, listed, status", [
+    (1.0, (), 0),
+    (1.1, (), 1),
+    (1.1, ("plan:drive:INV_X1:A_fall",), 0),
+    (1.0, ("plan:drive:INV_X1:A_fall",), 1),
+])
+def test_drive_verdict_reaches_the_exit_status(tmp_path, monkeypatch, capsys, slow_factor, listed, status):
+    print(f"verdict: our fall delay {slow_factor} times the kit's at 100 fF with {list(listed)} listed exits with {status}")
+    pending = fake_study(monkeypatch, tmp_path, 1.0, slow_factor=slow_factor, listed=listed)
+    assert sizing.main(["INV_X1", "--out", str(tmp_path / "out"), "--pending", str(pending)]) == status
+    output = capsys.readouterr()
+    if slow_factor > 1:
+        assert "plan:drive:INV_X1:A_fall" in output.out and "(ratio 1.100)" in output.out
+    if status:
+        assert "the drive misses and the plan:drive: rows" in output.err
+
+
+# pending list
+
+def test_pending_rows(tmp_path):
+    print("pending: only plan:drive:<CELL>:<arc> rows count, a whole-cell row is passed over")
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n\n"
+                       "plan:drive:EBUFN_X2                     A whole-cell row.\n"
+                       "plan:drive:MUX2_X1:S_fall_D0=1_D1=0     One arc.\n"
+                       "plan:sizing:bus_loads                   Another kind of row.\n")
+    assert sizing.drive_rows(pending) == ["plan:drive:MUX2_X1:S_fall_D0=1_D1=0"]
+
+
+def test_missing_pending_list_fails(tmp_path):
+    print("pending: a pending list that is not there fails")
+    with pytest.raises(SizingError, match="pending list missing"):
+        sizing.drive_rows(tmp_path / "pending")
+
+
+@pytest.mark.parametrize("row, message", [
+    ("plan:drive:EBUFN_X2:A_rise\n", "not a key followed by a reason"),
+    ("  plan:drive:EBUFN_X2:A_rise  indented\n", "not a key followed by a reason"),
+    ("plan:drive:EBUFN_X2:A rise  a space in the arc\n", "not plan:drive:<CELL>:<arc>"),
+    ("plan:drive:EBUFN_X2:A_up  no edge\n", "not plan:drive:<CELL>:<arc>"),
+    ("plan:drive:EBUFN_X4:A_rise  not studied\n", "not plan:drive:<CELL>:<arc>"),
+    ("plan:drive:EBUFN_X2:A_rise:more  three parts\n", "not plan:drive:<CELL>:<arc>"),
+    ("plan:drive:EBUFN_X2:A_rise  once\nplan:drive:EBUFN_X2:A_rise  twice\n", "listed twice"),
+])
+def test_garbled_pending_list_fails(tmp_path, row, message):
+    print(f"pending: the row {row.strip()!r} fails with '{message}'")
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n" + row)
+    with pytest.raises(SizingError, match=message):
+        sizing.drive_rows(pending)
+
+
+def test_binary_pending_list_fails(tmp_path):
+    print("pending: a pending list that is not text fails")
+    pending = tmp_path / "pending"
+    pending.write_bytes(b"plan:drive:\xff\xfe  reason\n")
+    with pytest.raises(SizingError, match="not a text file"):
+        sizing.drive_rows(pending)
+
+
+# transition measurement
+
+@pytest.mark.parametrize("edge, first, last", [("rise", 0.216, 0.864), ("fall", 0.864, 0.216)])
+def test_transition_measure_lines(edge, first, last):
+    print(f"transition: a {edge} output is timed from {first} V to {last} V, both on the {edge}")
+    line = sizing.transition_measure("transition1", "out1", edge, 1.08)
+    assert line == (f".meas tran transition1 trig v(out1) val={first:g} {edge}=1 "
+                    f"targ v(out1) val={last:g} {edge}=1")
+
+
+def test_deck_times_the_output_edge():
+    print("transition: every point of the deck is timed on its own output edge")
+    job = inv_job()
+    deck, measures = sizing.deck_text(job, "models.lib")
+    written = [line for line in deck.splitlines() if line.startswith(".meas tran transition")]
+    expected = [sizing.transition_measure(name, f"out{name.removeprefix('transition')}",
+                                          job.arcs[arc_index].output_edge, HOT.vdd)
+                for name, (arc_index, _, _, kind) in measures.items() if kind == "transition"]
+    assert written == expected and len(written) == 16
+
+
+@pytest.mark.parametrize("edge, wave", [
+    ("rise", "pwl(0 0 100p 0 1.1n 1.08)"),
+    ("fall", "pwl(0 1.08 100p 1.08 1.1n 0)"),
+])
+def test_transition_measure_runs(tmp_path, edge, wave):
+    print(f"transition: ngspice times a straight 1 ns {edge} from 20 % to 80 % as 600 ps; the other edge fails")
+    lines = ["synthetic output edge", f"vout out 0 {wave}", "rload out 0 1meg",
+             sizing.transition_measure("transition", "out", edge, 1.08),
+             ".tran 1p 2n 0 5p", ".end"]
+    values = spice.run(tmp_path / edge, "edge.sp", "\n".join(lines) + "\n", ["transition"], kit=stand_in_kit(tmp_path))
+    assert values["transition"] == pytest.approx(600e-12, rel=1e-3)
+
+    other = "fall" if edge == "rise" else "rise"
+    lines[3] = sizing.transition_measure("transition", "out", other, 1.08)
+    with pytest.raises(spice.SpiceError, match="ngspice reports"):
+        spice.run(tmp_path / other, "edge.sp", "\n".join(lines) + "\n", ["transition"], kit=stand_in_kit(tmp_path))
+
+
+def test_negative_transition_fails(tmp_path, monkeypatch):
+    print("transition: a transition measured as negative fails the job")
+    job = inv_job()
+
+    def measures(folder, deck, text, names, files, kit):
+        values = {}
+        for name, (arc_index, _, _, kind) in sizing.deck_text(job, kit.models)[1].items():
+            rising = job.arcs[arc_index].output_edge == "rise"
+            values[name] = {"delay": 50e-12, "transition": 40e-12, "start": 0.0 if rising else HOT.vdd,
+                            "end": HOT.vdd if rising else 0.0}[kind]
+        values["transition3"] = -40e-12
+        return values
+
+    monkeypatch.setattr(sizing.spice, "run", measures)
+    with pytest.raises(SizingError, match="A->Y rise at 100 ps, 50 fF: transition measured as"):
+        sizing.run_job(job, stand_in_kit(tmp_path), tmp_path)
+
+
+# input capacitance
+
+def test_pin_deck_holds_the_side_states():
+    print("pins: the kit's mux2 S pin is driven with A0 low and A1 high, the output open, its source's charge integrated")
+    pair = sizing.PAIRS["MUX2_X1"]
+    netlist = Netlist("sg13g2_mux2_1", KIT_MUX, sizing.subckt_ports(KIT_MUX, "sg13g2_mux2_1", "kit"), "extracted")
+    job = sizing.PinJob(netlist, sizing.CAP_CORNER, pair.kit_pins, pair.output, pair.sides)
+    deck, measures = sizing.pin_deck_text(job, "models.lib")
+    assert measures == {"charge1": "D0", "charge2": "D1", "charge3": "S"}
+    assert "x3 out3 vss vdd in3 vdd vss sg13g2_mux2_1" in deck
+    assert ".meas tran charge3 integ i(vin3) from=1e-10" in deck
+    assert ".temp 27" in deck and ".lib models.lib mos_tt" in deck
+
+
+def test_pin_capacitance_sign(tmp_path, monkeypatch):
+    print("pins: 6 fC drawn from a 1.2 V source is 5 fF; a charge of the wrong sign fails")
+    pair = sizing.PAIRS["INV_X1"]
+    job = sizing.PinJob(inv_job().netlist, sizing.CAP_CORNER, {pin: pin for pin in pair.kit_pins},
+                        pair.output, pair.sides)
+    monkeypatch.setattr(sizing.spice, "run", lambda *arguments: {"charge1": -6e-15})
+    assert sizing.run_pin_job(job, stand_in_kit(tmp_path), tmp_path)["A"] == pytest.approx(5e-15)
+    monkeypatch.setattr(sizing.spice, "run", lambda *arguments: {"charge1": 6e-15})
+    with pytest.raises(SizingError, match="not a positive value"):
+        sizing.run_pin_job(job, stand_in_kit(tmp_path), tmp_path)
+
+
+def test_every_input_has_a_side_state():
+    print("pins: a pair whose side states leave out an input fails")
+    pair = sizing.PAIRS["MUX2_X1"]
+    for each in sizing.PAIRS.values():
+        sizing.input_pins(each)
+    short = Pair(pair.ours, pair.kit, pair.output, pair.kit_pins, pair.arcs, {"D0": (), "S": ()})
+    with pytest.raises(SizingError, match="side states are given for D0 S, the inputs are D0 D1 S"):
+        sizing.input_pins(short)
+
+
+# second simulation
+
+BENCH_VALUES = {"in_start": 0.0, "in_end": 1.08, "ours_delay": 700e-12, "ours_start": 0.0, "ours_end": 1.08,
+                "kit_delay": 710e-12, "kit_start": 0.0, "kit_end": 1.08}
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0, True), (1.049, True), (1.051, False), (0.949, False),
+                                            (2.0, False), (0.5, False)])
+def test_bench_limit(factor, passes):
+    print(f"bench: a study figure {factor} times the bench's {'passes' if passes else 'fails'} the 5 % limit")
+    arc = sizing.bench_arc(sizing.PAIRS["EBUFN_X2"])
+    study = {"ours": 700e-12 * factor, "kit": 710e-12}
+    lines, failures = sizing.check_bench(arc, BENCH_VALUES, study, 1.08, ("EBUFN_X2", "sg13g2_ebufn_2"))
+    assert (not failures) is passes
+    assert ("DIFFERS" in lines[0]) is not passes
+
+
+def test_bench_swapped_edge_fails():
+    print("bench: the study's A->Z fall beside the bench's rise fails, as does a bench whose output falls")
+    pair = sizing.PAIRS["EBUFN_X2"]
+    study = {"ours": 700e-12, "kit": 710e-12}
+    fall = [arc for arc in pair.arcs if arc.output_edge == "fall"][0]
+    _, failures = sizing.check_bench(fall, BENCH_VALUES, study, 1.08, ("EBUFN_X2", "sg13g2_ebufn_2"))
+    assert len(failures) == 2
+
+    falling = dict(BENCH_VALUES, ours_start=1.08, ours_end=0.0)
+    _, failures = sizing.check_bench(sizing.bench_arc(pair), falling, study, 1.08, ("EBUFN_X2", "sg13g2_ebufn_2"))
+    assert len(failures) == 1 and "output fall" in failures[0]
+
+    with pytest.raises(SizingError, match="not from rail to rail"):
+        sizing.check_bench(sizing.bench_arc(pair), dict(BENCH_VALUES, kit_end=0.5), study, 1.08,
+                           ("EBUFN_X2", "sg13g2_ebufn_2"))
+
+
+def test_bench_checks_port_order(tmp_path):
+    print("bench: a netlist whose ports differ from the bench's instance lines fails before ngspice runs")
+    netlists = {"EBUFN_X2": Netlist("EBUFN_X2", "", ("EN_N", "A", "Z", "VDD", "VSS"), "extracted"),
+                "sg13g2_ebufn_2": Netlist("sg13g2_ebufn_2", "", ("Z", "A", "TE_B", "VDD", "VSS"), "extracted")}
+    with pytest.raises(SizingError, match="connects EBUFN_X2 as A EN_N Z VDD VSS"):
+        sizing.run_bench(netlists, stand_in_kit(tmp_path), tmp_path)
+
+
+def test_bench_deck_is_hand_written():
+    print("bench: the deck opens with its title, loads the kit's slow corner and both netlists, at 125 C")
+    lines = sizing.BENCH.read_text().splitlines()
+    assert lines[0].startswith("EBUFN_X2 and sg13g2_ebufn_2")
+    assert ".lib cornerMOSlv.lib mos_ss" in lines and ".temp 125" in lines
+    assert ".include EBUFN_X2.spice" in lines and ".include sg13g2_ebufn_2.spice" in lines
+    names = [line.split()[2] for line in lines if line.startswith(".meas")]
+    assert sorted(names) == sorted(sizing.BENCH_MEASURES)
 
 
 # catalogue and kit cells
@@ -287,12 +614,17 @@ def test_pairs_follow_the_catalogue():
         assert set(pair.kit_pins) == set(cell.port_names)
 
 
-def test_missing_kit_netlist_fails(tmp_path):
+def test_missing_kit_netlist_fails(tmp_path, monkeypatch):
     print("kit: no kit netlist and no signoff to make one must fail, as must a kit cell with no extraction")
     with pytest.raises(kitcells.KitCellError, match="no-signoff is not on PATH"):
         kitcells.extract(out=tmp_path, signoff="no-signoff")
     with pytest.raises(SizingError, match="no extraction of sg13g2_nokit_1"):
         sizing.kit_netlists(["sg13g2_nokit_1"])
+
+    print("kit: a kit netlist that is gone after the extraction must fail by name")
+    monkeypatch.setattr(sizing.kitcells, "extract", lambda cells: {cell: tmp_path / f"{cell}.spice" for cell in cells})
+    with pytest.raises(SizingError, match="sg13g2_inv_1: kit netlist missing"):
+        sizing.kit_netlists(["sg13g2_inv_1"])
 
 
 # netlists and pins
@@ -349,13 +681,16 @@ def test_rejected_deck_fails(tmp_path, monkeypatch):
 # one real run
 
 def test_inv_x1_runs(tmp_path):
-    print("ngspice: INV_X1 at ss 1.08 V, 125 C gives four delays, slower for the slower ramp")
-    kit, _ = sizing.check_tools()
+    print("ngspice: INV_X1 at ss 1.08 V, 125 C gives 16 points, slower for the slower ramp and the larger load")
+    kit, _, _ = sizing.check_tools()
     pair = sizing.PAIRS["INV_X1"]
     netlist = sizing.our_netlist("INV_X1", False)
     job = Job(netlist, HOT, {pin: pin for pin in pair.kit_pins}, pair.output, pair.arcs)
-    delays = sizing.run_job(job, kit, tmp_path)
-    assert len(delays) == 4
+    timings = sizing.run_job(job, kit, tmp_path)
+    assert len(timings) == len(pair.arcs) * len(sizing.SLEWS) * len(sizing.LOADS)
     for arc_index in range(len(pair.arcs)):
-        fast, slow = delays[arc_index, 100e-12], delays[arc_index, 500e-12]
-        assert 20e-12 < fast < slow < 1e-9
+        for load in sizing.LOADS:
+            fast, slow = timings[arc_index, 100e-12, load].delay, timings[arc_index, 500e-12, load].delay
+            assert 20e-12 < fast < slow < 2e-9
+        transitions = [timings[arc_index, 100e-12, load].transition for load in sizing.LOADS]
+        assert transitions == sorted(transitions) and 10e-12 < transitions[0]

@@ -59,31 +59,33 @@ Where the lock's own copy of the limits is not present, check lock has nothing t
 |---|---|---|---|---|
 | INV_X1 | Y = !A | 3 | 4.8384 | drawn, clean in drc, abutment, lvs, pex, lef and original |
 | MUX2_X1 | Y = S ? D1 : D0 | 9 | 14.515 | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
-| EBUFN_X2 | Z = A when EN_N = 0, else high impedance | 9 | 14.515 | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
+| EBUFN_X2 | Z = A when EN_N = 0, else high impedance | 10 | 16.128 | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
 | TAP | well and substrate ties | 2 | 3.2256 | drawn, clean in drc, abutment, lvs, pex and lef |
 | FILL1 | filler, one site | 1 | 1.6128 | drawn, clean in drc, abutment, lvs, pex and lef |
 
-The areas are the `CELL.area_um2` figures of `signoff run signoff/kadensemux.toml`. MUX2_X1 and EBUFN_X2 are one site narrower than the kit's mux2_1 and ebufn_2, which are ten of our sites wide (4.80 um) on a taller row, and they take 80 % of the kit cells' 18.144 um2. The core and second-ring cells of the plan are listed in `signoff/pending` until they are drawn.
+The areas are the `CELL.area_um2` figures of `signoff run signoff/kadensemux.toml`. The kit's mux2_1 and ebufn_2 are ten of our sites wide (4.80 um) on a taller row. MUX2_X1 is one site narrower and takes 80 % of the kit cell's 18.144 um2, and EBUFN_X2 is as wide as ebufn_2 and takes 89 %. The core and second-ring cells of the plan are listed in `signoff/pending` until they are drawn.
 
 The signal pins lie on Metal1 pin tracks, and each one holds a Via1 landing on the Metal2 tracks given below (x in um, at the centre of a site). A pin with two landings gives the router a choice. D0 and D1 share two Metal2 tracks on different Metal1 tracks, so the router takes one track for each.
 
-| cell | pin | Metal1 track (y) | Metal2 tracks (x) |
-|---|---|---|---|
-| INV_X1 | A | 4 (1.68) | 0.24 |
-| INV_X1 | Y | 4 (1.68) | 1.20 |
-| MUX2_X1 | S | 4 (1.68) | 0.72, 1.20 |
-| MUX2_X1 | D0 | 4 (1.68) | 1.68, 2.16 |
-| MUX2_X1 | D1 | 3 (1.26) | 1.68, 2.16 |
-| MUX2_X1 | Y | 4 (1.68) | 4.08 |
-| EBUFN_X2 | EN_N | 4 (1.68) | 1.20 |
-| EBUFN_X2 | Z | 4 (1.68) | 1.68 |
-| EBUFN_X2 | A | 4 (1.68) | 3.60, 4.08 |
+| cell | pin | Metal1 track (y) | Metal2 tracks (x) | capacitance (fF) | kit pin (fF) |
+|---|---|---|---|---|---|
+| INV_X1 | A | 4 (1.68) | 0.24 | 3.11 | A, 3.09 |
+| INV_X1 | Y | 4 (1.68) | 1.20 | | |
+| MUX2_X1 | S | 4 (1.68) | 0.72, 1.20 | 6.04 | S, 5.23 |
+| MUX2_X1 | D0 | 4 (1.68) | 1.68, 2.16 | 3.27 | A0, 3.12 |
+| MUX2_X1 | D1 | 3 (1.26) | 1.68, 2.16 | 3.53 | A1, 4.13 |
+| MUX2_X1 | Y | 4 (1.68) | 4.08 | | |
+| EBUFN_X2 | A | 4 (1.68) | 0.72, 1.20 | 3.08 | A, 2.90 |
+| EBUFN_X2 | Z | 4 (1.68) | 1.68, 2.16 | | |
+| EBUFN_X2 | EN_N | 4 (1.68) | 3.12, 3.60 | 5.49 | TE_B, 5.33 |
+
+The capacitances come from the run of `make sizing` on this commit, at tt 1.20 V and 27 C, on the extracted netlists of our cells and of the kit's (see "Sizing at the slow corner"). MUX2_X1's S pin is 16 % heavier than mux2_1's, because S drives a select inverter of 0.74 and 1.12 um, the width of the cell's shared strips, against the kit's 0.55 and 0.84 um. A narrower select inverter would need a diffusion of two widths in one strip, which the generator does not draw, so count S of MUX2_X1 as about 6 fF when you size its driver.
 
 INV_X1 uses a 0.74 um NMOS and a 1.12 um PMOS with 0.13 um gates.
 
 MUX2_X1 is a select inverter, an AOI-style mux onto the inner node n_yb (the inverse of Y) and an output inverter, as in the kit's mux2_1. All NMOS are 0.74 um and all PMOS 1.12 um wide, each on one diffusion strip of six gates. The two data gates change places between the strips, so the NMOS data gates stand 0.31 um left of the PMOS data gates. The D0 gate jogs across in poly on the lower gap row (Metal1 track 3), and D1 joins its two halves in Metal1 over that jog. The gap between the strips is 0.86 um and holds two rows of gate contacts, on tracks 3 and 4, staggered so that no column holds two. Sb runs over the PMOS strip on track 5, and n_yb on track 2 over the NMOS strip and on track 6 over the PMOS strip, so the source contacts under those wires sit only below them on the NMOS side and above them on the PMOS side.
 
-EBUFN_X2 has an enable inverter, a data inverter and an output stage of two stacked fingers with Z between them. The stage's PMOS gates take EN_N from a poly bar over the PMOS strip, which also joins the enable inverter's gate, and its NMOS gates take en from a poly bar under the NMOS strip, which is contacted beside the enable inverter's drain. Both bars must clear the end caps of the data gates, so the PMOS strip is 0.91 um and the NMOS strip 0.63 um, against the kit's 1.12 and 0.74 um a finger. The 0.62 um gap holds one row of gate contacts, between Metal1 tracks 3 and 4. The data inverter stands on its own diffusion at the right.
+EBUFN_X2 has a data inverter at the left, an output stage in the middle and an enable inverter at the right, each on its own diffusion. The stage has the kit's widths, 0.74 um NMOS and 1.12 um PMOS a finger, and its gates are ordered as in the kit's ebufn_2: the two an gates share the Z drain, and the two enable gates share the rail source. The inner nodes of the stage lie at both ends and in the middle, and a Metal1 strap joins them on each strip, passing the Z contact on one side and the rail contact on the other. The gap between the strips is 0.86 um and holds two rows of gate contacts, on tracks 3 and 4. On the NMOS side the enable gates take en from a poly bar just over the strip, contacted on the lower row. On the PMOS side they take EN_N from a poly bar just under the strip, which runs on to the enable inverter's gate and is contacted on the upper row. an and en run on the lower row, and every pin lands on the upper row. The data and enable inverters have the kit's widths, 0.64 um NMOS and 1.00 um PMOS.
 
 The fault `tests/faults/mux2_select_d1_swap.patch` swaps S and D1 in the MUX2_X1 generator and in its CDL alike, so LVS still passes while the cell computes the wrong function. Check faults of `signoff run` passes only when check logic then fails on MUX2_X1.
 
@@ -91,15 +93,21 @@ Each generator gives its device sizes in a table with a reason for every width, 
 
 ### Sizing at the slow corner
 
-The thin-oxide devices are slower at -40 C than at 125 C for slow inputs at 1.08 V, so the cells are sized against the slower of the two. `make sizing` (part of `make test`) simulates INV_X1, MUX2_X1 and EBUFN_X2 from their extracted netlists, beside the kit's inv_1, mux2_1 and ebufn_2, at mos_ss and 1.08 V, with 100 ps and 500 ps input ramps and 5 fF. It also checks its own kit-cell delays at 125 C and 100 ps against the kit's slow Liberty file, within a factor of 1.35 (0.935 to 1.117 in the run below). In every arc of every cell -40 C was the slower end. The slowest arcs at 500 ps and -40 C were these (delays in ps, from the run of `make sizing` on this commit):
+A drive name promises the drive of the kit cell of the same name. `make sizing` (part of `make test`) simulates INV_X1, MUX2_X1 and EBUFN_X2 from their extracted netlists beside the kit's inv_1, mux2_1 and ebufn_2, at mos_ss and 1.08 V, at -40 C and 125 C, with 100 ps and 500 ps input ramps and loads of 5, 20, 50 and 100 fF. For every point it prints the delay (50 % to 50 %) and the output transition (20 % to 80 % of VDD) of both cells and their ratio. A delay or transition more than 3 % above the kit cell's at 50 or 100 fF is a drive miss. Each arc that misses must stand in `signoff/pending` as `plan:drive:<CELL>:<arc>`, where the arc is the input pin and the output edge with any side states (`A_rise`, `S_fall_D0=1_D1=0`), and the study fails when its misses and those rows differ.
 
-| cell | slowest arc | ours | kit cell |
-|---|---|---|---|
-| INV_X1 | A to Y falling | 228.8 | 228.1 |
-| MUX2_X1 | S to Y falling, D0 = 1, D1 = 0 | 413.1 | 464.6 |
-| EBUFN_X2 | A to Z rising, EN_N = 0 | 316.1 | 329.2 |
+The study checks its own delays at two points. The kit cells' delays at 125 C, 100 ps and 5 fF must agree with the kit's slow Liberty file within a factor of 1.35 (0.935 to 1.117 in the run below). The A to Z rising delays of EBUFN_X2 and ebufn_2 at 500 ps, 100 fF and 125 C must agree within 5 % with the hand-written bench `benches/sizing/ebufn_a_rise_100ff.sp` (704.0 and 710.6 ps in both).
 
-Only 5 fF was simulated, where EBUFN_X2's narrower stage is as fast as the kit's. At bus loads it is not: the review of the central cells found A to Z 12.8 % slower than ebufn_2's at 50 fF and 16.7 % at 100 fF (slow 1.08 V, 125 C), because the stage fingers are 0.91 and 0.63 um against the kit's 1.12 and 0.74 um. Until the stage is redrawn, EBUFN_X2 does not give the drive that its name promises, and `signoff/pending` holds that as `plan:drive:EBUFN_X2`. The enable and disable arcs are not part of this study.
+In the run of `make sizing` on this commit no arc misses. The largest ratios at 50 and 100 fF and the slowest points were these (times in ps):
+
+| cell | largest delay ratio | largest transition ratio | slowest point | ours | kit cell |
+|---|---|---|---|---|---|
+| INV_X1 | 1.001 | 1.001 | A to Y rising, 500 ps, 100 fF, -40 C | 687.8 | 687.5 |
+| MUX2_X1 | 0.999 | 1.000 | S to Y rising, D0 = 1, D1 = 0, 500 ps, 100 fF, -40 C | 784.4 | 817.0 |
+| EBUFN_X2 | 0.995 | 1.003 | A to Z rising, EN_N = 0, 500 ps, 100 fF, -40 C | 751.5 | 757.5 |
+
+With 500 ps inputs every arc is slower at -40 C than at 125 C. With 100 ps inputs at 50 and 100 fF most arcs are slower at 125 C, so both ends are simulated. The enable and disable arcs of EBUFN_X2 are not part of this study.
+
+The study also takes the capacitance of every input pin at tt 1.20 V and 27 C, as the charge of one 100 ps rising edge over VDD with the output open. The other inputs are held where the pin switches the output (D1 = 0 and S = 0 for D0, D0 = 0 and S = 1 for D1, D0 = 0 and D1 = 1 for S, EN_N = 0 for A and A = 0 for EN_N). The figures stand in the pin table beside the kit cell's and are reported, not judged. The kit inv_1's A is checked against the kit's typical Liberty file within a factor of 1.35 (3.09 against 2.87 fF, where the Liberty file is at 25 C).
 
 ## Corners and simulation
 
