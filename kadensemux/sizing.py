@@ -602,21 +602,26 @@ def table_lookup(library, table, slew_index, load_index):
     return float(near * (1 - row_share) + far * row_share), row_out or column_out
 
 
+def liberty_pin(library, cell, pin):
+    cells = library.get_groups("cell", cell)
+    if len(cells) != 1:
+        fail(f"Liberty has no cell {cell}")
+    pins = cells[0].get_groups("pin", pin)
+    if len(pins) != 1:
+        fail(f"Liberty cell {cell} has no pin {pin}")
+    return pins[0]
+
+
 def liberty_delay(library, cell, output, related, output_edge, input_edge, when, slew, load):
     from liberty.boolean_functions import parse_boolean_function
 
     time_scale, cap_scale = liberty_units(library)
-    cells = library.get_groups("cell", cell)
-    if len(cells) != 1:
-        fail(f"Liberty has no cell {cell}")
-    pins = cells[0].get_groups("pin", output)
-    if len(pins) != 1:
-        fail(f"Liberty cell {cell} has no pin {output}")
+    pin = liberty_pin(library, cell, output)
 
     # pick the one combinational timing group by related pin and condition
     condition = parse_boolean_function(when) if when else None
     groups = []
-    for group in pins[0].get_groups("timing"):
+    for group in pin.get_groups("timing"):
         if unwrap(group.get("related_pin")) != related:
             continue
         if unwrap(group.get("timing_type", "combinational")) != "combinational":
@@ -648,13 +653,7 @@ def check_liberty_corner(library):
 
 def liberty_capacitance(library, cell, pin):
     _, cap_scale = liberty_units(library)
-    cells = library.get_groups("cell", cell)
-    if len(cells) != 1:
-        fail(f"Liberty has no cell {cell}")
-    pins = cells[0].get_groups("pin", pin)
-    if len(pins) != 1:
-        fail(f"Liberty cell {cell} has no pin {pin}")
-    value = unwrap(pins[0].get("capacitance"))
+    value = unwrap(liberty_pin(library, cell, pin).get("capacitance"))
     try:
         return float(value) * cap_scale
     except (TypeError, ValueError):
