@@ -749,9 +749,10 @@ analogue, one cell at a time, because no central or core cell of the project
 was drawn when the cases were run. MUX2_X1 and EBUFN_X2 differ from the kit's
 cells in wiring, and MUX2_X1's select inverter in size. ``make sizing`` takes
 MUX2_X1's S to Y arcs in both side states from 5 to 100 fF, where falling at
--40 C and 5 fF they differ by 12 % with a 500 ps input and 26 % with 100 ps. The SR-2 grid and the SR-4 case
-have not been run on the drawn cells, and each rule is checked on the drawn
-cell when its part (the characteriser, the bus test) is built. The SR-2
+-40 C and 5 fF they differ by 12 % with a 500 ps input and 26 % with 100 ps.
+The SR-2 grid and the SR-4 case have not been run on the drawn cells, and each
+rule is checked on the drawn cell when its part (the characteriser, the bus
+test) is built. The SR-2
 delays were taken at 2 fF only, and the SR-4 case was judged from the settled
 level without a disable transient. The TINV_X1 analogue carries no wiring
 capacitance. SR-1 is a matter of process and was reasoned, not simulated.
@@ -759,5 +760,5 @@ capacitance. SR-1 is a matter of process and was reasoned, not simulated.
 The figures of the first review, of the review of the changed plan and of the
 review of the central cells come from the reviewers' own runs. No command of
 the project repeats them. The DR-17 figures were taken on the first EBUFN_X2,
-which is no longer drawn; ``make sizing`` runs the same comparison at bus
-loads on the redrawn cell.
+which is no longer drawn, and ``make sizing`` now runs the same comparison at
+bus loads on the redrawn cell.
