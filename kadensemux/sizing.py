@@ -684,7 +684,7 @@ def within_limit(study, liberty, limit=COMPARE_LIMIT):
 
 # report
 
-def pair_table(pair, results, sources):
+def pair_table(pair, results, sources, misses):
     lines = [f"{pair.ours} ({sources[pair.ours]}) beside {pair.kit} ({sources[pair.kit]}), "
              f"{MODEL_SECTION} {VDD:.2f} V, times in ps, ratio ours/kit",
              f"{'arc':<14} {'edge':<4} {'slew':>4} {'load':>4} {'temp':>6}   "
@@ -697,13 +697,11 @@ def pair_table(pair, results, sources):
                     kit = results[pair.kit, temp][arc_index, slew, load]
                     row = (f"{arc.label({}, pair.output):<14} {arc.output_edge:<4} {slew * 1e12:>4.0f} "
                            f"{load * 1e15:>4.0f} {f'{temp} C':>6}")
-                    missed = []
                     for quantity in QUANTITIES:
                         mine, theirs = getattr(ours, quantity), getattr(kit, quantity)
-                        value = ratio_of(mine, theirs)
-                        row += f"   {mine * 1e12:>10.1f} {theirs * 1e12:>6.1f} {value:>6.3f}"
-                        if load in DRIVE_LOADS and misses_drive(value):
-                            missed.append(quantity)
+                        row += f"   {mine * 1e12:>10.1f} {theirs * 1e12:>6.1f} {ratio_of(mine, theirs):>6.3f}"
+                    missed = [figure.quantity for figure in misses.get(pair.drive_key(arc), [])
+                              if (figure.slew, figure.load, figure.temp) == (slew, load, temp)]
                     if missed:
                         row += "  miss: " + ", ".join(missed)
                     lines.append(row)
@@ -813,9 +811,6 @@ def drive_rows(path):
         if not key.startswith(DRIVE_PREFIX):
             continue
         parts = key[len(DRIVE_PREFIX):].split(":")
-        whole_cell = len(parts) == 1
-        if whole_cell:
-            continue
         if len(parts) != 2 or parts[0] not in PAIRS or not ARC_TOKEN.fullmatch(parts[1]):
             fail(f"{path}:{number}: {key} is not {DRIVE_PREFIX}<CELL>:<arc> with a studied cell "
                  f"({' '.join(PAIRS)}) and an arc such as A_rise or S_fall_D0=1_D1=0")
@@ -934,8 +929,9 @@ def study(cells, schematic, workers, out=OUT, pending=PENDING):
     check_liberty_corner(library)
     failures = []
     report = []
+    misses = {pair.ours: drive_misses(pair, results) for pair in pairs}
     for pair in pairs:
-        report += pair_table(pair, results, sources) + [""]
+        report += pair_table(pair, results, sources, misses[pair.ours]) + [""]
     comparison, passed = liberty_report(pairs, results, library, liberty_path)
     report += comparison + [""]
     if not passed:
@@ -957,7 +953,6 @@ def study(cells, schematic, workers, out=OUT, pending=PENDING):
     report.append("")
 
     # compare the drive misses with the pending list
-    misses = {pair.ours: drive_misses(pair, results) for pair in pairs}
     report += drive_report(pairs, misses, pending) + [""]
     measured = [key for found in misses.values() for key in found]
     difference = compare_misses(measured, listed, pending)

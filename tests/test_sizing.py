@@ -411,6 +411,7 @@ def test_drive_verdict_reaches_the_exit_status(tmp_path, monkeypatch, capsys, sl
     output = capsys.readouterr()
     if slow_factor > 1:
         assert "plan:drive:INV_X1:A_fall" in output.out and "(ratio 1.100)" in output.out
+        assert output.out.count("  miss: delay") == 1
     if status:
         assert "the drive misses and the plan:drive: rows" in output.err
 
@@ -418,10 +419,9 @@ def test_drive_verdict_reaches_the_exit_status(tmp_path, monkeypatch, capsys, sl
 # pending list
 
 def test_pending_rows(tmp_path):
-    print("pending: only plan:drive:<CELL>:<arc> rows count, a whole-cell row is passed over")
+    print("pending: only plan:drive:<CELL>:<arc> rows count")
     pending = tmp_path / "pending"
     pending.write_text("# open items\n\n"
-                       "plan:drive:EBUFN_X2                     A whole-cell row.\n"
                        "plan:drive:MUX2_X1:S_fall_D0=1_D1=0     One arc.\n"
                        "plan:sizing:bus_loads                   Another kind of row.\n")
     assert sizing.drive_rows(pending) == ["plan:drive:MUX2_X1:S_fall_D0=1_D1=0"]
@@ -440,6 +440,7 @@ def test_missing_pending_list_fails(tmp_path):
     ("plan:drive:EBUFN_X2:A_up  no edge\n", "not plan:drive:<CELL>:<arc>"),
     ("plan:drive:EBUFN_X4:A_rise  not studied\n", "not plan:drive:<CELL>:<arc>"),
     ("plan:drive:EBUFN_X2:A_rise:more  three parts\n", "not plan:drive:<CELL>:<arc>"),
+    ("plan:drive:EBUFN_X2  a whole cell\n", "not plan:drive:<CELL>:<arc>"),
     ("plan:drive:EBUFN_X2:A_rise  once\nplan:drive:EBUFN_X2:A_rise  twice\n", "listed twice"),
 ])
 def test_garbled_pending_list_fails(tmp_path, row, message):
