@@ -15,9 +15,19 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := $(wildcard kadensemux/*.py kadensemux/cells/*.py) tech/row_template.toml
 
-.PHONY: all venv gds lef verilog extract views review xor sizing print-python312 test pytest signoff clean
+# Liberty at the corners CI builds; a fault build narrows LIB_CELLS and CORNERS
+CORNERS ?= tt ss
+LIB_CELLS ?=
+LIB_NAMES := kadensemux_tt_1p20V_27C.lib kadensemux_ss_1p08V_125C.lib
+LIBERTY := $(LIB_NAMES:%=build/lib/%)
+TYPICAL_LIB := lib/kadensemux_tt_1p20V_27C.lib
+CHAR_SOURCES := $(wildcard kadensemux/characterise/*.py) kadensemux/spice.py kadensemux/corners.py \
+	kadensemux/catalog.py kadensemux/verilog.py kadensemux/template.py
 
-all: gds lef verilog extract
+.PHONY: all venv gds lef verilog extract lib lib-check bench-char views review xor sizing print-python312 \
+	test pytest signoff clean
+
+all: gds lef verilog extract lib
 
 # virtual environment
 venv: $(VENV)/.done
@@ -38,18 +48,39 @@ $(LEF) &: $(GDS) kadensemux/lef.py $(VENV)/.done
 	$(PY) -m kadensemux.lef --gds build/gds --out build/lef $(CELLS)
 
 verilog: $(VERILOG)
-$(VERILOG) &: kadensemux/catalog.py kadensemux/verilog.py $(VENV)/.done
-	$(PY) -m kadensemux.verilog --out build/verilog $(CELLS)
+$(VERILOG) &: kadensemux/catalog.py kadensemux/verilog.py kadensemux/libertyfile.py $(TYPICAL_LIB) $(VENV)/.done
+	$(PY) -m kadensemux.verilog --out build/verilog --liberty $(TYPICAL_LIB) $(CELLS)
 
 # extracted netlists for characterisation
 extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract $(CONFIG) $*
 
-# copy the built abstracts and models over the committed ones
-views: lef verilog
+# Liberty from the extracted netlists
+lib: $(LIBERTY)
+$(LIBERTY) &: $(EXTRACTED) $(CHAR_SOURCES) $(VENV)/.done
+	@start=$$(date +%s); \
+	$(PY) -m kadensemux.characterise --out build/lib --corners $(CORNERS) $(if $(LIB_CELLS),--cells $(LIB_CELLS)); \
+	status=$$?; echo "make: lib took $$(( $$(date +%s) - start )) s"; exit $$status
+
+# one delay of each Liberty file against a hand-written deck
+lib-check: lib
+	$(PY) -m kadensemux.characterise.crosscheck
+
+# cost of characterising the central cells, in a folder of its own
+bench-char: $(VENV)/.done $(EXTRACTED)
+	@start=$$(date +%s); \
+	$(PY) -m kadensemux.characterise --cells INV_X1 MUX2_X1 --corners tt ss \
+		--out build/bench-char/lib --work build/bench-char/work; \
+	status=$$?; echo "make: bench-char took $$(( $$(date +%s) - start )) s"; exit $$status
+
+# copy the built abstracts, models and Liberty over the committed ones; the
+# Verilog delays come from the committed typical Liberty, so run this twice
+# after the Liberty changes
+views: lef verilog lib
 	cp $(LEF) lef/
 	cp $(VERILOG) verilog/
+	mkdir -p lib && cp $(LIBERTY) lib/
 
 # simulated cases of the second plan review, on the kit's cells
 review: $(VENV)/.done
@@ -79,7 +110,7 @@ $(GF_VENV)/.done:
 	touch $@
 
 # tests and sign-off
-test: all pytest xor sizing signoff
+test: all pytest xor sizing lib-check signoff
 
 pytest: $(VENV)/.done
 	@start=$$(date +%s); $(PY) -m pytest -v; status=$$?; \

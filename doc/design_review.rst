@@ -13,8 +13,9 @@ design, find its rows here first, because the covering test is what keeps the
 finding closed. A row leaves the pending list only when its test exists and
 passes.
 
-Today INV_X1, MUX2_X1, EBUFN_X2, TAP and FILL1 go through sign-off, and the
-XOR study of the device PCells, the rule comparison and the sizing study run
+Today INV_X1, MUX2_X1, EBUFN_X2, TAP and FILL1 go through sign-off, INV_X1
+and MUX2_X1 are characterised at tt and ss, and the XOR study of the device
+PCells, the rule comparison, the sizing study and the Liberty cross-check run
 in CI. Most covering tests belong to parts that are not built yet.
 
 Findings and their cover
@@ -118,9 +119,13 @@ Findings and their cover
      - Every fault build re-makes one cell at one corner (for example
        ``make lib CELLS=EBUFN_X2 CORNERS=ss``), and measured stage times
        replace the estimates.
-     - Not built. The fault builds of today are a GDS build and
-       ``make xor``, and CI prints their stage times inside ``make test``.
-       The budget with Liberty faults stands under ``plan:budget:ci``.
+     - Partly built. ``make lib`` takes ``LIB_CELLS`` and ``CORNERS``
+       (``make lib LIB_CELLS=EBUFN_X2 CORNERS=ss``), and the Liberty files
+       are written from one record per cell and corner, so such a build
+       re-makes one cell. The fault builds of today are the MUX2_X1 GDS
+       (``make build/gds/MUX2_X1.gds``) and ``make xor``, and CI prints
+       their time inside ``make test``. The budget with Liberty faults
+       stands under ``plan:budget:ci``.
    * - SR-1
      - After its binding ``signoff run``, ``make temp-all`` writes a stamp
        with the verdict and a digest of everything the verdict rests on. A
@@ -133,7 +138,16 @@ Findings and their cover
        are simulated over the whole grid (DR-12). The unconditional table
        takes the slowest at each grid point, and the slowest and fastest
        states are also written as their own ``when`` arcs.
-     - Not built. The characteriser stands under ``plan:arcs:side_states``.
+     - ``make lib`` (``kadensemux/characterise``). Tests in
+       ``tests/test_characterise.py``: ``test_screen_unequal_both_orders``,
+       ``test_screen_slowest_moves_with_slew``,
+       ``test_screen_fastest_moves_with_load``,
+       ``test_slowest_point_by_point`` and
+       ``test_record_order_does_not_follow_completion``. Check arcs
+       compares each unconditional delay with the slowest state its
+       ``when`` allows. On MUX2_X1 both states of every arc are the
+       slowest or the fastest at one corner point, so both are simulated
+       in full and written as ``when`` arcs.
    * - SR-3
      - ``make temp-all`` has a binding corner ``ff_hot`` (fast process,
        1.32 V, 125 C), which carries the Liberty leakage states and the
@@ -148,8 +162,10 @@ Findings and their cover
    * - DR-12
      - Every side state is screened at the four corner points of the grid,
        and only the slowest and fastest are simulated over the whole grid.
-     - Not built. The screen stands under ``plan:arcs:side_states``, the
-       cost measurement under ``plan:make:bench-char``.
+     - ``make bench-char`` prints the CPU and wall time of every table,
+       the worker count and the states screened and simulated in full. CI
+       prints the time of ``make lib`` in its build stage. The screen's
+       tests are those of SR-2.
    * - DR-13
      - The off-state bench prints the supply leakage with Z floating for
        each level of A, and only that figure is compared with Liberty. The
@@ -750,10 +766,10 @@ was drawn when the cases were run. MUX2_X1 and EBUFN_X2 differ from the kit's
 cells in wiring, and MUX2_X1's select inverter in size. ``make sizing`` takes
 MUX2_X1's S to Y arcs in both side states from 5 to 100 fF, where falling at
 -40 C and 5 fF they differ by 12 % with a 500 ps input and 26 % with 100 ps.
-The SR-2 grid and the SR-4 case have not been run on the drawn cells, and each
-rule is checked on the drawn cell when its part (the characteriser, the bus
-test) is built. The SR-2
-delays were taken at 2 fF only, and the SR-4 case was judged from the settled
+The SR-4 case has not been run on the drawn cells, and its rule is checked on
+the drawn cell when the disable measurement is built. The SR-2 rule now runs
+on MUX2_X1 in ``make lib``, where both S states are kept. The SR-2
+delays of the review were taken at 2 fF only, and the SR-4 case was judged from the settled
 level without a disable transient. The TINV_X1 analogue carries no wiring
 capacitance. SR-1 is a matter of process and was reasoned, not simulated.
 

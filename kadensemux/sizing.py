@@ -9,7 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kadensemux import catalog, corners, kitcells, spice
+from kadensemux import catalog, corners, kitcells, libertyfile, spice
+from kadensemux.libertyfile import unwrap
+from kadensemux.spice import logical_lines, subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -233,27 +235,6 @@ def check_tools():
 
 
 # netlists
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def subckt_ports(text, cell, source):
-    found = []
-    for line in logical_lines(text):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            found.append(tuple(word for word in words[2:] if "=" not in word))
-    if len(found) != 1:
-        fail(f"{source}: expected one .subckt {cell}, found {len(found)}")
-    return found[0]
-
 
 def cdl_to_spice(text, cell, source):
     """Turn CDL MOSFET lines into instances of the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits."""
@@ -519,23 +500,11 @@ def capacitance_report(pairs, capacitances):
 
 # Liberty
 
-def unwrap(value):
-    return getattr(value, "value", value)
-
-
 def read_liberty(path, cells):
     try:
-        from liberty.parser import LibertyParser
-    except ImportError:
-        fail("the Python package liberty-parser is missing (pip install -e . in the venv)")
-    if not Path(path).is_file():
-        fail(f"Liberty file missing: {path}")
-    parser = LibertyParser()
-    parser.set_cell_name_filter(lambda name: name in cells)
-    try:
-        return parser.parse_liberty(Path(path).read_text())
-    except Exception as error:
-        fail(f"{path}: Liberty not readable: {error}")
+        return libertyfile.read(path, cells)
+    except libertyfile.LibertyFileError as error:
+        fail(str(error))
 
 
 def liberty_units(library):
@@ -603,13 +572,10 @@ def table_lookup(library, table, slew_index, load_index):
 
 
 def liberty_pin(library, cell, pin):
-    cells = library.get_groups("cell", cell)
-    if len(cells) != 1:
-        fail(f"Liberty has no cell {cell}")
-    pins = cells[0].get_groups("pin", pin)
-    if len(pins) != 1:
-        fail(f"Liberty cell {cell} has no pin {pin}")
-    return pins[0]
+    try:
+        return libertyfile.pin(library, cell, pin)
+    except libertyfile.LibertyFileError as error:
+        fail(str(error))
 
 
 def liberty_delay(library, cell, output, related, output_edge, input_edge, when, slew, load):

@@ -61,6 +61,30 @@ def corner_lines(corner, models):
             f".param vdd={corner.vdd:g}"]
 
 
+# netlists
+
+def logical_lines(text):
+    """Lines of a SPICE text with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_ports(text, cell, source):
+    found = []
+    for line in logical_lines(text):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            found.append(tuple(word for word in words[2:] if "=" not in word))
+    if len(found) != 1:
+        fail(f"{source}: expected one .subckt {cell}, found {len(found)}")
+    return found[0]
+
+
 # results
 
 def read_measures(text, names, deck):

@@ -5,16 +5,20 @@ import re
 import sys
 from pathlib import Path
 
-from kadensemux import catalog, template
+from kadensemux import catalog, corners, libertyfile, template
 
 GENERATOR = "kadensemux/verilog.py"
 SOURCE = "kadensemux/catalog.py"
+LIBERTY = template.ROOT / "lib" / corners.get("tt").liberty
+SPECIFY_POINT = (2, 2)      # slew and load index of the delays
 TIMESCALE = "1ns/1ps"
 DRIVING = ("output", "inout")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 TOKEN = re.compile(rf"1'b[01]|{IDENTIFIER.pattern}|[!~&|^?:()]")
 CONSTANTS = ("1'b0", "1'b1")
 BINARY = ("|", "^", "&")    # loosest first, as in Verilog
+OPERATORS = {"|": "or", "^": "xor", "&": "and"}
+LIBERTY_OPERATORS = {"or": "|", "xor": "^", "and": "&"}
 
 
 class VerilogError(Exception):
@@ -26,7 +30,11 @@ class ExpressionError(ValueError):
 
 
 class Parser:
-    """Strict parser of the expressions the cells use, returning the names read."""
+    """Strict parser of the expressions the cells use.
+
+    parse() returns a tree of tuples: ("name", pin), ("const", 0 or 1),
+    ("not", x), ("or" | "xor" | "and", x, y) and ("if", condition, x, y).
+    """
 
     def __init__(self, expression):
         if not isinstance(expression, str):
@@ -66,49 +74,94 @@ class Parser:
     def parse(self):
         if not self.tokens:
             raise ExpressionError("the expression is empty")
-        self.conditional()
+        tree = self.conditional()
         if self.peek() is not None:
             raise ExpressionError(f"unexpected {self.where()}")
-        return self.names
+        return tree
 
     def conditional(self):
-        self.binary(0)
-        if self.peek() == "?":
-            self.take()
-            self.conditional()
-            self.take(":")
-            self.conditional()
+        condition = self.binary(0)
+        if self.peek() != "?":
+            return condition
+        self.take()
+        chosen = self.conditional()
+        self.take(":")
+        other = self.conditional()
+        return ("if", condition, chosen, other)
 
     def binary(self, level):
         if level == len(BINARY):
-            self.unary()
-            return
-        self.binary(level + 1)
+            return self.unary()
+        tree = self.binary(level + 1)
         while self.peek() == BINARY[level]:
             self.take()
-            self.binary(level + 1)
+            tree = (OPERATORS[BINARY[level]], tree, self.binary(level + 1))
+        return tree
 
     def unary(self):
         if self.peek() in ("!", "~"):
             self.take()
-            self.unary()
-            return
+            return ("not", self.unary())
         token = self.peek()
         if token == "(":
             self.take()
-            self.conditional()
+            tree = self.conditional()
             self.take(")")
-        elif token in CONSTANTS:
+            return tree
+        if token in CONSTANTS:
             self.take()
-        elif token is not None and IDENTIFIER.fullmatch(token):
+            return ("const", CONSTANTS.index(token))
+        if token is not None and IDENTIFIER.fullmatch(token):
             self.names.add(self.take())
-        else:
-            raise ExpressionError(f"expected a name, a constant or '(' but found {self.where()}")
+            return ("name", token)
+        raise ExpressionError(f"expected a name, a constant or '(' but found {self.where()}")
 
 
 def names(expression):
     """Return the names an expression reads, or raise ExpressionError."""
+    parser = Parser(expression)
+    parser.parse()
+    return parser.names
+
+
+def tree(expression):
     return Parser(expression).parse()
+
+
+def evaluate(expression, levels):
+    """Value 0 or 1 of an expression for levels, a map of pin name to 0 or 1."""
+    def value(node):
+        kind = node[0]
+        if kind == "name":
+            if node[1] not in levels:
+                raise ExpressionError(f"no level is given for {node[1]}")
+            return 1 if levels[node[1]] else 0
+        if kind == "const":
+            return node[1]
+        if kind == "not":
+            return 1 - value(node[1])
+        if kind == "if":
+            return value(node[2]) if value(node[1]) else value(node[3])
+        left, right = value(node[1]), value(node[2])
+        return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
+    return value(tree(expression))
+
+
+def liberty_function(expression):
+    """The expression in Liberty's syntax, with a condition c ? x : y written as (c&x)|(!c&y)."""
+    def text(node):
+        kind = node[0]
+        if kind == "name":
+            return node[1]
+        if kind == "const":
+            return str(node[1])
+        if kind == "not":
+            return f"!{text(node[1])}"
+        if kind == "if":
+            condition = text(node[1])
+            return f"(({condition}&{text(node[2])})|(!{condition}&{text(node[3])}))"
+        return f"({text(node[1])}{LIBERTY_OPERATORS[kind]}{text(node[2])})"
+    return text(tree(expression))
 
 
 def check(cell):
@@ -159,15 +212,38 @@ def logic(cell):
     return lines
 
 
-def timing(cell):
-    """Return the lines of the specify block."""
-    return []
+def delay_text(value):
+    return f"{value:.3f}"
 
 
-def module_text(cell):
+def timing(cell, library):
+    """Lines of the specify block, one path a related pin, read from the library at the grid point SPECIFY_POINT."""
+    if library is None or not cell.function or not libertyfile.has_cell(library, cell.name):
+        return []
+    lines = []
+    for output in cell.function:
+        related = sorted({libertyfile.unwrap(group.get("related_pin"))
+                          for group in libertyfile.pin(library, cell.name, output).get_groups("timing")},
+                         key=cell.signal_names.index)
+        if not related:
+            raise VerilogError(f"{cell.name}: Liberty gives {output} no timing group")
+        for pin in related:
+            group = libertyfile.timing_group(library, cell.name, output, pin)
+            rise, slew, load = libertyfile.grid_value(group, "cell_rise", *SPECIFY_POINT)
+            fall, _, _ = libertyfile.grid_value(group, "cell_fall", *SPECIFY_POINT)
+            lines.append(f"    ({pin} => {output}) = ({delay_text(rise)}, {delay_text(fall)});")
+    return ["  // delays at an input slew of "
+            f"{slew:g} ns and a load of {load:g} pF",
+            "  specify", *lines, "  endspecify"]
+
+
+def module_text(cell, library=None, liberty_name=None):
+    """Verilog model of cell, with specify delays from library when it holds the cell."""
     check(cell)
+    specify = timing(cell, library)
+    source = f"{SOURCE} and {liberty_name}" if specify else SOURCE
     lines = [
-        f"// Generated by {GENERATOR} from {SOURCE}.",
+        f"// Generated by {GENERATOR} from {source}.",
         "// Edit the generator, not this file, and run make views.",
         "",
         f"`timescale {TIMESCALE}",
@@ -176,7 +252,7 @@ def module_text(cell):
     ]
 
     # join the non-empty sections
-    sections = [section for section in (declarations(cell), logic(cell), timing(cell)) if section]
+    sections = [section for section in (declarations(cell), logic(cell), specify) if section]
     for index, section in enumerate(sections):
         if index:
             lines.append("")
@@ -186,9 +262,21 @@ def module_text(cell):
     return "\n".join(lines) + "\n"
 
 
-def write(cells, out_dir):
+def write(cells, out_dir, liberty_path=LIBERTY):
     """Write one model a cell, or nothing when any cell fails."""
-    return catalog.write_views(cells, module_text, VerilogError, out_dir, ".v")
+    try:
+        library = libertyfile.read(liberty_path, {cell.name for cell in cells})
+    except libertyfile.LibertyFileError as error:
+        raise VerilogError(str(error)) from None
+    name = Path(liberty_path).resolve()
+    name = name.relative_to(template.ROOT) if name.is_relative_to(template.ROOT) else name
+
+    def text(cell):
+        try:
+            return module_text(cell, library, name)
+        except libertyfile.LibertyFileError as error:
+            raise VerilogError(f"{cell.name}: {error}") from None
+    return catalog.write_views(cells, text, VerilogError, out_dir, ".v")
 
 
 def main(argv=None):
@@ -197,10 +285,12 @@ def main(argv=None):
         description="Write the Verilog models of the kadensemux cells.")
     parser.add_argument("--out", type=Path, default=template.ROOT / "build" / "verilog",
                         help="folder for the Verilog files")
+    parser.add_argument("--liberty", type=Path, default=LIBERTY,
+                        help="typical Liberty file the specify delays are read from")
     parser.add_argument("cells", nargs="*", metavar="CELL",
                         help="cells to write (default: the whole catalogue)")
     args = parser.parse_args(argv)
-    return catalog.run_writer("verilog", args.cells, lambda cells: write(cells, args.out), VerilogError)
+    return catalog.run_writer("verilog", args.cells, lambda cells: write(cells, args.out, args.liberty), VerilogError)
 
 
 if __name__ == "__main__":

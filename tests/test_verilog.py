@@ -162,3 +162,105 @@ def test_command_line(tmp_path):
     assert status == 0
     assert sorted(path.name for path in tmp_path.iterdir()) == ["INV_X1.v", "TAP.v"]
     assert report.getvalue().count("verilog: wrote") == 2
+
+
+# specify delays from Liberty
+
+TIMING = """\
+      timing () {{
+        related_pin : "{pin}";
+        timing_sense : {sense};{when}
+        cell_rise (delay_3x3) {{
+          index_1 ("0.01, 0.03, 0.08");
+          index_2 ("0.001, 0.004, 0.01");
+          values ("0.01, 0.02, 0.03", "0.04, 0.05, 0.06", "0.07, 0.08, {rise}");
+        }}
+        cell_fall (delay_3x3) {{
+          index_1 ("0.01, 0.03, 0.08");
+          index_2 ("0.001, 0.004, 0.01");
+          values ("0.01, 0.02, 0.03", "0.04, 0.05, 0.06", "0.07, 0.08, {fall}");
+        }}
+      }}
+"""
+
+LIBRARY = """\
+library (tiny) {{
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  lu_table_template (delay_3x3) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }}
+  cell (INV_X1) {{
+    pin (A) {{ direction : input; capacitance : 0.003; }}
+    pin (Y) {{
+      direction : output;
+      function : "!A";
+{timing}
+    }}
+  }}
+}}
+"""
+
+
+def tiny_liberty(tmp_path, timing=None):
+    timing = timing if timing is not None else TIMING.format(pin="A", sense="negative_unate", when="",
+                                                             rise="0.0714", fall="0.0659")
+    path = tmp_path / "tiny.lib"
+    path.write_text(LIBRARY.format(timing=timing))
+    return path
+
+
+def test_specify_from_liberty(tmp_path):
+    print("INV_X1 gets its A to Y delays from the Liberty grid point (2, 2), rounded to 1 ps")
+    written = verilog.write([catalog.get("INV_X1"), catalog.get("TAP")], tmp_path / "out", tiny_liberty(tmp_path))
+    text = (tmp_path / "out" / "INV_X1.v").read_text()
+    assert verilog.SPECIFY_POINT == (2, 2)
+    assert "  specify\n    (A => Y) = (0.071, 0.066);\n  endspecify\n" in text
+    assert "input slew of 0.08 ns and a load of 0.01 pF" in text
+    assert "specify" not in (tmp_path / "out" / "TAP.v").read_text()
+    assert len(written) == 2
+
+
+def test_specify_absent_cell(tmp_path):
+    print("a cell that the Liberty does not hold is written without a specify block")
+    verilog.write([catalog.get("MUX2_X1")], tmp_path / "out", tiny_liberty(tmp_path))
+    assert "specify" not in (tmp_path / "out" / "MUX2_X1.v").read_text()
+
+
+def test_specify_missing_liberty_fails(tmp_path):
+    print("a missing Liberty file fails and writes nothing")
+    with pytest.raises(verilog.VerilogError, match="Liberty file missing"):
+        verilog.write([catalog.get("INV_X1")], tmp_path / "out", tmp_path / "absent.lib")
+    assert not (tmp_path / "out").exists()
+
+
+def test_specify_garbled_liberty_fails(tmp_path):
+    print("a garbled Liberty file fails")
+    path = tmp_path / "tiny.lib"
+    path.write_text("library (tiny) { cell (INV_X1) { pin (A) { direction : input; }\n")
+    with pytest.raises(verilog.VerilogError, match="not readable"):
+        verilog.write([catalog.get("INV_X1")], tmp_path / "out", path)
+
+
+def test_specify_conditional_only_fails(tmp_path):
+    print("an arc with only a conditional timing group has no unconditional delay and fails")
+    timing = TIMING.format(pin="A", sense="negative_unate", when='\n        when : "A";', rise="0.1", fall="0.1")
+    with pytest.raises(verilog.VerilogError, match="found 0 unconditional timing groups"):
+        verilog.write([catalog.get("INV_X1")], tmp_path / "out", tiny_liberty(tmp_path, timing))
+
+
+def test_specify_small_table_fails(tmp_path):
+    print("a table without the grid point (2, 2) fails")
+    timing = TIMING.format(pin="A", sense="negative_unate", when="", rise="0.1", fall="0.1")
+    timing = timing.replace('"0.01, 0.03, 0.08"', '"0.01, 0.03"').replace(', "0.07, 0.08, 0.1"', "")
+    with pytest.raises(verilog.VerilogError, match="no grid point"):
+        verilog.write([catalog.get("INV_X1")], tmp_path / "out", tiny_liberty(tmp_path, timing))
+
+
+def test_table_without_own_index_fails(tmp_path):
+    print("a table that leaves its indexes to the template fails instead of being read as something else")
+    timing = TIMING.format(pin="A", sense="negative_unate", when="", rise="0.1", fall="0.1")
+    timing = timing.replace('          index_1 ("0.01, 0.03, 0.08");\n', "", 1)
+    with pytest.raises(verilog.VerilogError, match="no index_1 of its own"):
+        verilog.write([catalog.get("INV_X1")], tmp_path / "out", tiny_liberty(tmp_path, timing))

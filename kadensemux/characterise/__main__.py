@@ -1,0 +1,5 @@
+import sys
+
+from kadensemux.characterise.run import main
+
+sys.exit(main())

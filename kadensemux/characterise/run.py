@@ -1,0 +1,560 @@
+# Characteriser
+
+import argparse
+import hashlib
+import json
+import multiprocessing
+import os
+import resource
+import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from concurrent.futures.process import BrokenProcessPool
+from dataclasses import dataclass
+from pathlib import Path
+
+from kadensemux import catalog, corners, spice, template, verilog
+from kadensemux.characterise import decks, liberty, measure, states
+
+ROOT = Path(__file__).resolve().parents[2]
+EXTRACTED = ROOT / "build" / "extracted"
+OUT = ROOT / "build" / "lib"
+WORK = ROOT / "build" / "char"
+LIBRARY_CORNERS = ("tt", "ss")
+GENERATOR = "kadensemux/characterise"
+
+# Grids are input slew by load. The X1 loads reach 0.2 pF, several times
+# the largest net of the routed block.
+SLEWS = (10e-12, 30e-12, 80e-12, 200e-12, 500e-12, 1.2e-9, 2.5e-9)
+LOADS = {"X1": (1e-15, 4e-15, 10e-15, 25e-15, 50e-15, 100e-15, 200e-15)}
+CAP_SLEW = SLEWS[2]
+WAVE = ("in", "out", "supply")
+VECTORS = ("v(in)", "v(out)", "i(vdd)")
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+def fail(message):
+    raise CharacteriseError(message)
+
+
+@dataclass(frozen=True)
+class Table:
+    """One ngspice process: an arc in one side state and one output edge over its points."""
+    netlist: decks.Netlist
+    corner: corners.Corner
+    state: states.State
+    output_edge: str
+    points: tuple
+    kind: str               # screen or full
+
+    @property
+    def name(self):
+        return (f"{self.netlist.cell}_{self.corner.name}_{self.state.pin}_{self.state.output}_"
+                f"{self.output_edge}_{self.state.token}_{self.kind}")
+
+    @property
+    def label(self):
+        levels = " ".join(f"{pin}={level}" for pin, level in self.state.levels) or "no side state"
+        return (f"{self.corner.name} {self.netlist.cell} {self.state.pin}->{self.state.output} "
+                f"{self.output_edge}, {levels}, {self.kind}")
+
+
+@dataclass(frozen=True)
+class QuietTable:
+    """An input moving in a side state where no output moves, over the slew index, for the pin's own power."""
+    netlist: decks.Netlist
+    corner: corners.Corner
+    pin: str
+    output: str
+    levels: tuple
+    input_edge: str
+    points: tuple
+
+    @property
+    def name(self):
+        token = "_".join(f"{pin}{level}" for pin, level in self.levels)
+        return f"{self.netlist.cell}_{self.corner.name}_{self.pin}_{self.input_edge}_{token}_quiet"
+
+    @property
+    def label(self):
+        levels = " ".join(f"{pin}={level}" for pin, level in self.levels)
+        return f"{self.corner.name} {self.netlist.cell} {self.pin} {self.input_edge}, {levels}, output held"
+
+
+@dataclass(frozen=True)
+class PinTable:
+    netlist: decks.Netlist
+    corner: corners.Corner
+    cases: tuple            # (pin, output, levels, edge)
+    load: float
+
+    @property
+    def name(self):
+        return f"{self.netlist.cell}_{self.corner.name}_capacitance"
+
+    @property
+    def label(self):
+        return f"{self.corner.name} {self.netlist.cell} input capacitance, {len(self.cases)} edges"
+
+
+@dataclass(frozen=True)
+class LeakageTable:
+    netlist: decks.Netlist
+    corner: corners.Corner
+    states: tuple
+
+    @property
+    def name(self):
+        return f"{self.netlist.cell}_{self.corner.name}_leakage"
+
+    @property
+    def label(self):
+        return f"{self.corner.name} {self.netlist.cell} leakage, {len(self.states)} states"
+
+
+# cells and grids
+
+def library_cells():
+    """Cells that go into the Liberty files, in catalogue order."""
+    return [cell.name for cell in catalog.CELLS.values() if cell.kind == "logic" and not cell.three_state]
+
+
+def check_cell(name):
+    try:
+        cell = catalog.get(name)
+    except KeyError as error:
+        fail(error.args[0])
+    if cell.kind != "logic":
+        fail(f"{name} has no logic to characterise")
+    if cell.three_state:
+        fail(f"{name}: three-state outputs are not characterised yet")
+    return cell
+
+
+def grid(cell):
+    drive = cell.name.rsplit("_", 1)[-1]
+    if drive not in LOADS:
+        fail(f"{cell.name}: no load index for drive {drive}")
+    return SLEWS, LOADS[drive]
+
+
+def corner_points(slews, loads):
+    return tuple((slew, load) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1]))
+
+
+def all_points(slews, loads):
+    return tuple((slew, load) for slew in slews for load in loads)
+
+
+def read_netlist(name, extracted=EXTRACTED):
+    path = Path(extracted) / f"{name}.spice"
+    if not path.is_file():
+        fail(f"{name}: extracted netlist missing: {path} (run signoff extract signoff/kadensemux.toml {name})")
+    text = path.read_text()
+    return decks.Netlist(name, text, spice.subckt_ports(text, name, path))
+
+
+def digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+# worker side
+
+FOLDER = None
+
+
+def start_worker(numbers, work):
+    global FOLDER
+    FOLDER = Path(work) / f"worker{numbers.get()}"
+
+
+def timed(function):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.perf_counter()
+    result = function()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return result, cpu, time.perf_counter() - start
+
+
+def run_table(table, kit):
+    folder = FOLDER / table.name
+    state = table.state
+    input_edge = state.input_edge(table.output_edge)
+    deck = decks.table_deck(table.netlist, table.corner, kit.models, state.pin, state.output, state.levels,
+                            input_edge, table.points, "point")
+    files = {f"{table.netlist.cell}.spice": table.netlist.text}
+    _, cpu, wall = timed(lambda: spice.run(folder, "table.sp", deck, [], files, kit))
+
+    # measure each point, then drop its waveform
+    points = []
+    for index, (slew, load) in enumerate(table.points):
+        path = folder / f"point{index}"
+        wave = measure.read_wrdata(path, WAVE, VECTORS)
+        what = f"{folder / 'table.sp'} point {index} ({slew * 1e12:g} ps, {load * 1e15:g} fF)"
+        points.append(measure.measure_point(wave, table.corner.vdd, input_edge, table.output_edge, load, what))
+        path.unlink()
+    return points, cpu, wall
+
+
+def run_quiet(table, kit):
+    folder = FOLDER / table.name
+    deck = decks.table_deck(table.netlist, table.corner, kit.models, table.pin, table.output, table.levels,
+                            table.input_edge, table.points, "point")
+    files = {f"{table.netlist.cell}.spice": table.netlist.text}
+    _, cpu, wall = timed(lambda: spice.run(folder, "quiet.sp", deck, [], files, kit))
+
+    # measure each point, then drop its waveform
+    energies = []
+    for index, (slew, _) in enumerate(table.points):
+        path = folder / f"point{index}"
+        wave = measure.read_wrdata(path, WAVE, VECTORS)
+        what = f"{folder / 'quiet.sp'} point {index} ({slew * 1e12:g} ps)"
+        energies.append(measure.quiet_energy(wave, table.corner.vdd, table.input_edge, what))
+        path.unlink()
+    return energies, cpu, wall
+
+
+def run_pins(table, kit):
+    folder = FOLDER / table.name
+    deck, names = decks.capacitance_deck(table.netlist, table.corner, kit.models, table.cases, CAP_SLEW, table.load)
+    files = {f"{table.netlist.cell}.spice": table.netlist.text}
+    values, cpu, wall = timed(lambda: spice.run(folder, "capacitance.sp", deck, names, files, kit))
+
+    # ngspice counts a source's current positive into its positive node, so a
+    # rising input draws a negative charge and a falling one a positive charge
+    capacitances = {}
+    for name, (pin, _, _, edge) in zip(names, table.cases):
+        value = (-values[name] if edge == "rise" else values[name]) / table.corner.vdd
+        if not value > 0:
+            fail(f"{folder / 'capacitance.sp'}: {pin} {edge} takes {value * 1e15:.4g} fF, not a positive value")
+        capacitances.setdefault(pin, {}).setdefault(edge, []).append(value)
+    return capacitances, cpu, wall
+
+
+def run_leakage(table, kit):
+    folder = FOLDER / table.name
+    deck, names = decks.leakage_deck(table.netlist, table.corner, kit.models, table.states)
+    files = {f"{table.netlist.cell}.spice": table.netlist.text}
+    values, cpu, wall = timed(lambda: spice.run(folder, "leakage.sp", deck, names, files, kit))
+    powers = [values[name] for name in names]
+    for levels, power in zip(table.states, powers):
+        if not power > 0:
+            fail(f"{folder / 'leakage.sp'}: state {states.liberty_condition(levels)} draws {power:.4g} W")
+    return powers, cpu, wall
+
+
+def run_job(job, kit):
+    """Run one table in this worker's folder; any failure comes back as a message naming the deck."""
+    runner = {Table: run_table, QuietTable: run_quiet, PinTable: run_pins, LeakageTable: run_leakage}[type(job)]
+    try:
+        return runner(job, kit)
+    except (CharacteriseError, spice.SpiceError, measure.MeasureError, decks.DeckError, OSError) as error:
+        raise CharacteriseError(str(error)) from None
+
+
+# parent side
+
+class Run:
+    """Submits tables to the pool, prints a line for each finished one and keeps the times."""
+
+    def __init__(self, pool, kit):
+        self.pool = pool
+        self.kit = kit
+        self.times = []
+        self.failures = {}          # (corner, cell) -> message
+
+    def gather(self, jobs):
+        """Results by job, for every job whose cell has not failed."""
+        futures = {self.pool.submit(run_job, job, self.kit): job for job in jobs}
+        results = {}
+        pending = set(futures)
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                job = futures[future]
+                key = (job.corner.name, job.netlist.cell)
+                try:
+                    result, cpu, wall = future.result()
+                except (CharacteriseError, BrokenProcessPool) as error:
+                    self.failures.setdefault(key, str(error))
+                    print(f"char: FAILED {job.label}: {error}", flush=True)
+                    continue
+                self.times.append((job, cpu, wall))
+                results[job] = result
+                print(f"char: done {job.label}, cpu {cpu:.2f} s, wall {wall:.2f} s", flush=True)
+        return results
+
+
+def screen_jobs(cell, netlist, corner):
+    slews, loads = grid(cell)
+    jobs = []
+    for output in cell.function:
+        for pin in states.input_names(cell):
+            for state in states.states(cell, pin, output):
+                for edge in states.EDGES:
+                    jobs.append(Table(netlist, corner, state, edge, corner_points(slews, loads), "screen"))
+    return jobs
+
+
+def quiet_jobs(cell, netlist, corner):
+    """One table for each input, side state with no output moving, and input edge."""
+    slews, loads = grid(cell)
+    output = next(iter(cell.function))
+    return [QuietTable(netlist, corner, pin, output, levels, edge, tuple((slew, loads[0]) for slew in slews))
+            for pin in states.input_names(cell) for levels in states.quiet_states(cell, pin)
+            for edge in states.EDGES]
+
+
+def chosen_states(cell, corner, screens):
+    """States to simulate in full for each arc: those slowest or fastest at a corner point on either edge."""
+    chosen = {}
+    for output in cell.function:
+        for pin in states.input_names(cell):
+            found = states.states(cell, pin, output)
+            if not found:
+                continue
+            kept = set()
+            for edge in states.EDGES:
+                delays = {}
+                for state in found:
+                    job = next(job for job in screens if job.state == state and job.output_edge == edge
+                               and job.corner == corner and job.netlist.cell == cell.name)
+                    delays[state] = {point: value.delay for point, value in zip(job.points, screens[job])}
+                kept.update(states.screen(delays))
+            chosen[output, pin] = [state for state in found if state in kept]
+    return chosen
+
+
+def table_values(points, slews, loads, quantity):
+    by_point = {(point.slew_index, point.load_index): getattr(point.value, quantity) for point in points}
+    return [[by_point[row, column] for column in range(len(loads))] for row in range(len(slews))]
+
+
+@dataclass(frozen=True)
+class GridValue:
+    slew_index: int
+    load_index: int
+    value: measure.Point
+
+
+def edge_tables(values, slews, loads):
+    points = [GridValue(index // len(loads), index % len(loads), value) for index, value in enumerate(values)]
+    return {quantity: table_values(points, slews, loads, quantity) for quantity in ("delay", "slew", "energy")}
+
+
+def arc_record(pin, output, when, sense, rise, fall):
+    return {"pin": pin, "output": output, "when": when, "sense": sense, "rise": rise, "fall": fall}
+
+
+def cell_record(cell, corner, netlist, full, capacitances, powers, quiet):
+    slews, loads = grid(cell)
+    site = template.load()
+    outputs = {}
+    for output, expression in cell.function.items():
+        arcs = []
+        for pin in states.input_names(cell):
+            found = [state for state in states.states(cell, pin, output) if state in full]
+            if not found:
+                continue
+            tables = {state: {edge: edge_tables(full[state][edge], slews, loads) for edge in states.EDGES}
+                      for state in found}
+
+            # take the slowest state at each point, then each state as its own when arc
+            merged = {edge: {quantity: states.slowest([tables[state][edge][quantity] for state in found])
+                             for quantity in ("delay", "slew", "energy")} for edge in states.EDGES}
+            sense = states.combined_sense(state.sense for state in found)
+            arcs.append(arc_record(pin, output, "", sense, merged["rise"], merged["fall"]))
+            if len(found) > 1:
+                for state in found:
+                    when = states.liberty_condition(state.levels)
+                    arcs.append(arc_record(pin, output, when, state.sense, tables[state]["rise"],
+                                           tables[state]["fall"]))
+        outputs[output] = {"function": verilog.liberty_function(expression), "arcs": arcs}
+
+    inputs = {}
+    for pin in states.input_names(cell):
+        inputs[pin] = {edge: max(capacitances[pin][edge]) for edge in states.EDGES}
+        inputs[pin]["power"] = [{"when": states.liberty_condition(levels),
+                                 **{edge: quiet[pin, levels, edge] for edge in states.EDGES}}
+                                for levels in states.quiet_states(cell, pin)]
+    leakage = [{"when": states.liberty_condition(levels), "power": power}
+               for levels, power in zip(states.input_states(cell), powers)]
+    return {"cell": cell.name, "corner": corner.name, "netlist_sha256": digest(netlist.text),
+            "area": round(site.cell_width(cell.sites) * site.site_height, 6),
+            "slews": list(slews), "loads": list(loads),
+            "inputs": inputs, "outputs": outputs, "leakage": leakage}
+
+
+def record_path(work, corner_name, cell_name):
+    return Path(work) / corner_name / f"{cell_name}.json"
+
+
+def characterise(cell_names, corner_names, work, workers, extracted=EXTRACTED):
+    """Characterise the cells at the corners; returns the run, whose failures name each failed cell."""
+    kit = spice.kit_files()
+    cells = [check_cell(name) for name in cell_names]
+    chosen_corners = [corners.get(name) for name in corner_names]
+    work = Path(work)
+
+    # drop the old records, so that a cell that fails now leaves none
+    for corner in chosen_corners:
+        for cell in cells:
+            record_path(work, corner.name, cell.name).unlink(missing_ok=True)
+
+    # read every netlist first; a missing one stops its cell
+    netlists, failures = {}, {}
+    for cell in cells:
+        try:
+            netlists[cell.name] = read_netlist(cell.name, extracted)
+        except CharacteriseError as error:
+            for corner in chosen_corners:
+                failures[corner.name, cell.name] = str(error)
+            print(f"char: FAILED {cell.name}: {error}", flush=True)
+    ready = [cell for cell in cells if cell.name in netlists]
+
+    numbers = multiprocessing.Manager().Queue()
+    for number in range(workers):
+        numbers.put(number)
+    with ProcessPoolExecutor(max_workers=workers, initializer=start_worker, initargs=(numbers, work)) as pool:
+        run = Run(pool, kit)
+        run.failures.update(failures)
+        print(f"char: {len(ready)} cells at {' '.join(corner_names)} on {workers} workers", flush=True)
+
+        # screen every side state at the corner points, with the pin and leakage tables alongside
+        first = []
+        for corner in chosen_corners:
+            for cell in ready:
+                netlist = netlists[cell.name]
+                first += screen_jobs(cell, netlist, corner)
+                first += quiet_jobs(cell, netlist, corner)
+                cases = tuple((pin, output, state.levels, edge)
+                              for output in cell.function for pin in states.input_names(cell)
+                              for state in states.states(cell, pin, output) for edge in states.EDGES)
+                first.append(PinTable(netlist, corner, cases, grid(cell)[1][0]))
+                first.append(LeakageTable(netlist, corner, tuple(states.input_states(cell))))
+        results = run.gather(first)
+
+        # simulate the chosen states over the whole grid, on both edges
+        second = []
+        chosen = {}
+        for corner in chosen_corners:
+            for cell in ready:
+                if (corner.name, cell.name) in run.failures:
+                    continue
+                screens = {job: value for job, value in results.items() if isinstance(job, Table)
+                           and job.corner == corner and job.netlist.cell == cell.name}
+                chosen[corner.name, cell.name] = chosen_states(cell, corner, screens)
+                for kept in chosen[corner.name, cell.name].values():
+                    for state in kept:
+                        for edge in states.EDGES:
+                            second.append(Table(netlists[cell.name], corner, state, edge,
+                                                all_points(*grid(cell)), "full"))
+        results.update(run.gather(second))
+
+    # write a record for each cell that finished at a corner
+    for corner in chosen_corners:
+        for cell in ready:
+            path = record_path(work, corner.name, cell.name)
+            if (corner.name, cell.name) in run.failures:
+                continue
+            full = {}
+            for job, values in results.items():
+                if isinstance(job, Table) and job.kind == "full" and job.corner == corner \
+                        and job.netlist.cell == cell.name:
+                    full.setdefault(job.state, {})[job.output_edge] = values
+            pins = next(value for job, value in results.items() if isinstance(job, PinTable)
+                        and job.corner == corner and job.netlist.cell == cell.name)
+            powers = next(value for job, value in results.items() if isinstance(job, LeakageTable)
+                          and job.corner == corner and job.netlist.cell == cell.name)
+            quiet = {(job.pin, job.levels, job.input_edge): values for job, values in results.items()
+                     if isinstance(job, QuietTable) and job.corner == corner and job.netlist.cell == cell.name}
+            record = cell_record(cell, corner, netlists[cell.name], full, pins, powers, quiet)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(record, indent=1) + "\n")
+    run.chosen = chosen
+    return run
+
+
+def summary(run):
+    """Lines with the cost of the run: tables, screened and fully simulated states, CPU and wall time."""
+    screened = sum(1 for job, _, _ in run.times if isinstance(job, Table) and job.kind == "screen")
+    full = sum(1 for job, _, _ in run.times if isinstance(job, Table) and job.kind == "full")
+    states_screened = len({(job.corner.name, job.state) for job, _, _ in run.times
+                           if isinstance(job, Table) and job.kind == "screen"})
+    states_full = sum(len(kept) for chosen in run.chosen.values() for kept in chosen.values())
+    cpu = sum(cpu for _, cpu, _ in run.times)
+    quiet = sum(1 for job, _, _ in run.times if isinstance(job, QuietTable))
+    return [f"char: {len(run.times)} tables: {screened} screens, {full} full tables, "
+            f"{quiet} tables of inputs that move no output, "
+            f"{len(run.times) - screened - full - quiet} capacitance and leakage tables",
+            f"char: {states_screened} side states screened, {states_full} simulated over the whole grid",
+            f"char: ngspice cpu {cpu:.1f} s"]
+
+
+def write_library(corner_name, cell_names, work, out):
+    """Write one corner's Liberty file from the records of every library cell; a missing or stale record fails."""
+    corner = corners.get(corner_name)
+    records = []
+    for name in cell_names:
+        path = record_path(work, corner_name, name)
+        if not path.is_file():
+            fail(f"{name} has no characterisation at {corner_name} ({path}); run make lib for it")
+        try:
+            record = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            fail(f"{path}: {error}")
+        netlist = read_netlist(name)
+        if record.get("netlist_sha256") != digest(netlist.text):
+            fail(f"{path} was made from another netlist than build/extracted/{name}.spice; run make lib for it")
+        records.append(record)
+    note = (f"Generated by {GENERATOR} (make lib) from the extracted netlists at {corner.label}. "
+            f"Edit the characteriser, not this file, and run make views.")
+    text = liberty.library_text(corner, records, note)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / corner.liberty
+    path.write_text(text)
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kadensemux.characterise",
+                                     description="Characterise the kadensemux cells and write Liberty")
+    parser.add_argument("--cells", nargs="+", metavar="CELL",
+                        help="cells to characterise again (default: every library cell)")
+    parser.add_argument("--corners", nargs="+", metavar="CORNER", default=list(LIBRARY_CORNERS))
+    parser.add_argument("--out", type=Path, default=OUT, help="folder for the Liberty files")
+    parser.add_argument("--work", type=Path, default=WORK, help="folder for the run folders and records")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args(argv)
+
+    start = time.perf_counter()
+    try:
+        run = characterise(args.cells or library_cells(), args.corners, args.work, max(1, args.workers))
+    except (CharacteriseError, corners.CornerError, spice.SpiceError, OSError) as error:
+        print(f"char: error: {error}", file=sys.stderr)
+        return 1
+    for line in summary(run):
+        print(line)
+    print(f"char: wall {time.perf_counter() - start:.1f} s on {max(1, args.workers)} workers")
+    if run.failures:
+        for (corner, cell), message in sorted(run.failures.items()):
+            print(f"char: error: {cell} at {corner}: {message}", file=sys.stderr)
+        print("char: no Liberty file written", file=sys.stderr)
+        return 1
+
+    try:
+        for corner in args.corners:
+            print(f"char: wrote {write_library(corner, library_cells(), args.work, args.out)}")
+    except (CharacteriseError, liberty.LibertyError, OSError) as error:
+        print(f"char: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

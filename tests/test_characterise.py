@@ -1,0 +1,417 @@
+# Characteriser tests
+
+import json
+import math
+
+import pytest
+
+from kadensemux import catalog, corners, libertyfile
+from kadensemux.characterise import decks, liberty, measure, run, states
+from kadensemux.characterise.measure import MeasureError, Waveform
+from kadensemux.characterise.states import State, StateError
+
+VDD = 1.2
+TT = corners.get("tt")
+
+
+# synthetic waveforms
+
+def ramp(time, start, end, first, last):
+    if time <= start:
+        return first
+    if time >= end:
+        return last
+    return first + (last - first) * (time - start) / (end - start)
+
+
+def wave(input_edge="rise", output_edge="fall", out_first=None, out_last=None, out_start=200e-12,
+         out_end=300e-12, current=0.0, leakage=0.0):
+    """Input ramp 100 to 200 ps, output ramp out_start to out_end, supply pulse of current from 100 to 300 ps."""
+    times = [index * 1e-12 for index in range(0, 1001)]
+    in_first, in_last = (0.0, VDD) if input_edge == "rise" else (VDD, 0.0)
+    default_first, default_last = (0.0, VDD) if output_edge == "rise" else (VDD, 0.0)
+    out_first = default_first if out_first is None else out_first
+    out_last = default_last if out_last is None else out_last
+    signal_in = [ramp(time, 100e-12, 200e-12, in_first, in_last) for time in times]
+    signal_out = [ramp(time, out_start, out_end, out_first, out_last) for time in times]
+    supply = [-(leakage + (current if 100e-12 <= time <= 300e-12 else 0.0)) for time in times]
+    return Waveform(tuple(times), {"in": tuple(signal_in), "out": tuple(signal_out), "supply": tuple(supply)})
+
+
+def test_known_crossings():
+    print("input 50 % at 150 ps, output 50 % at 250 ps, 80 to 20 % over 60 ps")
+    point = measure.measure_point(wave(), VDD, "rise", "fall", 1e-15, "synthetic")
+    assert point.delay == pytest.approx(100e-12, abs=1e-15)
+    assert point.slew == pytest.approx(60e-12, abs=1e-15)
+
+
+def test_known_energy():
+    print("a 10 uA pulse of 200 ps over leakage of 1 nA gives 2.4 fJ; a rising output also pays C VDD^2")
+    falling = measure.measure_point(wave(current=10e-6, leakage=1e-9), VDD, "rise", "fall", 5e-15, "synthetic")
+    assert falling.energy == pytest.approx(10e-6 * 200e-12 * VDD, rel=1e-3)
+    rising = measure.measure_point(wave("fall", "rise", current=10e-6, leakage=1e-9), VDD, "fall", "rise",
+                                   5e-15, "synthetic")
+    assert rising.energy == pytest.approx(10e-6 * 200e-12 * VDD - 5e-15 * VDD ** 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset, passes", [(0.0099, True), (0.0101, False)])
+def test_end_margin(offset, passes):
+    print(f"an output that settles {offset:.2%} of VDD from its rail {'passes' if passes else 'fails'}")
+    data = wave(out_last=offset * VDD)
+    if passes:
+        measure.measure_point(data, VDD, "rise", "fall", 1e-15, "synthetic")
+    else:
+        with pytest.raises(MeasureError, match="output ends at"):
+            measure.measure_point(data, VDD, "rise", "fall", 1e-15, "synthetic")
+
+
+@pytest.mark.parametrize("offset, passes", [(0.099, True), (0.101, False)])
+def test_start_margin(offset, passes):
+    print(f"an output that starts {offset:.1%} of VDD from its rail {'passes' if passes else 'fails'}")
+    data = wave(out_first=VDD * (1 - offset))
+    if passes:
+        measure.measure_point(data, VDD, "rise", "fall", 1e-15, "synthetic")
+    else:
+        with pytest.raises(MeasureError, match="output starts at"):
+            measure.measure_point(data, VDD, "rise", "fall", 1e-15, "synthetic")
+
+
+@pytest.mark.parametrize("share, passes", [(0.499, True), (0.501, False), (0.199, True), (0.201, False),
+                                           (0.799, True), (0.801, False)])
+def test_threshold_crossing(share, passes):
+    print(f"a falling input that stops at {share:.1%} of VDD {'crosses' if passes else 'misses'} its threshold")
+    # the input stops just past or just short of a threshold, so only the
+    # crossing matters here and the output is a clean edge
+    times = [index * 1e-12 for index in range(0, 401)]
+    signal = [ramp(time, 100e-12, 200e-12, VDD, share * VDD) for time in times]
+    found = measure.crossings(times, signal, share * VDD + (0.001 if passes else -0.001) * VDD, "fall")
+    assert bool(found) == passes
+
+
+def test_output_never_crosses_fails():
+    print("an output that falls only to 21 % of VDD has no 20 % crossing and fails")
+    with pytest.raises(MeasureError):
+        measure.measure_point(wave(out_last=0.21 * VDD), VDD, "rise", "fall", 1e-15, "synthetic")
+
+
+def test_swapped_output_edge_fails():
+    print("a falling output measured as a rising edge fails")
+    with pytest.raises(MeasureError, match="output starts at"):
+        measure.measure_point(wave(), VDD, "rise", "rise", 1e-15, "synthetic")
+
+
+def test_swapped_input_edge_fails():
+    print("a rising input measured as a falling edge fails")
+    with pytest.raises(MeasureError, match="input never falls"):
+        measure.measure_point(wave(), VDD, "fall", "fall", 1e-15, "synthetic")
+
+
+def test_glitch_takes_last_crossing():
+    print("a glitch through 50 % before the edge is passed over")
+    data = wave()
+    signal_out = list(data.columns["out"])
+    for index in range(120, 131):
+        signal_out[index] = 0.4 * VDD
+    data = Waveform(data.time, dict(data.columns, out=tuple(signal_out)))
+    point = measure.measure_point(data, VDD, "rise", "fall", 1e-15, "synthetic")
+    assert point.delay == pytest.approx(100e-12, abs=1e-15)
+
+
+def test_quiet_energy():
+    print("an input that moves no output: 10 uA for 200 ps over 1 nA leakage gives 2.4 fJ")
+    data = wave(out_first=VDD, out_last=VDD, current=10e-6, leakage=1e-9)
+    assert measure.quiet_energy(data, VDD, "rise", "synthetic") == pytest.approx(10e-6 * 200e-12 * VDD, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset, passes", [(0.0099, True), (0.0101, False)])
+def test_quiet_output_must_return(offset, passes):
+    print(f"an output held high that ends {offset:.2%} of VDD low {'passes' if passes else 'fails'}")
+    data = wave(out_first=VDD, out_last=VDD * (1 - offset))
+    if passes:
+        measure.quiet_energy(data, VDD, "rise", "synthetic")
+    else:
+        with pytest.raises(MeasureError, match="not back at"):
+            measure.quiet_energy(data, VDD, "rise", "synthetic")
+
+
+def test_quiet_swapped_input_edge_fails():
+    print("a rising input measured as a falling one fails")
+    with pytest.raises(MeasureError, match="input never falls"):
+        measure.quiet_energy(wave(out_first=VDD, out_last=VDD), VDD, "fall", "synthetic")
+
+
+# waveform files
+
+HEADER = " time            v(in)           v(out)          i(vdd)\n"
+
+
+def write(tmp_path, text):
+    path = tmp_path / "point0"
+    path.write_text(text)
+    return path
+
+
+def test_read_wrdata(tmp_path):
+    print("a wrdata file with its header reads back by the short names")
+    path = write(tmp_path, HEADER + " 0 0 1.2 -1e-11\n 1e-12 0.1 1.1 -2e-11\n")
+    data = measure.read_wrdata(path, run.WAVE, run.VECTORS)
+    assert data.time == (0.0, 1e-12)
+    assert data.column("out") == (1.2, 1.1)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "waveform missing"),
+    (HEADER + " 0 0 1.2 -1e-11\n", "fewer than two samples"),
+    (" time v(in) v(y) i(vdd)\n 0 0 1.2 0\n 1e-12 0 1.2 0\n", "header"),
+    (HEADER + " 0 0 1.2 -1e-11\n 1e-12 0.1 oops -2e-11\n", "not numbers"),
+    (HEADER + " 0 0 1.2 -1e-11\n 1e-12 0.1 1.1\n", "finite numbers"),
+    (HEADER + " 0 0 1.2 -1e-11\n 1e-12 0.1 nan -2e-11\n", "finite numbers"),
+    (HEADER + " 1e-12 0 1.2 -1e-11\n 1e-12 0.1 1.1 -2e-11\n", "time does not rise"),
+])
+def test_garbled_wrdata_fails(tmp_path, text, message):
+    print(f"a waveform file that is {message} fails")
+    path = tmp_path / "point0" if text is None else write(tmp_path, text)
+    with pytest.raises(MeasureError, match=message):
+        measure.read_wrdata(path, run.WAVE, run.VECTORS)
+
+
+# side states
+
+MUX = catalog.get("MUX2_X1")
+
+
+def test_mux_states():
+    print("MUX2_X1: D0 moves Y only with S=0, S moves Y in two states of opposite sense")
+    d0 = states.states(MUX, "D0", "Y")
+    assert [state.levels for state in d0] == [(("D1", 0), ("S", 0)), (("D1", 1), ("S", 0))]
+    assert {state.sense for state in d0} == {"positive_unate"}
+    select = states.states(MUX, "S", "Y")
+    assert [(state.levels, state.sense) for state in select] == [
+        ((("D0", 0), ("D1", 1)), "positive_unate"), ((("D0", 1), ("D1", 0)), "negative_unate")]
+    assert states.combined_sense(state.sense for state in select) == "non_unate"
+    assert select[1].input_edge("rise") == "fall"
+    assert states.quiet_states(MUX, "S") == [(("D0", 0), ("D1", 0)), (("D0", 1), ("D1", 1))]
+    assert len(states.input_states(MUX)) == 8
+
+
+CORNER_POINTS = ("least slew, least load", "least slew, greatest load",
+                 "greatest slew, least load", "greatest slew, greatest load")
+
+
+def delays(*rows):
+    return {name: dict(zip(CORNER_POINTS, values)) for name, values in rows}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_screen_unequal_both_orders(order):
+    print(f"the slowest and fastest states are kept and the middle one dropped, states {'in' if order > 0 else 'against'} order")
+    rows = [("a", (30, 60, 90, 120)), ("b", (20, 50, 80, 110)), ("c", (10, 40, 70, 100))][::order]
+    assert sorted(states.screen(delays(*rows))) == ["a", "c"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_screen_slowest_moves_with_slew(order):
+    print("a state slowest at the least slew but not at the greatest is kept beside the one slowest there")
+    rows = [("a", (30, 60, 80, 100)), ("b", (20, 50, 90, 120)), ("c", (25, 55, 85, 110)),
+            ("d", (10, 40, 70, 90))][::order]
+    assert sorted(states.screen(delays(*rows))) == ["a", "b", "d"]
+
+
+def test_screen_fastest_moves_with_load():
+    print("a state fastest at the least load but not at the greatest is kept beside the one fastest there")
+    rows = [("a", (10, 60, 70, 100)), ("b", (20, 40, 80, 90)), ("c", (30, 70, 90, 130))]
+    assert sorted(states.screen(delays(*rows))) == ["a", "b", "c"]
+
+
+def test_screen_one_state():
+    print("an arc with one state keeps it")
+    assert states.screen(delays(("a", (1, 2, 3, 4)))) == ["a"]
+
+
+def test_screen_bad_input_fails():
+    print("an empty screen and states screened at other points fail")
+    with pytest.raises(StateError):
+        states.screen({})
+    with pytest.raises(StateError, match="other points"):
+        states.screen({"a": {"p": 1, "q": 2}, "b": {"p": 1}})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_point_by_point(order):
+    print("the unconditional table takes the greater value at each point, tables in either order")
+    tables = [[[1, 5], [7, 2]], [[3, 4], [6, 8]]][::order]
+    assert states.slowest(tables) == [[3, 5], [7, 8]]
+
+
+def test_slowest_shape_mismatch_fails():
+    print("tables of different sizes fail")
+    with pytest.raises(StateError):
+        states.slowest([[[1, 2]], [[1, 2, 3]]])
+
+
+# Liberty writer
+
+def table(value, rows=2, columns=2):
+    return [[value * (1 + row + column) for column in range(columns)] for row in range(rows)]
+
+
+def record(**changes):
+    edge = {"delay": table(20e-12), "slew": table(15e-12), "energy": table(1e-15)}
+    data = {"cell": "INV_X1", "corner": "tt", "area": 4.8384,
+            "slews": [10e-12, 100e-12], "loads": [1e-15, 10e-15],
+            "inputs": {"A": {"rise": 3e-15, "fall": 3.2e-15}},
+            "outputs": {"Y": {"function": "!A", "arcs": [
+                {"pin": "A", "output": "Y", "when": "", "sense": "negative_unate",
+                 "rise": dict(edge), "fall": dict(edge)}]}},
+            "leakage": [{"when": "!A", "power": 40e-12}, {"when": "A", "power": 80e-12}]}
+    data.update(changes)
+    return data
+
+
+def test_liberty_round_trip(tmp_path):
+    print("a written library reads back through liberty-parser with its values and units")
+    path = tmp_path / "tiny.lib"
+    path.write_text(liberty.library_text(TT, [record()], "test library"))
+    library = libertyfile.read(path)
+    group = libertyfile.timing_group(library, "INV_X1", "Y", "A")
+    value, slew, load = libertyfile.grid_value(group, "cell_fall", 1, 1)
+    assert (value, slew, load) == (pytest.approx(0.06), pytest.approx(0.1), pytest.approx(0.01))
+    text = path.read_text()
+    assert "nom_temperature : 27;" in text and "nom_voltage : 1.2;" in text
+    assert "cell_leakage_power : 60;" in text
+    assert "capacitance : 0.0031;" in text
+
+
+def garbled(kind):
+    data = record()
+    arc = data["outputs"]["Y"]["arcs"][0]
+    if kind == "short row":
+        arc["rise"] = dict(arc["rise"], delay=[[1e-12, 2e-12], [3e-12]])
+    elif kind == "missing row":
+        arc["rise"] = dict(arc["rise"], delay=[[1e-12, 2e-12]])
+    elif kind == "not a number":
+        arc["fall"] = dict(arc["fall"], slew=[[1e-12, "x"], [3e-12, 4e-12]])
+    elif kind == "nan":
+        arc["fall"] = dict(arc["fall"], energy=[[1e-15, math.nan], [3e-15, 4e-15]])
+    elif kind == "negative slew":
+        arc["fall"] = dict(arc["fall"], slew=[[1e-12, -2e-12], [3e-12, 4e-12]])
+    elif kind == "falling index":
+        data["loads"] = [10e-15, 1e-15]
+    elif kind == "no leakage":
+        data["leakage"] = []
+    elif kind == "zero capacitance":
+        data["inputs"] = {"A": {"rise": 0.0, "fall": 3e-15}}
+    elif kind == "no arc":
+        data["outputs"]["Y"]["arcs"] = []
+    elif kind == "short pin power":
+        data["inputs"]["A"]["power"] = [{"when": "B", "rise": [1e-15], "fall": [1e-15, 2e-15]}]
+    return data
+
+
+@pytest.mark.parametrize("kind", ["short row", "missing row", "not a number", "nan", "negative slew",
+                                  "falling index", "no leakage", "zero capacitance", "no arc",
+                                  "short pin power"])
+def test_garbled_table_fails(kind):
+    print(f"a record with {kind} is not written")
+    with pytest.raises(liberty.LibertyError):
+        liberty.library_text(TT, [garbled(kind)], "test library")
+
+
+# netlists and records
+
+def test_missing_netlist_fails(tmp_path):
+    print("a missing extracted netlist fails with its path and the command that writes it")
+    with pytest.raises(run.CharacteriseError, match="extracted netlist missing: .*INV_X1.spice"):
+        run.read_netlist("INV_X1", tmp_path)
+
+
+def test_three_state_cell_refused():
+    print("EBUFN_X2 is refused until three-state outputs are characterised")
+    with pytest.raises(run.CharacteriseError, match="three-state"):
+        run.check_cell("EBUFN_X2")
+    assert "EBUFN_X2" not in run.library_cells()
+
+
+def test_missing_netlist_writes_nothing(tmp_path, capsys):
+    print("a cell without a netlist fails the run and leaves no record")
+    work = tmp_path / "work"
+    stale = run.record_path(work, "tt", "INV_X1")
+    stale.parent.mkdir(parents=True)
+    stale.write_text("{}")
+    result = run.characterise(["INV_X1"], ["tt"], work, 1, extracted=tmp_path / "none")
+    assert ("tt", "INV_X1") in result.failures
+    assert not stale.exists()
+
+
+def test_missing_record_fails(tmp_path):
+    print("writing a library without a record of one of its cells fails")
+    with pytest.raises(run.CharacteriseError, match="no characterisation at tt"):
+        run.write_library("tt", ["INV_X1"], tmp_path, tmp_path / "lib")
+
+
+def test_stale_record_fails(tmp_path):
+    print("a record made from another netlist fails")
+    path = run.record_path(tmp_path, "tt", "INV_X1")
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(record(netlist_sha256="0" * 64)))
+    with pytest.raises(run.CharacteriseError, match="another netlist"):
+        run.write_library("tt", ["INV_X1"], tmp_path, tmp_path / "lib")
+
+
+BROKEN_INVERTER = """\
+* an inverter whose output is tied low through 1 ohm
+.subckt INV_X1 A Y VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+X1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+R0 Y VSS 1
+.ends
+"""
+
+
+def test_failed_measure_names_deck(tmp_path, monkeypatch):
+    print("an output that never rises stops the table with a message naming its deck")
+    monkeypatch.setattr(run, "FOLDER", tmp_path)
+    netlist = decks.Netlist("INV_X1", BROKEN_INVERTER, ("A", "Y", "VDD", "VSS"))
+    state = State("A", "Y", (), "negative_unate")
+    job = run.Table(netlist, TT, state, "rise", ((10e-12, 1e-15),), "screen")
+    with pytest.raises(run.CharacteriseError, match=r"table\.sp point 0 .*output ends at"):
+        run.run_job(job, run.spice.kit_files())
+
+
+def test_deck_ports_in_netlist_order():
+    print("the deck connects the ports in the netlist's order, and an open port fails")
+    netlist = decks.Netlist("MUX2_X1", "", ("D0", "D1", "S", "Y", "VDD", "VSS"))
+    nodes = decks.port_nodes(netlist, {"VDD": "vdd", "VSS": "vss", "S": "in", "Y": "out", "D0": "vss", "D1": "vdd"})
+    assert nodes == ["vss", "vdd", "in", "out", "vdd", "vss"]
+    with pytest.raises(decks.DeckError, match="left open"):
+        decks.port_nodes(netlist, {"VDD": "vdd", "VSS": "vss", "S": "in", "Y": "out"})
+
+
+def fake_full(cell, order):
+    """Full tables of every state of cell, each point's delay set by the state's rank, inserted in order."""
+    slews, loads = run.grid(cell)
+    full = {}
+    found = [state for output in cell.function for pin in states.input_names(cell)
+             for state in states.states(cell, pin, output)]
+    for rank, state in list(enumerate(found))[::order]:
+        point = measure.Point((rank + 1) * 1e-12, 10e-12, 1e-15)
+        full[state] = {edge: [point] * (len(slews) * len(loads)) for edge in states.EDGES}
+    return full
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_record_order_does_not_follow_completion(order):
+    print("the arcs of a record come in side-state order, whatever order the tables finished in")
+    cell = MUX
+    netlist = decks.Netlist("MUX2_X1", "* text", ("D0", "D1", "S", "Y", "VDD", "VSS"))
+    pins = {pin: {"rise": [3e-15], "fall": [3e-15]} for pin in states.input_names(cell)}
+    quiet = {(pin, levels, edge): [1e-15] * len(run.SLEWS) for pin in states.input_names(cell)
+             for levels in states.quiet_states(cell, pin) for edge in states.EDGES}
+    made = run.cell_record(cell, TT, netlist, fake_full(cell, order), pins, [1e-10] * 8, quiet)
+    reference = run.cell_record(cell, TT, netlist, fake_full(cell, 1), pins, [1e-10] * 8, quiet)
+    assert made == reference
+    arcs = made["outputs"]["Y"]["arcs"]
+    assert [(arc["pin"], arc["when"]) for arc in arcs] == [
+        ("D0", ""), ("D0", "!D1&!S"), ("D0", "D1&!S"), ("D1", ""), ("D1", "!D0&S"), ("D1", "D0&S"),
+        ("S", ""), ("S", "!D0&D1"), ("S", "D0&!D1")]
+    assert arcs[6]["sense"] == "non_unate"

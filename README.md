@@ -9,8 +9,8 @@ The cells sit on a row of their own: eight Metal1 tracks of 0.42 um (3.36 um) on
 On a fresh machine with the tools below, two commands do everything:
 
 ```
-make          # virtual environment, GDS, LEF, Verilog and extracted netlists under build/
-make test     # pytest, the XOR study, the sizing study, then signoff run signoff/kadensemux.toml
+make          # virtual environment, GDS, LEF, Verilog, extracted netlists and Liberty under build/
+make test     # pytest, the XOR study, the sizing study, the Liberty cross-check, then signoff run signoff/kadensemux.toml
 ```
 
 Each stage of `make test` ends with its time in a line such as `make: xor took N s`, and `.ci/run` prints the time of each of its own stages, so the log of a CI run gives the stage times of that run.
@@ -40,7 +40,7 @@ The rule comparison reads the tech module of ihp-gdsfactory 2.0.1, which `make x
 
 The fault `tests/faults/nmos_contact_row_shift.patch` moves the nmos PCell's contacts up by one 5 nm grid step. Check faults of `signoff run` applies it to a copy of the project and passes only when `make xor` fails there with `Cont 0.008000 um2` on the documented example. Each shifted contact differs from the kit's by two slivers of 0.16 x 0.005 um (0.0016 um2), and the example's four 0.25 um fingers have five contacts.
 
-`make views` copies the rebuilt LEF and Verilog over the committed files in `lef/` and `verilog/`. Run it after a change to a generator, and commit the result: sign-off compares the committed views with the rebuilt ones.
+`make views` copies the rebuilt LEF, Verilog and Liberty over the committed files in `lef/`, `verilog/` and `lib/`. Run it after a change to a generator or to the characteriser, and commit the result: sign-off compares the committed views with the rebuilt ones. The Verilog delays are read from the committed typical Liberty, so after a change that moves the Liberty you must run `make views` twice.
 
 ## Sign-off
 
@@ -57,8 +57,8 @@ Where the lock's own copy of the limits is not present, check lock has nothing t
 
 | cell | function | sites | area (um2) | status |
 |---|---|---|---|---|
-| INV_X1 | Y = !A | 3 | 4.8384 | drawn, clean in drc, abutment, lvs, pex, lef and original |
-| MUX2_X1 | Y = S ? D1 : D0 | 9 | 14.515 | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
+| INV_X1 | Y = !A | 3 | 4.8384 | drawn, clean in drc, abutment, lvs, pex, lef, original and logic; characterised at tt and ss, clean in liberty and arcs |
+| MUX2_X1 | Y = S ? D1 : D0 | 9 | 14.515 | drawn, clean in drc, abutment, lvs, pex, lef, original and logic; characterised at tt and ss, clean in liberty and arcs |
 | EBUFN_X2 | Z = A when EN_N = 0, else high impedance | 10 | 16.128 | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
 | TAP | well and substrate ties | 2 | 3.2256 | drawn, clean in drc, abutment, lvs, pex and lef |
 | FILL1 | filler, one site | 1 | 1.6128 | drawn, clean in drc, abutment, lvs, pex and lef |
@@ -109,9 +109,42 @@ With 500 ps inputs every arc is slower at -40 C than at 125 C. With 100 ps input
 
 The study also takes the capacitance of every input pin at tt 1.20 V and 27 C, as the charge of one 100 ps rising edge over VDD with the output open. The other inputs are held where the pin switches the output (D1 = 0 and S = 0 for D0, D0 = 0 and S = 1 for D1, D0 = 0 and D1 = 1 for S, EN_N = 0 for A and A = 0 for EN_N). The figures stand in the pin table beside the kit cell's and are reported, not judged. The kit inv_1's A is checked against the kit's typical Liberty file within a factor of 1.35 (3.09 against 2.87 fF, where the Liberty file is at 25 C).
 
+## Characterisation
+
+`make lib` characterises INV_X1 and MUX2_X1 from their extracted netlists (`build/extracted/<CELL>.spice`, which `signoff extract` writes) and writes `build/lib/kadensemux_tt_1p20V_27C.lib` and `build/lib/kadensemux_ss_1p08V_125C.lib`. Check liberty, arcs and logic of `signoff run` judge these built files, and check rebuilt compares them with the committed copies in `lib/`. EBUFN_X2 is in neither file yet, because the characteriser does not handle three-state outputs. It stands in `signoff/pending`.
+
+Every table is 7 by 7, input slew by load. The slew index is 10, 30, 80, 200, 500, 1200 and 2500 ps, and the load index of an X1 output is 1, 4, 10, 25, 50, 100 and 200 fF, several times the largest net of the routed block. The library states these definitions once:
+
+| quantity | definition |
+|---|---|
+| input slew | a straight ramp from rail to rail whose 20 to 80 % time is the index value, so the whole ramp lasts slew / 0.6 |
+| delay | input at 50 % of VDD to output at 50 % |
+| output slew | 20 % to 80 % of VDD |
+| pin capacitance | charge drawn by the input over one 80 ps ramp, divided by VDD, with the output on the least load. `rise_capacitance` and `fall_capacitance` are the greatest over the side states in which the pin moves the output, and `capacitance` is their mean |
+| leakage | power drawn from VDD at the operating point, for every input state with its `when`. `cell_leakage_power` is the mean of the states |
+| internal energy | energy drawn from VDD over the edge, less the leakage before and after the input crosses 50 % and, for a rising output, the load's C VDD^2 |
+| input energy | the same for an input that moves no output (S with D0 = D1, for example), one table over the slew index for each such state |
+
+ngspice writes every solver step of each waveform, with steps of at most 10 ps, and the measures are taken from those samples by linear interpolation. The output must leave within 10 % of one rail and settle within 1 % of VDD of the other before the run ends, or the cell fails.
+
+An arc in which other inputs can take several levels is first screened. Each side state in which the pin moves the output is simulated at the four corner points of the grid, and each state that is the slowest or the fastest on either output edge at one of them is then simulated over the whole grid on both edges. The unconditional timing group takes the greatest delay and the greatest slew over those states at each grid point, so it is never faster than any state allows, and each kept state is also written as a group of its own with `when` and `sdf_cond`, for hold checks. On MUX2_X1 every arc has two states and both are kept. S to Y is `non_unate`, made of the positive state `!D0&D1` and the negative state `D0&!D1`.
+
+Each table is one ngspice process on one thread, which loops over the grid with `alterparam`. The tables go to a pool of one worker per core, each worker in its own run folder under `build/char/`. The characteriser prints one line for each finished table, with its CPU and wall time. It keeps one record for each cell and corner in `build/char/<corner>/<CELL>.json` and writes a Liberty file from the records of every library cell, so `make lib LIB_CELLS=MUX2_X1 CORNERS=ss` characterises one cell at one corner and rewrites only that corner's file. Writing fails when a cell's record is missing or was made from another netlist than the one in `build/extracted/`. A failed measure, a missing netlist or an ngspice error stops the cell with a message that names the deck, and then no Liberty file is written.
+
+The Verilog models take their `specify` delays from `lib/kadensemux_tt_1p20V_27C.lib` at the grid point of 80 ps and 10 fF, which the file names, so each delay lies within its table.
+
+`make lib-check` (part of `make test`) repeats one delay of each Liberty file with a hand-written deck in `benches/char/` and fails when they differ by more than 5 %. Each point lies where the other output edge differs by at least 10 %, so a swapped table would fail too:
+
+| file | arc | grid point | table (ps) | deck (ps) |
+|---|---|---|---|---|
+| `kadensemux_tt_1p20V_27C.lib` | INV_X1 A to Y falling | 200 ps, 50 fF | 208.9 | 208.9 |
+| `kadensemux_ss_1p08V_125C.lib` | MUX2_X1 S to Y rising, slower of both states | 80 ps, 200 fF | 1070.6 | 1070.5 |
+
+`make bench-char` characterises both cells at tt and ss in `build/bench-char/` and prints the same lines with a summary. BENCH_FIGURES
+
 ## Corners and simulation
 
-Every corner of the library is one row of the table in `kadensemux/corners.py`. The sizing study and the review benches take their corners from it, and a test checks that its rows run by CI equal the corners of the locked limits.
+Every corner of the library is one row of the table in `kadensemux/corners.py`. The characteriser, the sizing study and the review benches take their corners from it, and a test checks that its rows run by CI equal the corners of the locked limits.
 
 | corner | models | VDD | temperature | Liberty file | run by |
 |---|---|---|---|---|---|
@@ -123,7 +156,7 @@ Every corner of the library is one row of the table in `kadensemux/corners.py`. 
 | ss150 | mos_ss | 1.08 V | 150 C | `kadensemux_ss_1p08V_150C.lib` | `make temp-all`, reported only |
 | tt150 | mos_tt | 1.20 V | 150 C | `kadensemux_tt_1p20V_150C.lib` | `make temp-all`, reported only |
 
-None of the Liberty files and no `make temp-all` exist yet. Each stands in `signoff/pending`.
+The tt and ss files exist for INV_X1 and MUX2_X1 (see "Characterisation"). The other files and `make temp-all` do not exist yet, and each stands in `signoff/pending`.
 
 Every ngspice run goes through `kadensemux/spice.py`. It writes the deck into a run folder of its own beside a copy of the kit's `.spiceinit` (with `set num_threads=1` added), runs `ngspice -b` with `PDK=ihp-sg13g2` on one thread, and reads the measures by name. A run fails, naming its deck, on a non-zero exit, on any log line that starts with "error" or holds the word "failed", and on a measure that is missing, given twice or not a finite number. The kit's own cells are extracted once by `signoff extract` into `build/kit/` (`kadensemux/kitcells.py`) and reused by the sizing study and the review benches.
 
@@ -135,8 +168,9 @@ Every ngspice run goes through `kadensemux/spice.py`. It writes the deck into a 
 | schematic | `cells/<CELL>.cdl` | written apart from the layout |
 | GDS | `build/gds/<CELL>.gds` | `make gds`, not committed |
 | LEF | `lef/<CELL>.lef`, `lef/kdm_core_site.lef` | `kadensemux/lef.py`, committed |
-| Verilog | `verilog/<CELL>.v` | `kadensemux/verilog.py`, committed |
+| Verilog | `verilog/<CELL>.v` | `kadensemux/verilog.py`, with specify delays from the typical Liberty, committed |
 | extracted netlist | `build/extracted/<CELL>.spice` | `signoff extract`, not committed |
+| Liberty | `lib/kadensemux_tt_1p20V_27C.lib`, `lib/kadensemux_ss_1p08V_125C.lib` | `kadensemux/characterise`, committed |
 
 ## Tools
 
@@ -157,11 +191,13 @@ The build and the tests need these tools on `PATH`. `.ci/run` installs the Pytho
 
 | path | holds |
 |---|---|
-| `kadensemux/` | rule table, row template reader, device PCells, cell generators, LEF and Verilog writers, XOR study, rule comparison, corner table, ngspice runner, kit-cell extraction and sizing study |
+| `kadensemux/` | rule table, row template reader, device PCells, cell generators, LEF and Verilog writers, Liberty reader, XOR study, rule comparison, corner table, ngspice runner, kit-cell extraction and sizing study |
+| `kadensemux/characterise/` | characteriser and Liberty writer, and the cross-check against the hand-written decks |
 | `tech/` | row template, and the layout rules' values for the rule comparison |
 | `cells/` | CDL schematics |
-| `lef/`, `verilog/` | committed views |
+| `lef/`, `verilog/`, `lib/` | committed views |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases; `tests/cases/` holds the inputs the project writes (the XOR sweep), `tests/faults/` the planted faults |
 | `doc/` | design review table |
 | `benches/review/` | simulations of the second review of the plan |
+| `benches/sizing/`, `benches/char/` | hand-written decks that repeat one point of the sizing study and of each Liberty file |
