@@ -140,7 +140,20 @@ The Verilog models take their `specify` delays from `lib/kadensemux_tt_1p20V_27C
 | `kadensemux_tt_1p20V_27C.lib` | INV_X1 A to Y falling | 200 ps, 50 fF | 208.9 | 208.9 |
 | `kadensemux_ss_1p08V_125C.lib` | MUX2_X1 S to Y rising, slower of both states | 80 ps, 200 fF | 1070.6 | 1070.5 |
 
-`make bench-char` characterises both cells at tt and ss in `build/bench-char/` and prints the same lines with a summary. BENCH_FIGURES
+`make bench-char` characterises both cells at tt and ss in `build/bench-char/` and prints the same lines with a summary.
+
+In the run of `make bench-char` on commit d3ce6a0, on 8 workers, the two cells at both corners took 88 tables, 509.6 s of ngspice CPU time and 72 s of wall time:
+
+| tables | count | CPU each (s) | CPU (s) |
+|---|---|---|---|
+| INV_X1 screens, 4 points | 4 | 0.88 to 1.08 | 3.9 |
+| INV_X1 full tables, 49 points | 4 | 2.67 to 4.16 | 14.0 |
+| MUX2_X1 screens, 4 points | 24 | 2.94 to 4.03 | 81.5 |
+| MUX2_X1 full tables, 49 points | 24 | 13.4 to 18.3 | 368.5 |
+| MUX2_X1 inputs that move no output, 7 points | 24 | 0.93 to 1.90 | 35.2 |
+| capacitance and leakage | 8 | 0.23 to 2.21 | 6.5 |
+
+Seven side states were screened at each corner (one of INV_X1, six of MUX2_X1) and all 14 were simulated over the whole grid, because every arc of these cells has two states. The plan's budget is about 26 CPU-minutes for all central and core cells at tt and ss. These two cells take 8.5 CPU-minutes, about 4.3 minutes on 2 workers, and a MUX2_X1 table costs about what the plan allowed for a MUX4_X1 table, so the budget will not hold for the core cells at this cost per point.
 
 ## Corners and simulation
 
