@@ -282,6 +282,20 @@ def test_liberty_round_trip(tmp_path):
     assert "capacitance : 0.0031;" in text
 
 
+def test_pin_power_round_trip(tmp_path):
+    print("an input's own energy table is written over the slew index and reads back")
+    data = record()
+    data["inputs"]["A"]["power"] = [{"when": "B", "rise": [1e-15, 2e-15], "fall": [3e-15, 4e-15]}]
+    path = tmp_path / "tiny.lib"
+    path.write_text(liberty.library_text(TT, [data], "test library"))
+    text = path.read_text()
+    assert "power_lut_template (passive_2_1) {" in text
+    assert 'rise_power (passive_2_1) {' in text and 'values ("0.001, 0.002");' in text
+    library = libertyfile.read(path)
+    power = libertyfile.pin(library, "INV_X1", "A").get_groups("internal_power")
+    assert len(power) == 1 and libertyfile.unwrap(power[0].get("when")) == "B"
+
+
 def garbled(kind):
     data = record()
     arc = data["outputs"]["Y"]["arcs"][0]

@@ -11,7 +11,6 @@ SETTLE = 1e-9
 SETTLE_RESISTANCE = 30e3    # settle time per farad of load, well over five time constants of an X1 output
 PRINT_STEP = 10e-12
 CAP_SETTLE = 2e-9
-VECTORS = ("in", "out", "supply")
 
 
 class DeckError(ValueError):

@@ -77,6 +77,12 @@ def passive_lines(name, template, values, slews, what):
             "}"]
 
 
+def passive_name(grid):
+    """Name of the 1-D template of a grid: delay_7x7_1 goes with passive_7_1."""
+    size, number = grid.split("_")
+    return f"{size.split('x')[0]}_{number}"
+
+
 def template_lines(grids):
     lines = []
     for (slews, loads), name in grids.items():
@@ -89,7 +95,7 @@ def template_lines(grids):
                       f"  index_1 (\"{index_text(slews, TIME_UNIT, prefix + ' template')}\");",
                       f"  index_2 (\"{index_text(loads, CAP_UNIT, prefix + ' template')}\");",
                       "}"]
-        lines += [f"power_lut_template (passive_{name}) {{",
+        lines += [f"power_lut_template (passive_{passive_name(name)}) {{",
                   "  variable_1 : input_transition_time;",
                   f"  index_1 (\"{index_text(slews, TIME_UNIT, 'passive template')}\");",
                   "}"]
@@ -154,7 +160,7 @@ def cell_lines(cell, grids):
         for power in capacitance.get("power", []):
             lines += ["    internal_power () {", f"      when : \"{power['when']}\";"]
             for table, edge in POWER_TABLES:
-                lines += indent(passive_lines(table, f"passive_{grid}", power[edge], cell["slews"],
+                lines += indent(passive_lines(table, f"passive_{passive_name(grid)}", power[edge], cell["slews"],
                                               f"{name} {pin} {table} when {power['when']}"), 3)
             lines.append("    }")
         lines.append("  }")

@@ -171,6 +171,13 @@ def start_worker(numbers, work):
     FOLDER = Path(work) / f"worker{numbers.get()}"
 
 
+def numbered(manager, workers):
+    numbers = manager.Queue()
+    for number in range(workers):
+        numbers.put(number)
+    return numbers
+
+
 def timed(function):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.perf_counter()
@@ -266,6 +273,7 @@ class Run:
         self.kit = kit
         self.times = []
         self.failures = {}          # (corner, cell) -> message
+        self.chosen = {}            # (corner, cell) -> {(output, pin): kept states}
 
     def gather(self, jobs):
         """Results by job, for every job whose cell has not failed."""
@@ -416,10 +424,9 @@ def characterise(cell_names, corner_names, work, workers, extracted=EXTRACTED):
             print(f"char: FAILED {cell.name}: {error}", flush=True)
     ready = [cell for cell in cells if cell.name in netlists]
 
-    numbers = multiprocessing.Manager().Queue()
-    for number in range(workers):
-        numbers.put(number)
-    with ProcessPoolExecutor(max_workers=workers, initializer=start_worker, initargs=(numbers, work)) as pool:
+    with multiprocessing.Manager() as manager, \
+            ProcessPoolExecutor(max_workers=workers, initializer=start_worker,
+                                initargs=(numbered(manager, workers), work)) as pool:
         run = Run(pool, kit)
         run.failures.update(failures)
         print(f"char: {len(ready)} cells at {' '.join(corner_names)} on {workers} workers", flush=True)
@@ -440,7 +447,7 @@ def characterise(cell_names, corner_names, work, workers, extracted=EXTRACTED):
 
         # simulate the chosen states over the whole grid, on both edges
         second = []
-        chosen = {}
+        chosen = run.chosen
         for corner in chosen_corners:
             for cell in ready:
                 if (corner.name, cell.name) in run.failures:
@@ -475,7 +482,6 @@ def characterise(cell_names, corner_names, work, workers, extracted=EXTRACTED):
             record = cell_record(cell, corner, netlists[cell.name], full, pins, powers, quiet)
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(record, indent=1) + "\n")
-    run.chosen = chosen
     return run
 
 
