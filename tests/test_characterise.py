@@ -429,3 +429,16 @@ def test_record_order_does_not_follow_completion(order):
         ("D0", ""), ("D0", "!D1&!S"), ("D0", "D1&!S"), ("D1", ""), ("D1", "!D0&S"), ("D1", "D0&S"),
         ("S", ""), ("S", "!D0&D1"), ("S", "D0&!D1")]
     assert arcs[6]["sense"] == "non_unate"
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--cells", "NOCELL"], "no cell 'NOCELL'"),
+    (["--cells", "TAP"], "no logic"),
+    (["--corners", "xx"], "no corner 'xx'"),
+])
+def test_command_line_refuses(tmp_path, capsys, arguments, message):
+    print(f"the command line with {' '.join(arguments)} fails and writes no Liberty")
+    status = run.main(arguments + ["--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work")])
+    assert status == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
