@@ -187,42 +187,37 @@ def timed(function):
     return result, cpu, time.perf_counter() - start
 
 
-def run_table(table, kit):
+def run_waves(table, deck_name, deck, kit, measure_point):
+    """Run a deck that writes one waveform a point, and measure each with measure_point(wave, what, slew, load)."""
     folder = FOLDER / table.name
+    files = {f"{table.netlist.cell}.spice": table.netlist.text}
+    _, cpu, wall = timed(lambda: spice.run(folder, deck_name, deck, [], files, kit))
+
+    # measure each point, then drop its waveform
+    results = []
+    for index, (slew, load) in enumerate(table.points):
+        path = folder / f"point{index}"
+        wave = measure.read_wrdata(path, WAVE, VECTORS)
+        what = f"{folder / deck_name} point {index} ({slew * 1e12:g} ps, {load * 1e15:g} fF)"
+        results.append(measure_point(wave, what, slew, load))
+        path.unlink()
+    return results, cpu, wall
+
+
+def run_table(table, kit):
     state = table.state
     input_edge = state.input_edge(table.output_edge)
     deck = decks.table_deck(table.netlist, table.corner, kit.models, state.pin, state.output, state.levels,
                             input_edge, table.points, "point")
-    files = {f"{table.netlist.cell}.spice": table.netlist.text}
-    _, cpu, wall = timed(lambda: spice.run(folder, "table.sp", deck, [], files, kit))
-
-    # measure each point, then drop its waveform
-    points = []
-    for index, (slew, load) in enumerate(table.points):
-        path = folder / f"point{index}"
-        wave = measure.read_wrdata(path, WAVE, VECTORS)
-        what = f"{folder / 'table.sp'} point {index} ({slew * 1e12:g} ps, {load * 1e15:g} fF)"
-        points.append(measure.measure_point(wave, table.corner.vdd, input_edge, table.output_edge, load, what))
-        path.unlink()
-    return points, cpu, wall
+    return run_waves(table, "table.sp", deck, kit, lambda wave, what, slew, load: measure.measure_point(
+        wave, table.corner.vdd, input_edge, table.output_edge, load, what))
 
 
 def run_quiet(table, kit):
-    folder = FOLDER / table.name
     deck = decks.table_deck(table.netlist, table.corner, kit.models, table.pin, table.output, table.levels,
                             table.input_edge, table.points, "point")
-    files = {f"{table.netlist.cell}.spice": table.netlist.text}
-    _, cpu, wall = timed(lambda: spice.run(folder, "quiet.sp", deck, [], files, kit))
-
-    # measure each point, then drop its waveform
-    energies = []
-    for index, (slew, _) in enumerate(table.points):
-        path = folder / f"point{index}"
-        wave = measure.read_wrdata(path, WAVE, VECTORS)
-        what = f"{folder / 'quiet.sp'} point {index} ({slew * 1e12:g} ps)"
-        energies.append(measure.quiet_energy(wave, table.corner.vdd, table.input_edge, what))
-        path.unlink()
-    return energies, cpu, wall
+    return run_waves(table, "quiet.sp", deck, kit, lambda wave, what, slew, load: measure.quiet_energy(
+        wave, table.corner.vdd, table.input_edge, what))
 
 
 def run_pins(table, kit):
