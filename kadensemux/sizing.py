@@ -11,7 +11,7 @@ from pathlib import Path
 
 from kadensemux import catalog, corners, kitcells, libertyfile, spice
 from kadensemux.libertyfile import unwrap
-from kadensemux.spice import logical_lines, subckt_ports
+from kadensemux.spice import Netlist, logical_lines, ramp_time, subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -29,7 +29,6 @@ SLEWS = (100e-12, 500e-12)
 LOADS = (5e-15, 20e-15, 50e-15, 100e-15)
 
 # The ramp is straight, so its 20-80 % time is 0.6 of its 0-100 % time.
-RAMP_SHARE = 0.6
 START = 100e-12
 SETTLE = 3e-9
 MAX_STEP = 5e-12
@@ -159,14 +158,6 @@ PAIRS = {
                       Arc("A", "fall", "fall", (("EN_N", 0),))),
                      {"A": (("EN_N", 0),), "EN_N": (("A", 0),)}),
 }
-
-
-@dataclass(frozen=True)
-class Netlist:
-    cell: str
-    text: str
-    ports: tuple
-    source: str
 
 
 @dataclass(frozen=True)
@@ -306,27 +297,16 @@ def kit_netlists(cells):
 
 # decks
 
-def ramp_time(slew):
-    return slew / RAMP_SHARE
-
-
 def stop_time():
     return START + ramp_time(max(SLEWS)) + SETTLE
 
 
 def port_nodes(netlist, pins, nodes):
     """Nodes in the order of the netlist's ports, from nodes by our pin name."""
-    by_port = {}
-    for pin, node in nodes.items():
-        port = pins[pin]
-        matches = [name for name in netlist.ports if name.lower() == port.lower()]
-        if len(matches) != 1:
-            fail(f"{netlist.cell}: pin {port} is not a port of the netlist ({' '.join(netlist.ports)})")
-        by_port[matches[0]] = node
-    unconnected = [port for port in netlist.ports if port not in by_port]
-    if unconnected:
-        fail(f"{netlist.cell}: ports {' '.join(unconnected)} are not driven by the study")
-    return [by_port[port] for port in netlist.ports]
+    try:
+        return spice.port_nodes(netlist, {pins[pin]: node for pin, node in nodes.items()})
+    except spice.SpiceError as error:
+        fail(str(error))
 
 
 def held_nodes(index, pin, output, levels):

@@ -29,6 +29,14 @@ def fail(message):
 
 
 @dataclass(frozen=True)
+class Netlist:
+    cell: str
+    text: str
+    ports: tuple
+    source: str = "extracted"
+
+
+@dataclass(frozen=True)
 class KitFiles:
     spiceinit: Path
     models: Path
@@ -83,6 +91,30 @@ def subckt_ports(text, cell, source):
     if len(found) != 1:
         fail(f"{source}: expected one .subckt {cell}, found {len(found)}")
     return found[0]
+
+
+def port_nodes(netlist, nodes):
+    """Nodes in the netlist's port order, from nodes by port name in any case; every port must be given."""
+    by_port = {}
+    for name, node in nodes.items():
+        matches = [port for port in netlist.ports if port.lower() == name.lower()]
+        if len(matches) != 1:
+            fail(f"{netlist.cell}: pin {name} is not a port of the netlist ({' '.join(netlist.ports)})")
+        by_port[matches[0]] = node
+    open_ports = [port for port in netlist.ports if port not in by_port]
+    if open_ports:
+        fail(f"{netlist.cell}: ports {' '.join(open_ports)} are left open")
+    return [by_port[port] for port in netlist.ports]
+
+
+# decks
+
+RAMP_SHARE = 0.6            # share of a straight ramp's swing between 20 % and 80 %
+
+
+def ramp_time(slew):
+    """Whole rail-to-rail time of a straight ramp whose 20 to 80 % time is slew."""
+    return slew / RAMP_SHARE
 
 
 # results

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from kadensemux import catalog, corners, libertyfile
+from kadensemux import catalog, corners, libertyfile, spice
 from kadensemux.characterise import decks, liberty, measure, run, states
 from kadensemux.characterise.measure import MeasureError, Waveform
 from kadensemux.characterise.states import State, StateError
@@ -385,7 +385,7 @@ R0 Y VSS 1
 def test_failed_measure_names_deck(tmp_path, monkeypatch):
     print("an output that never rises stops the table with a message naming its deck")
     monkeypatch.setattr(run, "FOLDER", tmp_path)
-    netlist = decks.Netlist("INV_X1", BROKEN_INVERTER, ("A", "Y", "VDD", "VSS"))
+    netlist = spice.Netlist("INV_X1", BROKEN_INVERTER, ("A", "Y", "VDD", "VSS"))
     state = State("A", "Y", (), "negative_unate")
     job = run.Table(netlist, TT, state, "rise", ((10e-12, 1e-15),), "screen")
     with pytest.raises(run.CharacteriseError, match=r"table\.sp point 0 .*output ends at"):
@@ -394,11 +394,11 @@ def test_failed_measure_names_deck(tmp_path, monkeypatch):
 
 def test_deck_ports_in_netlist_order():
     print("the deck connects the ports in the netlist's order, and an open port fails")
-    netlist = decks.Netlist("MUX2_X1", "", ("D0", "D1", "S", "Y", "VDD", "VSS"))
-    nodes = decks.port_nodes(netlist, {"VDD": "vdd", "VSS": "vss", "S": "in", "Y": "out", "D0": "vss", "D1": "vdd"})
+    netlist = spice.Netlist("MUX2_X1", "", ("D0", "D1", "S", "Y", "VDD", "VSS"))
+    nodes = spice.port_nodes(netlist, {"VDD": "vdd", "VSS": "vss", "S": "in", "Y": "out", "D0": "vss", "D1": "vdd"})
     assert nodes == ["vss", "vdd", "in", "out", "vdd", "vss"]
-    with pytest.raises(decks.DeckError, match="left open"):
-        decks.port_nodes(netlist, {"VDD": "vdd", "VSS": "vss", "S": "in", "Y": "out"})
+    with pytest.raises(spice.SpiceError, match="left open"):
+        spice.port_nodes(netlist, {"VDD": "vdd", "VSS": "vss", "S": "in", "Y": "out"})
 
 
 def fake_full(cell, order):
@@ -417,7 +417,7 @@ def fake_full(cell, order):
 def test_record_order_does_not_follow_completion(order):
     print("the arcs of a record come in side-state order, whatever order the tables finished in")
     cell = MUX
-    netlist = decks.Netlist("MUX2_X1", "* text", ("D0", "D1", "S", "Y", "VDD", "VSS"))
+    netlist = spice.Netlist("MUX2_X1", "* text", ("D0", "D1", "S", "Y", "VDD", "VSS"))
     pins = {pin: {"rise": [3e-15], "fall": [3e-15]} for pin in states.input_names(cell)}
     quiet = {(pin, levels, edge): [1e-15] * len(run.SLEWS) for pin in states.input_names(cell)
              for levels in states.quiet_states(cell, pin) for edge in states.EDGES}

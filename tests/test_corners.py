@@ -1,5 +1,8 @@
 # Corner table tests
 
+import re
+import tomllib
+
 import pytest
 
 from kadensemux import corners
@@ -84,3 +87,17 @@ def test_rows():
     assert [corner.name for corner in corners.TABLE if not corner.binding] == ["ss150", "tt150"]
     with pytest.raises(CornerError, match="no corner 'nocorner'"):
         corners.get("nocorner")
+
+
+def test_liberty_files_named_from_the_table():
+    print("corners: the Makefile, the signoff configuration and [[rebuilt]] name the Liberty files of the CI rows")
+    root = corners.ROOT
+    expected = sorted(corner.liberty for corner in corners.TABLE if corner.run_by == "ci")
+    makefile = (root / "Makefile").read_text()
+    names = re.search(r"^LIB_NAMES := (.*)$", makefile, re.MULTILINE)
+    assert names and sorted(names.group(1).split()) == expected
+    config = tomllib.loads((root / "signoff" / "kadensemux.toml").read_text())
+    given = {entry["name"]: entry["lib"] for entry in config["corner"]}
+    assert given == {corner.name: [f"build/lib/{corner.liberty}"] for corner in corners.TABLE if corner.run_by == "ci"}
+    rebuilt = sorted(entry["committed"] for entry in config["rebuilt"] if entry["committed"].startswith("lib/"))
+    assert rebuilt == [f"lib/{name}" for name in expected]

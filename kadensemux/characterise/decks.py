@@ -1,11 +1,7 @@
 # ngspice decks of the characteriser
 
-from dataclasses import dataclass
-
 from kadensemux import spice
-from kadensemux.characterise import measure
 
-RAMP_SHARE = measure.SLEW_HIGH - measure.SLEW_LOW
 START = 100e-12
 SETTLE = 1e-9
 SETTLE_RESISTANCE = 30e3    # settle time per farad of load, well over five time constants of an X1 output
@@ -13,41 +9,12 @@ PRINT_STEP = 10e-12
 CAP_SETTLE = 2e-9
 
 
-class DeckError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class Netlist:
-    cell: str
-    text: str
-    ports: tuple
-
-
-def ramp_time(slew):
-    """Whole 0 to VDD time of a straight ramp whose 20 to 80 % time is slew."""
-    return slew / RAMP_SHARE
-
-
 def stop_time(slew, load):
-    return START + ramp_time(slew) + SETTLE + SETTLE_RESISTANCE * load
+    return START + spice.ramp_time(slew) + SETTLE + SETTLE_RESISTANCE * load
 
 
 def max_step(slew):
     return min(PRINT_STEP, max(1e-12, slew / 10))
-
-
-def port_nodes(netlist, nodes):
-    """Nodes in the netlist's port order, from nodes by port name."""
-    by_port = {port.lower(): port for port in netlist.ports}
-    unknown = [name for name in nodes if name.lower() not in by_port]
-    if unknown:
-        raise DeckError(f"{netlist.cell}: {' '.join(unknown)} is no port of the netlist ({' '.join(netlist.ports)})")
-    named = {name.lower(): node for name, node in nodes.items()}
-    missing = [port for port in netlist.ports if port.lower() not in named]
-    if missing:
-        raise DeckError(f"{netlist.cell}: ports {' '.join(missing)} are left open")
-    return [named[port.lower()] for port in netlist.ports]
 
 
 def held(levels, high, low="vss"):
@@ -74,8 +41,8 @@ def table_deck(netlist, corner, models, pin, output, levels, input_edge, points,
     lines += [f".param slew={slew:.6g} load={load:.6g} start={START:.6g}",
               "vdd vdd 0 {vdd}",
               "vss vss 0 0",
-              f"vin in 0 pwl(0 {first} {{start}} {first} {{start+slew/{RAMP_SHARE:g}}} {last})",
-              f"x1 {' '.join(port_nodes(netlist, nodes))} {netlist.cell}",
+              f"vin in 0 pwl(0 {first} {{start}} {first} {{start+slew/{spice.RAMP_SHARE:g}}} {last})",
+              f"x1 {' '.join(spice.port_nodes(netlist, nodes))} {netlist.cell}",
               "cload out 0 {load}",
               "",
               ".control",
@@ -98,7 +65,7 @@ def capacitance_deck(netlist, corner, models, cases, slew, load):
 
     Returns the deck and the measure names in the order of cases."""
     vdd = corner.vdd
-    stop = START + ramp_time(slew) + CAP_SETTLE
+    stop = START + spice.ramp_time(slew) + CAP_SETTLE
     lines = header(f"{netlist.cell} input capacitance, {corner.label}", corner, models, netlist.cell)
     lines += ["vdd vdd 0 {vdd}", "vss vss 0 0"]
     names = []
@@ -107,8 +74,8 @@ def capacitance_deck(netlist, corner, models, cases, slew, load):
         nodes = {"VDD": "vdd", "VSS": "vss", pin: f"in{index}", output: f"out{index}", **held(levels, "vdd")}
         lines += ["",
                   f"vin{index} in{index} 0 pwl(0 {first} {START:.6g} {first} "
-                  f"{START + ramp_time(slew):.6g} {last})",
-                  f"x{index} {' '.join(port_nodes(netlist, nodes))} {netlist.cell}",
+                  f"{START + spice.ramp_time(slew):.6g} {last})",
+                  f"x{index} {' '.join(spice.port_nodes(netlist, nodes))} {netlist.cell}",
                   f"cload{index} out{index} 0 {load:.6g}",
                   f".meas tran charge{index} integ i(vin{index}) from=0 to={stop:.6g}"]
         names.append(f"charge{index}")
@@ -136,7 +103,7 @@ def leakage_deck(netlist, corner, models, states):
         for pin in (port for port in netlist.ports if port.lower() not in {name.lower() for name in nodes}):
             nodes[pin] = f"open{index}_{pin.lower()}"
         lines += [f"v{supply} {supply} 0 {{vdd}}",
-                  f"x{index} {' '.join(port_nodes(netlist, nodes))} {netlist.cell}"]
+                  f"x{index} {' '.join(spice.port_nodes(netlist, nodes))} {netlist.cell}"]
         names.append(f"leakage{index}")
     lines += ["",
               ".control",

@@ -43,7 +43,7 @@ def fail(message):
 @dataclass(frozen=True)
 class Table:
     """One ngspice process: an arc in one side state and one output edge over its points."""
-    netlist: decks.Netlist
+    netlist: spice.Netlist
     corner: corners.Corner
     state: states.State
     output_edge: str
@@ -65,7 +65,7 @@ class Table:
 @dataclass(frozen=True)
 class QuietTable:
     """An input moving in a side state where no output moves, over the slew index, for the pin's own power."""
-    netlist: decks.Netlist
+    netlist: spice.Netlist
     corner: corners.Corner
     pin: str
     output: str
@@ -86,7 +86,7 @@ class QuietTable:
 
 @dataclass(frozen=True)
 class PinTable:
-    netlist: decks.Netlist
+    netlist: spice.Netlist
     corner: corners.Corner
     cases: tuple            # (pin, output, levels, edge)
     load: float
@@ -102,7 +102,7 @@ class PinTable:
 
 @dataclass(frozen=True)
 class LeakageTable:
-    netlist: decks.Netlist
+    netlist: spice.Netlist
     corner: corners.Corner
     states: tuple
 
@@ -154,7 +154,7 @@ def read_netlist(name, extracted=EXTRACTED):
     if not path.is_file():
         fail(f"{name}: extracted netlist missing: {path} (run signoff extract signoff/kadensemux.toml {name})")
     text = path.read_text()
-    return decks.Netlist(name, text, spice.subckt_ports(text, name, path))
+    return spice.Netlist(name, text, spice.subckt_ports(text, name, path))
 
 
 def digest(text):
@@ -254,7 +254,7 @@ def run_job(job, kit):
     runner = {Table: run_table, QuietTable: run_quiet, PinTable: run_pins, LeakageTable: run_leakage}[type(job)]
     try:
         return runner(job, kit)
-    except (CharacteriseError, spice.SpiceError, measure.MeasureError, decks.DeckError, OSError) as error:
+    except (CharacteriseError, spice.SpiceError, measure.MeasureError, OSError) as error:
         raise CharacteriseError(str(error)) from None
 
 

@@ -133,7 +133,7 @@ Each table is one ngspice process on one thread, which loops over the grid with 
 
 The Verilog models take their `specify` delays from `lib/kadensemux_tt_1p20V_27C.lib` at the grid point of 80 ps and 10 fF, which the file names, so each delay lies within its table.
 
-`make lib-check` (part of `make test`) repeats one delay of each Liberty file with a hand-written deck in `benches/char/` and fails when they differ by more than 5 %. Each point lies where the other output edge differs by at least 10 %, so a swapped table would fail too:
+`make lib-check` (part of `make test`) repeats one delay of each Liberty file with a hand-written deck in `benches/char/` and fails when they differ by more than 5 %. Each point lies where the other output edge differs by at least 10 %, so a swapped table would fail too. In the run of `.ci/run` on a fresh clone of 4f5dfed the two points gave:
 
 | file | arc | grid point | table (ps) | deck (ps) |
 |---|---|---|---|---|
