@@ -43,6 +43,10 @@ def extract(cells=CELLS, out=OUT, signoff="signoff"):
         f'schematic = "{STDCELL}/spice/sg13g2_stdcell.spice"\n'
     )
 
+    # Remove the old netlists first, so a cell that the run skips can't pass on a stale file.
+    for cell in CELLS:
+        netlist_path(cell, out).unlink(missing_ok=True)
+
     # extract every kit cell in one run
     command = [signoff, "extract", "kit_cells.toml", *CELLS]
     print(f"kit netlists: running {' '.join(command)} in {out}")

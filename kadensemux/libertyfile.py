@@ -1,5 +1,6 @@
 # Liberty reading through liberty-parser
 
+import math
 from pathlib import Path
 
 
@@ -65,10 +66,20 @@ def grid_value(group, table, row, column):
     for number in (1, 2):
         if f"index_{number}" not in tables[0]:
             fail(f"Liberty {table} table of {unwrap(group.get('related_pin'))} has no index_{number} of its own")
-    values = tables[0].get_array("values")
-    indexes = [[float(value) for value in tables[0].get_array(f"index_{number}").flatten()] for number in (1, 2)]
+    if "values" not in tables[0]:
+        fail(f"Liberty {table} table of {unwrap(group.get('related_pin'))} has no values")
+
+    # read values and indexes as numbers
+    try:
+        values = tables[0].get_array("values")
+        indexes = [[float(value) for value in tables[0].get_array(f"index_{number}").flatten()] for number in (1, 2)]
+    except ValueError as error:
+        fail(f"Liberty {table} table of {unwrap(group.get('related_pin'))} is not a grid of numbers: {error}")
     if values.shape != (len(indexes[0]), len(indexes[1])):
         fail(f"Liberty {table} table has {values.shape} values for indexes of {len(indexes[0])} and {len(indexes[1])}")
     if not (0 <= row < len(indexes[0]) and 0 <= column < len(indexes[1])):
         fail(f"Liberty {table} table has no grid point ({row}, {column})")
-    return float(values[row][column]), indexes[0][row], indexes[1][column]
+    value = float(values[row][column])
+    if not math.isfinite(value):
+        fail(f"Liberty {table} table of {unwrap(group.get('related_pin'))} has {value} at ({row}, {column})")
+    return value, indexes[0][row], indexes[1][column]

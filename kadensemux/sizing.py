@@ -71,8 +71,8 @@ BENCH_SLEW = 500e-12
 BENCH_LOAD = 100e-15
 BENCH_CORNER = corners.get("ss")
 BENCH_LIMIT = 0.05
-BENCH_MEASURES = ("in_start", "in_end", "ours_delay", "ours_start", "ours_end",
-                  "kit_delay", "kit_start", "kit_end")
+BENCH_MEASURES = ("in_start", "in_end", "ours_delay", "ours_transition", "ours_start", "ours_end",
+                  "kit_delay", "kit_transition", "kit_start", "kit_end")
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 NUMBER = spice.NUMBER
@@ -793,33 +793,76 @@ def bench_arc(pair):
     return arcs[0]
 
 
+def check_bench_deck(text, source):
+    """Fail unless the deck states the model section, temperature and supply of the bench corner once each."""
+    stated = {"model section": [], "temperature": [], "supply": []}
+    for line in logical_lines(text):
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib":
+            stated["model section"].append(words[2])
+        elif len(words) == 2 and words[0].lower() == ".temp":
+            stated["temperature"].append(words[1])
+        elif len(words) == 2 and words[0].lower() == ".param" and words[1].lower().startswith("supply="):
+            stated["supply"].append(words[1].split("=", 1)[1])
+    for what, values in stated.items():
+        if len(values) != 1:
+            fail(f"bench: {source} states its {what} {len(values)} times, expected once")
+
+    # compare each with the bench corner
+    expected = {"model section": BENCH_CORNER.section, "temperature": BENCH_CORNER.temp,
+                "supply": BENCH_CORNER.vdd}
+    for what, (value,) in stated.items():
+        if what == "model section":
+            same = value == expected[what]
+        else:
+            try:
+                same = math.isclose(float(value), expected[what])
+            except ValueError:
+                fail(f"bench: {source} gives its {what} as {value}, not a number")
+        if not same:
+            fail(f"bench: {source} runs at the {what} {value}, the study compares at {BENCH_CORNER.label} "
+                 f"({BENCH_CORNER.section})")
+
+
 def run_bench(netlists, kit, out=OUT):
     if not BENCH.is_file():
         fail(f"bench: deck missing: {BENCH}")
+    text = BENCH.read_text()
+    check_bench_deck(text, shown(BENCH))
     for cell, ports in BENCH_PORTS.items():
         if tuple(netlists[cell].ports) != ports:
             fail(f"bench: {shown(BENCH)} connects {cell} as {' '.join(ports)}, "
                  f"the netlist has {' '.join(netlists[cell].ports)}")
     files = {f"{cell}.spice": netlists[cell].text for cell in BENCH_PORTS}
-    values = spice.run(out / "bench", BENCH.name, BENCH.read_text(), list(BENCH_MEASURES), files, kit)
+    values = spice.run(out / "bench", BENCH.name, text, list(BENCH_MEASURES), files, kit)
     print(f"sizing: done {shown(BENCH)}")
     return values
 
 
 def check_bench(arc, values, study, vdd, names):
-    """Lines for the bench beside the study at one point, and failures when the edges or values differ."""
+    """Lines for the bench beside the study at one point, and failures when the edges or figures differ.
+
+    study holds the study's Timing of our cell and of the kit cell by side.
+    """
+    missing = [name for name in BENCH_MEASURES if name not in values]
+    if missing:
+        fail(f"bench: measures missing: {' '.join(missing)}")
+
     lines, failures = [], []
     input_edge = bench_edge(values["in_start"], values["in_end"], vdd, "the input")
     for side, cell in zip(("ours", "kit"), names):
         output_edge = bench_edge(values[f"{side}_start"], values[f"{side}_end"], vdd, f"the output of {cell}")
-        bench = values[f"{side}_delay"]
-        share = study[side] / bench - 1
-        ok = (input_edge, output_edge) == (arc.input_edge, arc.output_edge) and abs(share) <= BENCH_LIMIT
-        lines.append(f"{cell:<15} bench input {input_edge}, output {output_edge}: {bench * 1e12:.1f} ps, "
-                     f"study {arc.input_edge} to {arc.output_edge}: {study[side] * 1e12:.1f} ps, "
-                     f"{share * 100:+.2f} %{'' if ok else '  DIFFERS'}")
-        if not ok:
-            failures.append(f"the bench and the study differ for {cell}: {lines[-1]}")
+        same_edges = (input_edge, output_edge) == (arc.input_edge, arc.output_edge)
+        for quantity in QUANTITIES:
+            bench = values[f"{side}_{quantity}"]
+            figure = getattr(study[side], quantity)
+            share = figure / bench - 1
+            ok = same_edges and abs(share) <= BENCH_LIMIT
+            lines.append(f"{cell:<15} {quantity:<10} bench input {input_edge}, output {output_edge}: "
+                         f"{bench * 1e12:.1f} ps, study {arc.input_edge} to {arc.output_edge}: "
+                         f"{figure * 1e12:.1f} ps, {share * 100:+.2f} %{'' if ok else '  DIFFERS'}")
+            if not ok:
+                failures.append(f"the bench and the study differ for {cell}: {lines[-1]}")
     lines.append(f"limit: the same edges, and the study within {BENCH_LIMIT * 100:g} % of the bench")
     return lines, failures
 
@@ -828,10 +871,10 @@ def bench_report(pair, values, results):
     arc = bench_arc(pair)
     arc_index = pair.arcs.index(arc)
     point = (arc_index, BENCH_SLEW, BENCH_LOAD)
-    study = {"ours": results[pair.ours, BENCH_CORNER.temp][point].delay,
-             "kit": results[pair.kit, BENCH_CORNER.temp][point].delay}
-    heading = (f"second simulation {shown(BENCH)}: {arc.label({}, pair.output)} {arc.output_edge} delay at "
-               f"{BENCH_SLEW * 1e12:g} ps, {BENCH_LOAD * 1e15:g} fF, {BENCH_CORNER.label}")
+    study = {"ours": results[pair.ours, BENCH_CORNER.temp][point],
+             "kit": results[pair.kit, BENCH_CORNER.temp][point]}
+    heading = (f"second simulation {shown(BENCH)}: {arc.label({}, pair.output)} {arc.output_edge} delay and "
+               f"transition at {BENCH_SLEW * 1e12:g} ps, {BENCH_LOAD * 1e15:g} fF, {BENCH_CORNER.label}")
     lines, failures = check_bench(arc, values, study, BENCH_CORNER.vdd, (pair.ours, pair.kit))
     return [heading, *lines], failures
 

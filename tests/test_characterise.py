@@ -2,16 +2,19 @@
 
 import json
 import math
+import multiprocessing
+from pathlib import Path
 
 import pytest
 
 from kadensemux import catalog, corners, libertyfile, spice
-from kadensemux.characterise import decks, liberty, measure, run, states
+from kadensemux.characterise import liberty, measure, run, states
 from kadensemux.characterise.measure import MeasureError, Waveform
 from kadensemux.characterise.states import State, StateError
 
 VDD = 1.2
 TT = corners.get("tt")
+CASES = Path(__file__).parent / "cases" / "characterise"
 
 
 # synthetic waveforms
@@ -25,33 +28,46 @@ def ramp(time, start, end, first, last):
 
 
 def wave(input_edge="rise", output_edge="fall", out_first=None, out_last=None, out_start=200e-12,
-         out_end=300e-12, current=0.0, leakage=0.0):
-    """Input ramp 100 to 200 ps, output ramp out_start to out_end, supply pulse of current from 100 to 300 ps."""
+         out_end=300e-12, current=0.0, leakage=0.0, leakage_after=None):
+    """Input ramp 100 to 200 ps and output ramp out_start to out_end over 1 ns in 1 ps steps.
+
+    The supply draws a pulse of current that rises over 100 to 150 ps and falls over 250 to
+    300 ps, a charge of current times 150 ps, on top of leakage, which steps to leakage_after
+    over 149 to 151 ps, around the input's 50 % point."""
     times = [index * 1e-12 for index in range(0, 1001)]
     in_first, in_last = (0.0, VDD) if input_edge == "rise" else (VDD, 0.0)
     default_first, default_last = (0.0, VDD) if output_edge == "rise" else (VDD, 0.0)
     out_first = default_first if out_first is None else out_first
     out_last = default_last if out_last is None else out_last
+    leakage_after = leakage if leakage_after is None else leakage_after
     signal_in = [ramp(time, 100e-12, 200e-12, in_first, in_last) for time in times]
     signal_out = [ramp(time, out_start, out_end, out_first, out_last) for time in times]
-    supply = [-(leakage + (current if 100e-12 <= time <= 300e-12 else 0.0)) for time in times]
+
+    # keep every corner of the supply on a sample, so the trapezoid sum is exact
+    pulse = [min(ramp(time, 100e-12, 150e-12, 0.0, current), ramp(time, 250e-12, 300e-12, current, 0.0))
+             for time in times]
+    supply = [-(ramp(time, 149e-12, 151e-12, leakage, leakage_after) + value) for time, value in zip(times, pulse)]
     return Waveform(tuple(times), {"in": tuple(signal_in), "out": tuple(signal_out), "supply": tuple(supply)})
 
 
 def test_known_crossings():
     print("input 50 % at 150 ps, output 50 % at 250 ps, 80 to 20 % over 60 ps")
     point = measure.measure_point(wave(), VDD, "rise", "fall", 1e-15, "synthetic")
-    assert point.delay == pytest.approx(100e-12, abs=1e-15)
-    assert point.slew == pytest.approx(60e-12, abs=1e-15)
+    assert point.delay * 1e12 == pytest.approx(100, abs=1e-3)
+    assert point.slew * 1e12 == pytest.approx(60, abs=1e-3)
 
 
+# The leakage of 1 uA before and 3 uA after the input edge adds 3.24 fJ, far
+# more than a real cell, so that an energy that keeps it cannot pass.
 def test_known_energy():
-    print("a 10 uA pulse of 200 ps over leakage of 1 nA gives 2.4 fJ; a rising output also pays C VDD^2")
-    falling = measure.measure_point(wave(current=10e-6, leakage=1e-9), VDD, "rise", "fall", 5e-15, "synthetic")
-    assert falling.energy == pytest.approx(10e-6 * 200e-12 * VDD, rel=1e-3)
-    rising = measure.measure_point(wave("fall", "rise", current=10e-6, leakage=1e-9), VDD, "fall", "rise",
-                                   5e-15, "synthetic")
-    assert rising.energy == pytest.approx(10e-6 * 200e-12 * VDD - 5e-15 * VDD ** 2, rel=1e-3)
+    print("10 uA for 150 ps over leakage of 1 uA, then 3 uA, gives 1.8 fJ on a falling output; "
+          "50 uA on a rising output gives 9 fJ less C VDD^2 of 5 fF, also 1.8 fJ")
+    falling = measure.measure_point(wave(current=10e-6, leakage=1e-6, leakage_after=3e-6), VDD, "rise", "fall",
+                                    5e-15, "synthetic")
+    assert falling.energy * 1e15 == pytest.approx(1.8, abs=1e-6)
+    rising = measure.measure_point(wave("fall", "rise", current=50e-6, leakage=1e-6, leakage_after=3e-6), VDD,
+                                   "fall", "rise", 5e-15, "synthetic")
+    assert rising.energy * 1e15 == pytest.approx(1.8, abs=1e-6)
 
 
 @pytest.mark.parametrize("offset, passes", [(0.0099, True), (0.0101, False)])
@@ -114,13 +130,16 @@ def test_glitch_takes_last_crossing():
         signal_out[index] = 0.4 * VDD
     data = Waveform(data.time, dict(data.columns, out=tuple(signal_out)))
     point = measure.measure_point(data, VDD, "rise", "fall", 1e-15, "synthetic")
-    assert point.delay == pytest.approx(100e-12, abs=1e-15)
+    assert point.delay * 1e12 == pytest.approx(100, abs=1e-3)
 
 
-def test_quiet_energy():
-    print("an input that moves no output: 10 uA for 200 ps over 1 nA leakage gives 2.4 fJ")
-    data = wave(out_first=VDD, out_last=VDD, current=10e-6, leakage=1e-9)
-    assert measure.quiet_energy(data, VDD, "rise", "synthetic") == pytest.approx(10e-6 * 200e-12 * VDD, rel=1e-3)
+@pytest.mark.parametrize("level", ["low", "high"])
+def test_quiet_energy(level):
+    print(f"an input that moves no output held {level}: 10 uA for 150 ps over leakage of 1 uA, then 3 uA, "
+          f"gives 1.8 fJ")
+    rail = VDD if level == "high" else 0.0
+    data = wave(out_first=rail, out_last=rail, current=10e-6, leakage=1e-6, leakage_after=3e-6)
+    assert measure.quiet_energy(data, VDD, "rise", "synthetic") * 1e15 == pytest.approx(1.8, abs=1e-6)
 
 
 @pytest.mark.parametrize("offset, passes", [(0.0099, True), (0.0101, False)])
@@ -256,30 +275,70 @@ def table(value, rows=2, columns=2):
 
 
 def record(**changes):
-    edge = {"delay": table(20e-12), "slew": table(15e-12), "energy": table(1e-15)}
+    rise = {"delay": table(20e-12), "slew": table(15e-12), "energy": table(1e-15)}
+    fall = {"delay": table(30e-12), "slew": table(25e-12), "energy": table(2e-15)}
     data = {"cell": "INV_X1", "corner": "tt", "area": 4.8384,
             "slews": [10e-12, 100e-12], "loads": [1e-15, 10e-15],
             "inputs": {"A": {"rise": 3e-15, "fall": 3.2e-15}},
             "outputs": {"Y": {"function": "!A", "arcs": [
                 {"pin": "A", "output": "Y", "when": "", "sense": "negative_unate",
-                 "rise": dict(edge), "fall": dict(edge)}]}},
+                 "rise": rise, "fall": fall}]}},
             "leakage": [{"when": "!A", "power": 40e-12}, {"when": "A", "power": 80e-12}]}
     data.update(changes)
     return data
 
 
+def arc_power(library, cell, output, related):
+    groups = [group for group in libertyfile.pin(library, cell, output).get_groups("internal_power")
+              if libertyfile.unwrap(group.get("related_pin")) == related and group.get("when") is None]
+    assert len(groups) == 1
+    return groups[0]
+
+
 def test_liberty_round_trip(tmp_path):
-    print("a written library reads back through liberty-parser with its values and units")
+    print("a written library reads back through liberty-parser with each table, capacitance and unit "
+          "on its own edge")
     path = tmp_path / "tiny.lib"
     path.write_text(liberty.library_text(TT, [record()], "test library"))
     library = libertyfile.read(path)
+
+    # read the far corner of each table in ns, pF and pJ
     group = libertyfile.timing_group(library, "INV_X1", "Y", "A")
-    value, slew, load = libertyfile.grid_value(group, "cell_fall", 1, 1)
-    assert (value, slew, load) == (pytest.approx(0.06), pytest.approx(0.1), pytest.approx(0.01))
-    text = path.read_text()
-    assert "nom_temperature : 27;" in text and "nom_voltage : 1.2;" in text
-    assert "cell_leakage_power : 60;" in text
-    assert "capacitance : 0.0031;" in text
+    power = arc_power(library, "INV_X1", "Y", "A")
+    found = {name: libertyfile.grid_value(source, name, 1, 1)
+             for source, names in ((group, ("cell_rise", "rise_transition", "cell_fall", "fall_transition")),
+                                   (power, ("rise_power", "fall_power")))
+             for name in names}
+    expected = {"cell_rise": 0.06, "rise_transition": 0.045, "cell_fall": 0.09, "fall_transition": 0.075,
+                "rise_power": 0.003, "fall_power": 0.006}
+    for name, value in expected.items():
+        assert found[name] == (pytest.approx(value, rel=1e-9, abs=0), pytest.approx(0.1, rel=1e-9, abs=0),
+                               pytest.approx(0.01, rel=1e-9, abs=0)), name
+
+    # read the input pin in pF
+    pin = libertyfile.pin(library, "INV_X1", "A")
+    assert pin.get("rise_capacitance") == pytest.approx(0.003, rel=1e-9, abs=0)
+    assert pin.get("fall_capacitance") == pytest.approx(0.0032, rel=1e-9, abs=0)
+    assert pin.get("capacitance") == pytest.approx(0.0031, rel=1e-9, abs=0)
+    cell = library.get_groups("cell", "INV_X1")[0]
+    assert cell.get("cell_leakage_power") == pytest.approx(60, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("name", [corner.name for corner in corners.TABLE])
+def test_liberty_corner_round_trip(tmp_path, name):
+    corner = corners.get(name)
+    print(f"a library written at {name} reads back with {corner.temp} C and {corner.vdd:g} V as its nominal "
+          f"and operating conditions")
+    path = tmp_path / corner.liberty
+    path.write_text(liberty.library_text(corner, [record(corner=name)], "test library"))
+    library = libertyfile.read(path)
+    assert library.get("nom_temperature") == corner.temp
+    assert library.get("nom_voltage") == pytest.approx(corner.vdd, rel=1e-9, abs=0)
+    conditions = library.get_groups("operating_conditions")
+    assert len(conditions) == 1
+    assert conditions[0].get("temperature") == corner.temp
+    assert conditions[0].get("voltage") == pytest.approx(corner.vdd, rel=1e-9, abs=0)
+    assert conditions[0].args == [libertyfile.unwrap(library.get("default_operating_conditions"))]
 
 
 def test_pin_power_round_trip(tmp_path):
@@ -288,12 +347,14 @@ def test_pin_power_round_trip(tmp_path):
     data["inputs"]["A"]["power"] = [{"when": "B", "rise": [1e-15, 2e-15], "fall": [3e-15, 4e-15]}]
     path = tmp_path / "tiny.lib"
     path.write_text(liberty.library_text(TT, [data], "test library"))
-    text = path.read_text()
-    assert "power_lut_template (passive_2_1) {" in text
-    assert 'rise_power (passive_2_1) {' in text and 'values ("0.001, 0.002");' in text
+    assert "power_lut_template (passive_2_1) {" in path.read_text()
     library = libertyfile.read(path)
     power = libertyfile.pin(library, "INV_X1", "A").get_groups("internal_power")
     assert len(power) == 1 and libertyfile.unwrap(power[0].get("when")) == "B"
+    for name, values in (("rise_power", [0.001, 0.002]), ("fall_power", [0.003, 0.004])):
+        tables = power[0].get_groups(name)
+        assert len(tables) == 1 and tables[0].args == ["passive_2_1"]
+        assert list(tables[0].get_array("values").flatten()) == pytest.approx(values, rel=1e-9, abs=0)
 
 
 def garbled(kind):
@@ -360,16 +421,40 @@ def test_missing_netlist_writes_nothing(tmp_path, capsys):
 def test_missing_record_fails(tmp_path):
     print("writing a library without a record of one of its cells fails")
     with pytest.raises(run.CharacteriseError, match="no characterisation at tt"):
-        run.write_library("tt", ["INV_X1"], tmp_path, tmp_path / "lib")
+        run.write_library("tt", ["INV_X1"], tmp_path, tmp_path / "lib", extracted=CASES)
+
+
+def write_record(work, data):
+    path = run.record_path(work, data["corner"], data["cell"])
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(data))
+    return path
 
 
 def test_stale_record_fails(tmp_path):
     print("a record made from another netlist fails")
+    write_record(tmp_path, record(netlist_sha256="0" * 64))
+    with pytest.raises(run.CharacteriseError, match="another netlist"):
+        run.write_library("tt", ["INV_X1"], tmp_path, tmp_path / "lib", extracted=CASES)
+    assert not (tmp_path / "lib").exists()
+
+
+def test_garbled_record_fails(tmp_path):
+    print("a record that is not JSON fails with its path")
     path = run.record_path(tmp_path, "tt", "INV_X1")
     path.parent.mkdir(parents=True)
-    path.write_text(json.dumps(record(netlist_sha256="0" * 64)))
-    with pytest.raises(run.CharacteriseError, match="another netlist"):
-        run.write_library("tt", ["INV_X1"], tmp_path, tmp_path / "lib")
+    path.write_text('{"cell": "INV_X1",')
+    with pytest.raises(run.CharacteriseError, match=r"INV_X1\.json: "):
+        run.write_library("tt", ["INV_X1"], tmp_path, tmp_path / "lib", extracted=CASES)
+
+
+def test_current_record_writes_library(tmp_path):
+    print("a record made from the netlist it is checked against writes a library that reads back")
+    text = (CASES / "INV_X1.spice").read_text()
+    write_record(tmp_path, record(corner="ss", netlist_sha256=run.digest(text)))
+    written = run.write_library("ss", ["INV_X1"], tmp_path, tmp_path / "lib", extracted=CASES)
+    assert written == tmp_path / "lib" / corners.get("ss").liberty
+    assert libertyfile.has_cell(libertyfile.read(written), "INV_X1")
 
 
 BROKEN_INVERTER = """\
@@ -401,6 +486,126 @@ def test_deck_ports_in_netlist_order():
         spice.port_nodes(netlist, {"VDD": "vdd", "VSS": "vss", "S": "in", "Y": "out"})
 
 
+MUX_NETLIST = spice.Netlist("MUX2_X1", "* text", ("D0", "D1", "S", "Y", "VDD", "VSS"))
+
+
+def test_screen_at_four_corner_points():
+    print("every side state is screened on both output edges at the four corners of the grid")
+    assert run.corner_points((1, 2, 3), (10, 20, 30, 40)) == ((1, 10), (1, 40), (3, 10), (3, 40))
+    slews, loads = run.grid(MUX)
+    expected = {(slew, load) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])}
+    jobs = run.screen_jobs(MUX, MUX_NETLIST, TT)
+    assert {(job.state, job.output_edge) for job in jobs} == {
+        (state, edge) for pin in states.input_names(MUX) for state in states.states(MUX, pin, "Y")
+        for edge in states.EDGES}
+    for job in jobs:
+        assert len(job.points) == 4 and set(job.points) == expected, job.label
+
+
+@pytest.mark.parametrize("edge", states.EDGES)
+def test_chosen_states_take_both_edges(edge):
+    print(f"side states that tie on one output edge and differ on the {edge} edge are all kept")
+    screens = {}
+    for job in run.screen_jobs(MUX, MUX_NETLIST, TT):
+        rank = states.states(MUX, job.state.pin, job.state.output).index(job.state)
+        delay = (rank + 1) * 1e-12 if job.output_edge == edge else 1e-12
+        screens[job] = [measure.Point(delay, 10e-12, 1e-15)] * len(job.points)
+    chosen = run.chosen_states(MUX, TT, screens)
+    assert chosen == {("Y", pin): states.states(MUX, pin, "Y") for pin in states.input_names(MUX)}
+
+
+def mux_pins():
+    return {pin: {"rise": [3e-15], "fall": [3e-15]} for pin in states.input_names(MUX)}
+
+
+def mux_quiet():
+    return {(pin, levels, edge): [1e-15] * len(run.SLEWS) for pin in states.input_names(MUX)
+            for levels in states.quiet_states(MUX, pin) for edge in states.EDGES}
+
+
+QUANTITIES = ("delay", "slew", "energy")
+
+
+def turn_value(edge, quantity, index, rank):
+    """Value at grid point index of the state of rank in its arc: 5 % higher at every other point,
+    so that the two states of a MUX2_X1 arc take turns as the greater. A rank of None is the greater everywhere."""
+    scale = {"delay": 1e-12, "slew": 2e-12, "energy": 1e-15}[quantity] * (1 if edge == "rise" else 3)
+    greater = rank is None or (index + rank) % 2 == 1
+    return scale * (10 + index) * (1.05 if greater else 1)
+
+
+def turns_full(cell):
+    slews, loads = run.grid(cell)
+    full = {}
+    for output in cell.function:
+        for pin in states.input_names(cell):
+            for rank, state in enumerate(states.states(cell, pin, output)):
+                full[state] = {
+                    edge: [measure.Point(*(turn_value(edge, quantity, index, rank) for quantity in QUANTITIES))
+                           for index in range(len(slews) * len(loads))]
+                    for edge in states.EDGES}
+    return full
+
+
+def test_unconditional_table_is_pointwise_greatest():
+    print("the unconditional arc takes the greatest delay, slew and energy of its side states at each point, "
+          "and each when arc its own state's tables")
+    slews, loads = run.grid(MUX)
+    made = run.cell_record(MUX, TT, MUX_NETLIST, turns_full(MUX), mux_pins(), [1e-10] * 8, mux_quiet())
+    for arc in made["outputs"]["Y"]["arcs"]:
+        whens = [states.liberty_condition(state.levels) for state in states.states(MUX, arc["pin"], "Y")]
+        rank = whens.index(arc["when"]) if arc["when"] else None
+        for edge in states.EDGES:
+            for quantity in QUANTITIES:
+                expected = [[turn_value(edge, quantity, row * len(loads) + column, rank)
+                             for column in range(len(loads))] for row in range(len(slews))]
+                assert arc[edge][quantity] == expected, (arc["pin"], arc["when"], edge, quantity)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_capacitance_greatest_over_states(order):
+    print(f"an input's rise and fall capacitance are the greatest over its edges, values "
+          f"{'in' if order > 0 else 'against'} order")
+    pins = {pin: {"rise": [3e-15, 4e-15, 3.5e-15][::order], "fall": [5e-15, 2e-15, 4.5e-15][::order]}
+            for pin in states.input_names(MUX)}
+    made = run.cell_record(MUX, TT, MUX_NETLIST, turns_full(MUX), pins, [1e-10] * 8, mux_quiet())
+    for pin in states.input_names(MUX):
+        assert (made["inputs"][pin]["rise"], made["inputs"][pin]["fall"]) == (4e-15, 5e-15), pin
+
+
+# Each input of the resistor netlist draws its own power when held high, so
+# every input state draws a different total.
+LEAKAGE_MICROWATTS = {"!D0&!D1&!S": 0.18, "!D0&!D1&S": 0.54, "!D0&D1&!S": 0.9, "!D0&D1&S": 1.26,
+                      "D0&!D1&!S": 1.62, "D0&!D1&S": 1.98, "D0&D1&!S": 2.34, "D0&D1&S": 2.7}
+
+
+def test_leakage_pairs_when_with_state(tmp_path, monkeypatch):
+    print("MUX2_X1 on resistors: each input state's leakage is simulated and written under its own when")
+    monkeypatch.setattr(run, "FOLDER", tmp_path)
+    path = CASES / "MUX2_X1_resistors.spice"
+    text = path.read_text()
+    netlist = spice.Netlist("MUX2_X1", text, spice.subckt_ports(text, "MUX2_X1", path))
+    job = run.LeakageTable(netlist, TT, tuple(states.input_states(MUX)))
+    powers, _, _ = run.run_job(job, spice.kit_files())
+    made = run.cell_record(MUX, TT, netlist, turns_full(MUX), mux_pins(), powers, mux_quiet())
+    found = {entry["when"]: entry["power"] * 1e6 for entry in made["leakage"]}
+    assert found == pytest.approx(LEAKAGE_MICROWATTS, rel=1e-5, abs=0)
+
+
+def worker_folder(barrier):
+    barrier.wait(timeout=60)
+    return run.FOLDER
+
+
+def test_workers_have_own_folders(tmp_path):
+    print("two workers that run at once each have a run folder of their own")
+    with multiprocessing.Manager() as manager, run.worker_pool(manager, 2, tmp_path) as pool:
+        barrier = manager.Barrier(2)
+        futures = [pool.submit(worker_folder, barrier) for _ in range(2)]
+        folders = [future.result(timeout=120) for future in futures]
+    assert sorted(folders) == [tmp_path / "worker0", tmp_path / "worker1"]
+
+
 def fake_full(cell, order):
     """Full tables of every state of cell, each point's delay set by the state's rank, inserted in order."""
     slews, loads = run.grid(cell)
@@ -417,12 +622,9 @@ def fake_full(cell, order):
 def test_record_order_does_not_follow_completion(order):
     print("the arcs of a record come in side-state order, whatever order the tables finished in")
     cell = MUX
-    netlist = spice.Netlist("MUX2_X1", "* text", ("D0", "D1", "S", "Y", "VDD", "VSS"))
-    pins = {pin: {"rise": [3e-15], "fall": [3e-15]} for pin in states.input_names(cell)}
-    quiet = {(pin, levels, edge): [1e-15] * len(run.SLEWS) for pin in states.input_names(cell)
-             for levels in states.quiet_states(cell, pin) for edge in states.EDGES}
-    made = run.cell_record(cell, TT, netlist, fake_full(cell, order), pins, [1e-10] * 8, quiet)
-    reference = run.cell_record(cell, TT, netlist, fake_full(cell, 1), pins, [1e-10] * 8, quiet)
+    pins, quiet = mux_pins(), mux_quiet()
+    made = run.cell_record(cell, TT, MUX_NETLIST, fake_full(cell, order), pins, [1e-10] * 8, quiet)
+    reference = run.cell_record(cell, TT, MUX_NETLIST, fake_full(cell, 1), pins, [1e-10] * 8, quiet)
     assert made == reference
     arcs = made["outputs"]["Y"]["arcs"]
     assert [(arc["pin"], arc["when"]) for arc in arcs] == [

@@ -1,6 +1,7 @@
 # Sizing study tests
 
 import subprocess
+from dataclasses import replace
 
 import pytest
 
@@ -107,14 +108,15 @@ def test_liberty_lookup(tmp_path):
     library = tiny_library(tmp_path)
     rise, outside = sizing.liberty_delay(library, "tiny_inv", "Y", "A", "rise", "fall", None, 100e-12, 5e-15)
     fall, _ = sizing.liberty_delay(library, "tiny_inv", "Y", "A", "fall", "rise", None, 100e-12, 5e-15)
-    assert rise == pytest.approx(TINY_RISE) and fall == pytest.approx(TINY_FALL) and not outside
+    assert rise == pytest.approx(TINY_RISE, rel=1e-9, abs=0) and fall == pytest.approx(TINY_FALL, rel=1e-9, abs=0)
+    assert not outside
 
 
 def test_liberty_thresholds_and_derate(tmp_path):
     print("liberty: 10-90 % thresholds with a derate of 0.5 turn a 37.5 ps ramp into the 0.1 ns index")
     library = tiny_library(tmp_path, lower=10, upper=90, derate=0.5)
     rise, _ = sizing.liberty_delay(library, "tiny_inv", "Y", "A", "rise", "fall", None, 37.5e-12, 5e-15)
-    assert rise == pytest.approx(TINY_RISE)
+    assert rise == pytest.approx(TINY_RISE, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("factor, passes", [(1.349, True), (1.351, False), (1 / 1.349, True), (1 / 1.351, False)])
@@ -137,7 +139,7 @@ def test_liberty_extrapolates_past_the_index(tmp_path, slew, load, expected):
           f"so the rise delay is extended linearly to {expected * 1e12:g} ps and flagged")
     library = tiny_library(tmp_path)
     rise, outside = sizing.liberty_delay(library, "tiny_inv", "Y", "A", "rise", "fall", None, slew, load)
-    assert rise == pytest.approx(expected, rel=1e-9)
+    assert rise == pytest.approx(expected, rel=1e-9, abs=0)
     assert outside
 
 
@@ -236,8 +238,9 @@ def fake_study(monkeypatch, tmp_path, factor, slow_factor=1.0, slow_temp=125, li
     """Stand-ins for the kit, the netlists and ngspice, and a pending list of the listed keys.
 
     The kit's rise delay at 100 ps is factor times Liberty's, our fall delay
-    at 500 ps and 100 fF is slow_factor times the kit's at slow_temp, and
-    every pin takes pin_factor times the typical Liberty's 3.1 fF.
+    at 500 ps and 100 fF is slow_factor times the kit's at slow_temp, the
+    kit's pin takes pin_factor times the typical Liberty's 3.1 fF and ours
+    takes 10 fF, which is outside the limit.
     """
     monkeypatch.setattr(sizing, "PAIRS", {"INV_X1": TINY_PAIR})
     typical = tiny_path(tmp_path, temperature=25, voltage=1.2, name="typical.lib")
@@ -260,7 +263,8 @@ def fake_study(monkeypatch, tmp_path, factor, slow_factor=1.0, slow_temp=125, li
         return values
 
     monkeypatch.setattr(sizing, "run_job", timings)
-    monkeypatch.setattr(sizing, "run_pin_job", lambda job, kit, out: {"A": 3.1e-15 * pin_factor})
+    monkeypatch.setattr(sizing, "run_pin_job", lambda job, kit, out: {
+        "A": 3.1e-15 * pin_factor if job.netlist.cell == "tiny_inv" else 10e-15})
     pending = tmp_path / "pending"
     pending.write_text("".join(f"{key}  listed\n" for key in listed))
     return pending
@@ -292,7 +296,7 @@ def test_wrong_liberty_corner_fails_the_study(tmp_path, monkeypatch, capsys, lib
 def test_liberty_capacitance(tmp_path):
     print("liberty: pin A of the tiny library takes 0.0031 pF, read as 3.1 fF")
     library = tiny_library(tmp_path)
-    assert sizing.liberty_capacitance(library, "tiny_inv", "A") == pytest.approx(3.1e-15)
+    assert sizing.liberty_capacitance(library, "tiny_inv", "A") == pytest.approx(3.1e-15, rel=1e-9, abs=0)
 
 
 def test_liberty_capacitance_missing_fails(tmp_path):
@@ -321,6 +325,18 @@ def test_capacitance_liberty_voltage(tmp_path):
         sizing.capacitance_check(TINY_PAIR, "A", {"tiny_inv": {"A": 3.1e-15}}, library, "tiny.lib")
 
 
+@pytest.mark.parametrize("ours, kit, passes", [(10e-15, 3.1e-15, True), (3.1e-15, 10e-15, False)])
+def test_capacitance_check_takes_the_kit_pin(tmp_path, ours, kit, passes):
+    print(f"liberty: with our pin IN at {ours * 1e15:g} fF and the kit's A at {kit * 1e15:g} fF, "
+          f"only the kit's is set beside Liberty's 3.1 fF, so the check {'passes' if passes else 'fails'}")
+    pair = Pair("INV_X1", "tiny_inv", "Y", {"IN": "A", "Y": "Y"}, TINY_PAIR.arcs, {"IN": ()})
+    library = tiny_library(tmp_path, voltage=1.2)
+    capacitances = {"INV_X1": {"IN": ours}, "tiny_inv": {"IN": kit}}
+    lines, ok = sizing.capacitance_check(pair, "IN", capacitances, library, "tiny.lib")
+    assert ok is passes
+    assert lines[0].startswith(f"tiny_inv A against tiny.lib (125 C): study {kit * 1e15:.2f} fF, Liberty 3.10 fF")
+
+
 # drive rule
 
 @pytest.mark.parametrize("ours, kit, misses", [
@@ -334,16 +350,16 @@ def test_drive_limit(ours, kit, misses):
     assert sizing.misses_drive(sizing.ratio_of(ours, kit)) is misses
 
 
-def drive_results(quantity, value, raised_load):
-    """INV_X1 equal to its kit cell everywhere but in one quantity of the fall arc at 500 ps and 125 C."""
+def drive_results(quantity, value, raised_load, slew=500e-12, temp=125):
+    """INV_X1 equal to its kit cell everywhere but in one quantity of the fall arc at one slew and temperature."""
     results = {}
     for cell in ("INV_X1", "sg13g2_inv_1"):
-        for temp in sizing.TEMPS:
-            results[cell, temp] = {(arc_index, slew, load): Timing(200e-12, 150e-12) for arc_index in (0, 1)
-                                   for slew in sizing.SLEWS for load in sizing.LOADS}
-    kit = results["sg13g2_inv_1", 125][1, 500e-12, raised_load]
+        for each in sizing.TEMPS:
+            results[cell, each] = {(arc_index, ramp, load): Timing(200e-12, 150e-12) for arc_index in (0, 1)
+                                   for ramp in sizing.SLEWS for load in sizing.LOADS}
+    kit = results["sg13g2_inv_1", temp][1, slew, raised_load]
     raised = {"delay": Timing(value, kit.transition), "transition": Timing(kit.delay, value)}
-    results["INV_X1", 125][1, 500e-12, raised_load] = raised[quantity]
+    results["INV_X1", temp][1, slew, raised_load] = raised[quantity]
     return results
 
 
@@ -359,6 +375,18 @@ def test_drive_misses_at_bus_loads(load, factor, keys):
         kit = 200e-12 if quantity == "delay" else 150e-12
         results = drive_results(quantity, kit * factor, load)
         assert list(sizing.drive_misses(sizing.PAIRS["INV_X1"], results)) == keys
+
+
+@pytest.mark.parametrize("slew, temp", [(100e-12, 125), (100e-12, -40), (500e-12, -40), (500e-12, 125)])
+def test_drive_misses_at_every_slew_and_temperature(slew, temp):
+    for quantity in sizing.QUANTITIES:
+        print(f"drive: our {quantity} 1.0301 times the kit's at {slew * 1e12:g} ps, 100 fF and {temp} C misses")
+        kit = 200e-12 if quantity == "delay" else 150e-12
+        results = drive_results(quantity, kit * 1.0301, 100e-15, slew, temp)
+        misses = sizing.drive_misses(sizing.PAIRS["INV_X1"], results)
+        assert list(misses) == ["plan:drive:INV_X1:A_fall"]
+        [figure] = misses["plan:drive:INV_X1:A_fall"]
+        assert (figure.quantity, figure.slew, figure.temp) == (quantity, slew, temp)
 
 
 def test_arc_tokens():
@@ -490,7 +518,7 @@ def test_transition_measure_runs(tmp_path, edge, wave):
              sizing.transition_measure("transition", "out", edge, 1.08),
              ".tran 1p 2n 0 5p", ".end"]
     values = spice.run(tmp_path / edge, "edge.sp", "\n".join(lines) + "\n", ["transition"], kit=stand_in_kit(tmp_path))
-    assert values["transition"] == pytest.approx(600e-12, rel=1e-3)
+    assert values["transition"] == pytest.approx(600e-12, rel=1e-3, abs=0)
 
     other = "fall" if edge == "rise" else "rise"
     lines[3] = sizing.transition_measure("transition", "out", other, 1.08)
@@ -530,13 +558,33 @@ def test_pin_deck_holds_the_side_states():
     assert ".temp 27" in deck and ".lib models.lib mos_tt" in deck
 
 
+KNOWN_CAPACITORS = """\
+.subckt INV_X1 A Y VDD VSS
+cground A VSS 5f
+csupply A VDD 2f
+rout Y VSS 1meg
+.ends
+"""
+
+
+def test_pin_capacitance_of_known_capacitors(tmp_path):
+    print("pins: ngspice takes a pin with 5 fF to VSS and 2 fF to VDD as 7.00 fF")
+    kit = stand_in_kit(tmp_path)
+    kit.models.write_text(f".lib {sizing.CAP_CORNER.section}\n.endl {sizing.CAP_CORNER.section}\n")
+    pair = sizing.PAIRS["INV_X1"]
+    netlist = Netlist("INV_X1", KNOWN_CAPACITORS, ("A", "Y", "VDD", "VSS"), "schematic")
+    job = sizing.PinJob(netlist, sizing.CAP_CORNER, {pin: pin for pin in pair.kit_pins}, pair.output, pair.sides)
+    capacitance = sizing.run_pin_job(job, kit, tmp_path)["A"]
+    assert capacitance * 1e15 == pytest.approx(7.0, rel=1e-3, abs=0)
+
+
 def test_pin_capacitance_sign(tmp_path, monkeypatch):
     print("pins: 6 fC drawn from a 1.2 V source is 5 fF; a charge of the wrong sign fails")
     pair = sizing.PAIRS["INV_X1"]
     job = sizing.PinJob(inv_job().netlist, sizing.CAP_CORNER, {pin: pin for pin in pair.kit_pins},
                         pair.output, pair.sides)
     monkeypatch.setattr(sizing.spice, "run", lambda *arguments: {"charge1": -6e-15})
-    assert sizing.run_pin_job(job, stand_in_kit(tmp_path), tmp_path)["A"] == pytest.approx(5e-15)
+    assert sizing.run_pin_job(job, stand_in_kit(tmp_path), tmp_path)["A"] == pytest.approx(5e-15, rel=1e-9, abs=0)
     monkeypatch.setattr(sizing.spice, "run", lambda *arguments: {"charge1": 6e-15})
     with pytest.raises(SizingError, match="not a positive value"):
         sizing.run_pin_job(job, stand_in_kit(tmp_path), tmp_path)
@@ -554,36 +602,144 @@ def test_every_input_has_a_side_state():
 
 # second simulation
 
-BENCH_VALUES = {"in_start": 0.0, "in_end": 1.08, "ours_delay": 700e-12, "ours_start": 0.0, "ours_end": 1.08,
-                "kit_delay": 710e-12, "kit_start": 0.0, "kit_end": 1.08}
+BENCH_VALUES = {"in_start": 0.0, "in_end": 1.08, "ours_delay": 700e-12, "ours_transition": 600e-12,
+                "ours_start": 0.0, "ours_end": 1.08, "kit_delay": 710e-12, "kit_transition": 620e-12,
+                "kit_start": 0.0, "kit_end": 1.08}
+BENCH_STUDY = {"ours": Timing(700e-12, 600e-12), "kit": Timing(710e-12, 620e-12)}
+BENCH_NAMES = ("EBUFN_X2", "sg13g2_ebufn_2")
 
 
-@pytest.mark.parametrize("factor, passes", [(1.0, True), (1.049, True), (1.051, False), (0.949, False),
-                                            (2.0, False), (0.5, False)])
-def test_bench_limit(factor, passes):
-    print(f"bench: a study figure {factor} times the bench's {'passes' if passes else 'fails'} the 5 % limit")
+@pytest.mark.parametrize("side", ["ours", "kit"])
+@pytest.mark.parametrize("quantity", sizing.QUANTITIES)
+@pytest.mark.parametrize("factor, passes", [(1.0, True), (1.049, True), (1.051, False), (0.951, True),
+                                            (0.949, False), (2.0, False), (0.5, False)])
+def test_bench_limit(side, quantity, factor, passes):
+    print(f"bench: a study {quantity} of {side} {factor} times the bench's {'passes' if passes else 'fails'} "
+          f"the 5 % limit")
     arc = sizing.bench_arc(sizing.PAIRS["EBUFN_X2"])
-    study = {"ours": 700e-12 * factor, "kit": 710e-12}
-    lines, failures = sizing.check_bench(arc, BENCH_VALUES, study, 1.08, ("EBUFN_X2", "sg13g2_ebufn_2"))
+    figure = getattr(BENCH_STUDY[side], quantity) * factor
+    study = dict(BENCH_STUDY, **{side: replace(BENCH_STUDY[side], **{quantity: figure})})
+    lines, failures = sizing.check_bench(arc, BENCH_VALUES, study, 1.08, BENCH_NAMES)
     assert (not failures) is passes
-    assert ("DIFFERS" in lines[0]) is not passes
+    differs = [line.split()[:2] for line in lines if "DIFFERS" in line]
+    cell = BENCH_NAMES[side == "kit"]
+    assert differs == ([] if passes else [[cell, quantity]])
 
 
 def test_bench_swapped_edge_fails():
     print("bench: the study's A->Z fall beside the bench's rise fails, as does a bench whose output falls")
     pair = sizing.PAIRS["EBUFN_X2"]
-    study = {"ours": 700e-12, "kit": 710e-12}
     fall = [arc for arc in pair.arcs if arc.output_edge == "fall"][0]
-    _, failures = sizing.check_bench(fall, BENCH_VALUES, study, 1.08, ("EBUFN_X2", "sg13g2_ebufn_2"))
-    assert len(failures) == 2
+    _, failures = sizing.check_bench(fall, BENCH_VALUES, BENCH_STUDY, 1.08, BENCH_NAMES)
+    assert len(failures) == 4
 
     falling = dict(BENCH_VALUES, ours_start=1.08, ours_end=0.0)
-    _, failures = sizing.check_bench(sizing.bench_arc(pair), falling, study, 1.08, ("EBUFN_X2", "sg13g2_ebufn_2"))
-    assert len(failures) == 1 and "output fall" in failures[0]
+    _, failures = sizing.check_bench(sizing.bench_arc(pair), falling, BENCH_STUDY, 1.08, BENCH_NAMES)
+    assert len(failures) == 2 and all("EBUFN_X2 " in failure and "output fall" in failure for failure in failures)
 
     with pytest.raises(SizingError, match="not from rail to rail"):
-        sizing.check_bench(sizing.bench_arc(pair), dict(BENCH_VALUES, kit_end=0.5), study, 1.08,
-                           ("EBUFN_X2", "sg13g2_ebufn_2"))
+        sizing.check_bench(sizing.bench_arc(pair), dict(BENCH_VALUES, kit_end=0.5), BENCH_STUDY, 1.08, BENCH_NAMES)
+
+
+def test_bench_missing_measure_fails():
+    print("bench: a bench without its transition measures fails")
+    values = {name: value for name, value in BENCH_VALUES.items() if not name.endswith("_transition")}
+    with pytest.raises(SizingError, match="measures missing: ours_transition kit_transition"):
+        sizing.check_bench(sizing.bench_arc(sizing.PAIRS["EBUFN_X2"]), values, BENCH_STUDY, 1.08, BENCH_NAMES)
+
+
+def bench_study_results():
+    """EBUFN_X2 and ebufn_2 with a figure of its own at every arc, temperature and point.
+
+    The A->Z rise at 500 ps, 100 fF and 125 C holds BENCH_STUDY. The fall
+    arc has the same delays and half the transitions, -40 C is 1.2 times
+    slower, and every other slew and load 3 times.
+    """
+    pair = sizing.PAIRS["EBUFN_X2"]
+    results = {}
+    for side, cell in zip(("ours", "kit"), BENCH_NAMES):
+        for temp in sizing.TEMPS:
+            table = {}
+            for arc_index, arc in enumerate(pair.arcs):
+                for slew in sizing.SLEWS:
+                    for load in sizing.LOADS:
+                        scale = 1.0 if temp == HOT.temp else 1.2
+                        if (slew, load) != (500e-12, 100e-15):
+                            scale *= 3.0
+                        edge = 1.0 if arc.output_edge == "rise" else 0.5
+                        figures = BENCH_STUDY[side]
+                        table[arc_index, slew, load] = Timing(figures.delay * scale, figures.transition * scale * edge)
+            results[cell, temp] = table
+    return results
+
+
+@pytest.mark.parametrize("edge, temp, passes", [("rise", 125, True), ("fall", 125, False), ("rise", -40, False)])
+def test_bench_report_reads_the_bench_point(edge, temp, passes):
+    print(f"bench: a bench that equals the study's A->Z {edge} at {temp} C {'passes' if passes else 'fails'}, "
+          f"because the bench is the rise at 125 C")
+    pair = sizing.PAIRS["EBUFN_X2"]
+    results = bench_study_results()
+    arc_index = [index for index, arc in enumerate(pair.arcs) if arc.output_edge == edge][0]
+    values = dict(BENCH_VALUES)
+    for side, cell in zip(("ours", "kit"), BENCH_NAMES):
+        timing = results[cell, temp][arc_index, 500e-12, 100e-15]
+        values[f"{side}_delay"], values[f"{side}_transition"] = timing.delay, timing.transition
+    lines, failures = sizing.bench_report(pair, values, results)
+    assert (not failures) is passes, lines
+    assert "125 C" in lines[0]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".temp 125", ".temp -40", "runs at the temperature -40, the study compares at ss 1.08 V 125 C"),
+    (".temp 125", ".temp hot", "gives its temperature as hot, not a number"),
+    (".temp 125", "", "states its temperature 0 times"),
+    (".lib cornerMOSlv.lib mos_ss", ".lib cornerMOSlv.lib mos_tt", "runs at the model section mos_tt"),
+    (".param supply=1.08", ".param supply=1.2", "runs at the supply 1.2"),
+])
+def test_bench_deck_corner(old, new, message):
+    print(f"bench: the deck with {new or 'no line'} in place of {old} fails")
+    text = sizing.BENCH.read_text()
+    sizing.check_bench_deck(text, "bench.sp")
+    assert text.count(old + "\n") == 1
+    with pytest.raises(SizingError, match=message):
+        sizing.check_bench_deck(text.replace(old + "\n", new + "\n"), "bench.sp")
+
+
+def test_run_bench_checks_the_deck_corner(tmp_path, monkeypatch):
+    print("bench: a deck at -40 C fails before ngspice runs")
+    deck = tmp_path / sizing.BENCH.name
+    deck.write_text(sizing.BENCH.read_text().replace(".temp 125\n", ".temp -40\n"))
+    monkeypatch.setattr(sizing, "BENCH", deck)
+    monkeypatch.setattr(sizing.spice, "run", lambda *arguments: pytest.fail("ngspice ran"))
+    netlists = {cell: Netlist(cell, "", ports, "extracted") for cell, ports in sizing.BENCH_PORTS.items()}
+    with pytest.raises(SizingError, match="runs at the temperature -40"):
+        sizing.run_bench(netlists, stand_in_kit(tmp_path), tmp_path)
+
+
+@pytest.mark.parametrize("edge, wave", [
+    ("rise", "pwl(0 0 100p 0 1.1n 1.08)"),
+    ("fall", "pwl(0 1.08 100p 1.08 1.1n 0)"),
+])
+def test_bench_transition_measures_run(tmp_path, edge, wave):
+    print(f"bench: the deck's transition measures time a straight 1 ns {edge} of both outputs "
+          f"{'as 600 ps' if edge == 'rise' else 'and fail, because the bench output rises'}")
+    deck = sizing.BENCH.read_text().splitlines()
+    measures = [line for line in deck if line.startswith(".meas tran") and line.split()[2].endswith("_transition")]
+    names = [line.split()[2] for line in measures]
+    assert names == ["ours_transition", "kit_transition"]
+    lines = ["bench transition measures on synthetic edges",
+             *[line for line in deck if line.startswith(".param")],
+             f"vours z_ours 0 {wave}", "rours z_ours 0 1meg",
+             f"vkit z_kit 0 {wave}", "rkit z_kit 0 1meg",
+             *measures, ".tran 1p 2n 0 5p", ".end"]
+    text = "\n".join(lines) + "\n"
+    if edge == "fall":
+        with pytest.raises(spice.SpiceError, match="ngspice reports"):
+            spice.run(tmp_path / "run", "bench.sp", text, names, kit=stand_in_kit(tmp_path))
+        return
+    values = spice.run(tmp_path / "run", "bench.sp", text, names, kit=stand_in_kit(tmp_path))
+    for name in names:
+        assert values[name] * 1e12 == pytest.approx(600, rel=1e-3, abs=0), name
 
 
 def test_bench_checks_port_order(tmp_path):
@@ -682,10 +838,12 @@ def test_rejected_deck_fails(tmp_path, monkeypatch):
 # one real run
 
 def test_inv_x1_runs(tmp_path):
-    print("ngspice: INV_X1 at ss 1.08 V, 125 C gives 16 points, slower for the slower ramp and the larger load")
+    print("ngspice: INV_X1 from its schematic at ss 1.08 V, 125 C gives 16 points, "
+          "slower for the slower ramp and the larger load")
     kit, _, _ = sizing.check_tools()
     pair = sizing.PAIRS["INV_X1"]
-    netlist = sizing.our_netlist("INV_X1", False)
+    netlist = sizing.our_netlist("INV_X1", True)
+    assert netlist.source == "schematic cells/INV_X1.cdl"
     job = Job(netlist, HOT, {pin: pin for pin in pair.kit_pins}, pair.output, pair.arcs)
     timings = sizing.run_job(job, kit, tmp_path)
     assert len(timings) == len(pair.arcs) * len(sizing.SLEWS) * len(sizing.LOADS)

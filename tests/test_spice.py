@@ -120,6 +120,39 @@ def test_names_match_in_any_case():
     assert spice.read_measures(GOOD_LOG, ["DELAY1"], DECK) == {"delay1": 8.276051e-11}
 
 
+# netlists
+
+MUX_NETLIST = """\
+* extracted MUX2_X1
+.subckt MUX2_X1 D0 D1 S
++ Y VDD VSS w=1
+m1 Y S VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+.ends MUX2_X1
+.subckt MUX2_X1_SPARE D0 D1 S Y VDD VSS
+.ends
+"""
+
+
+def test_subckt_ports_joined():
+    print("netlist: MUX2_X1's ports are read over a continuation line, parameters and the MUX2_X1_SPARE cell left out")
+    assert spice.subckt_ports(MUX_NETLIST, "MUX2_X1", "mux.spice") == ("D0", "D1", "S", "Y", "VDD", "VSS")
+    assert spice.subckt_ports(MUX_NETLIST, "mux2_x1", "mux.spice")[0] == "D0"
+
+
+@pytest.mark.parametrize("header", [".subckt MUX2_X1 D0 D1 S Y VDD VSS", ".SUBCKT mux2_x1 A B"])
+def test_two_subckts_fail(header):
+    print(f"netlist: a second '{header}' for one cell must fail, naming the file")
+    text = MUX_NETLIST + f"{header}\n.ends\n"
+    with pytest.raises(SpiceError, match=re.escape("mux.spice: expected one .subckt MUX2_X1, found 2")):
+        spice.subckt_ports(text, "MUX2_X1", "mux.spice")
+
+
+def test_no_subckt_fails():
+    print("netlist: a netlist without MUX2_X1 must fail, naming the file")
+    with pytest.raises(SpiceError, match=re.escape("mux.spice: expected one .subckt MUX2_X2, found 0")):
+        spice.subckt_ports(MUX_NETLIST, "MUX2_X2", "mux.spice")
+
+
 # runs
 
 def stand_in_kit(tmp_path):
@@ -201,5 +234,5 @@ def test_corner_lines():
 def test_divider_runs(tmp_path):
     print("run: a real ngspice run with the kit's .spiceinit gives the divider's 0.9 V")
     values = spice.run(tmp_path / "run", "divider.sp", DIVIDER, ["tap"])
-    assert values == {"tap": pytest.approx(0.9, rel=1e-9)}
+    assert values == {"tap": pytest.approx(0.9, rel=1e-9, abs=0)}
     assert "failed" not in (tmp_path / "run" / "ngspice.log").read_text().lower()

@@ -3,10 +3,11 @@
 import contextlib
 import io
 import re
+from pathlib import Path
 
 import pytest
 
-from kadensemux import catalog, verilog
+from kadensemux import catalog, libertyfile, verilog
 
 EBUFN = catalog.Cell(
     name="EBUFN_X2",
@@ -264,3 +265,33 @@ def test_table_without_own_index_fails(tmp_path):
     timing = timing.replace('          index_1 ("0.01, 0.03, 0.08");\n', "", 1)
     with pytest.raises(verilog.VerilogError, match="no index_1 of its own"):
         verilog.write([catalog.get("INV_X1")], tmp_path / "out", tiny_liberty(tmp_path, timing))
+
+
+MUX2_CASE = Path(__file__).parent / "cases" / "liberty" / "mux2.lib"
+
+
+def specify_lines(path):
+    lines = path.read_text().splitlines()
+    return lines[lines.index("  specify") + 1:lines.index("  endspecify")]
+
+
+def test_specify_each_pin_own_table(tmp_path):
+    print("MUX2_X1 gets S to Y delays of 0.163/0.176 ns from S's own table, not D0's 0.127/0.141 ns")
+    verilog.write([catalog.get("MUX2_X1")], tmp_path, MUX2_CASE)
+    assert specify_lines(tmp_path / "MUX2_X1.v") == ["    (D0 => Y) = (0.127, 0.141);",
+                                                     "    (D1 => Y) = (0.128, 0.144);",
+                                                     "    (S => Y) = (0.163, 0.176);"]
+
+
+def test_specify_from_committed_liberty(tmp_path):
+    print("MUX2_X1 from the committed typical Liberty: each path carries its own pin's grid point (2, 2)")
+    verilog.write([catalog.get("MUX2_X1")], tmp_path, verilog.LIBERTY)
+    library = libertyfile.read(verilog.LIBERTY, ["MUX2_X1"])
+    delays = {}
+    for pin in ("D0", "D1", "S"):
+        group = libertyfile.timing_group(library, "MUX2_X1", "Y", pin)
+        delays[pin] = tuple(verilog.delay_text(libertyfile.grid_value(group, table, *verilog.SPECIFY_POINT)[0])
+                            for table in ("cell_rise", "cell_fall"))
+    assert delays["S"] != delays["D0"], "the committed Liberty no longer tells S from D0 at the specify point"
+    assert specify_lines(tmp_path / "MUX2_X1.v") == [f"    ({pin} => Y) = ({rise}, {fall});"
+                                                     for pin, (rise, fall) in delays.items()]

@@ -1,4 +1,4 @@
-MUX2_X1, S to Y rising at 80 ps and 200 fF in both side states, ss 1.08 V 125 C
+MUX2_X1, S to Y rising at 80 ps and 200 fF in both side states, delay and slew, ss 1.08 V 125 C
 * The kit's .spiceinit puts its model folder on the sourcepath, so the
 * corner library is found by name. The netlist is copied beside the deck.
 .lib cornerMOSlv.lib mos_ss
@@ -27,11 +27,12 @@ cy_down y_down 0 200f
 
 .tran 1p {tstop} 0 2p
 
-* S rising: input slew, delay S 50 % to Y 50 %, and the levels either side of the edge
+* S rising: input slew, delay S 50 % to Y 50 %, output slew and the levels either side of the edge
 .meas tran up_s_start find v(s_up) at={t0}
 .meas tran up_s_end find v(s_up) at={tstop-10p}
 .meas tran up_s_slew trig v(s_up) val={0.2*supply} rise=1 targ v(s_up) val={0.8*supply} rise=1
 .meas tran up_delay trig v(s_up) val={supply/2} rise=1 targ v(y_up) val={supply/2} rise=1
+.meas tran up_y_slew trig v(y_up) val={0.2*supply} rise=1 targ v(y_up) val={0.8*supply} rise=1
 .meas tran up_y_start find v(y_up) at={t0}
 .meas tran up_y_end find v(y_up) at={tstop-10p}
 
@@ -40,6 +41,7 @@ cy_down y_down 0 200f
 .meas tran down_s_end find v(s_down) at={tstop-10p}
 .meas tran down_s_slew trig v(s_down) val={0.8*supply} fall=1 targ v(s_down) val={0.2*supply} fall=1
 .meas tran down_delay trig v(s_down) val={supply/2} fall=1 targ v(y_down) val={supply/2} rise=1
+.meas tran down_y_slew trig v(y_down) val={0.2*supply} rise=1 targ v(y_down) val={0.8*supply} rise=1
 .meas tran down_y_start find v(y_down) at={t0}
 .meas tran down_y_end find v(y_down) at={tstop-10p}
 

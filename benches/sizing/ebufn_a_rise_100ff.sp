@@ -29,13 +29,15 @@ ckit z_kit 0 100f
 
 .tran 1p {tstop} 0 5p
 
-* delay A 50 % to Z 50 %, and the levels either side of the edge
+* delay A 50 % to Z 50 %, transition Z 20 % to 80 %, and the levels either side of the edge
 .meas tran in_start find v(a) at={t0}
 .meas tran in_end find v(a) at={tstop-10p}
 .meas tran ours_delay trig v(a) val={supply/2} rise=1 targ v(z_ours) val={supply/2} rise=1
+.meas tran ours_transition trig v(z_ours) val={0.2*supply} rise=1 targ v(z_ours) val={0.8*supply} rise=1
 .meas tran ours_start find v(z_ours) at={t0}
 .meas tran ours_end find v(z_ours) at={tstop-10p}
 .meas tran kit_delay trig v(a) val={supply/2} rise=1 targ v(z_kit) val={supply/2} rise=1
+.meas tran kit_transition trig v(z_kit) val={0.2*supply} rise=1 targ v(z_kit) val={0.8*supply} rise=1
 .meas tran kit_start find v(z_kit) at={t0}
 .meas tran kit_end find v(z_kit) at={tstop-10p}
 

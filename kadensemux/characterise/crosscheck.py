@@ -13,11 +13,28 @@ EXTRACTED = ROOT / "build" / "extracted"
 BENCHES = ROOT / "benches" / "char"
 WORK = ROOT / "build" / "char-check"
 
-LIMIT = 0.05                # of the deck's delay, so a factor of 2 or a swapped edge shows
+TIMING_LIMIT = 0.05         # of the deck's figure, so a factor of 2 or a swapped edge shows
+
+# The energy tables are integrated with the trapezoidal rule and ring by up to
+# about 18 % on MUX2_X1 S at ss. The energy deck runs INV_X1 at tt with Gear,
+# where both agree within about 1 %, and 10 % still fails a factor of 2.
+ENERGY_LIMIT = 0.10
+
+# The leakage deck solves the operating point the characteriser solves, so
+# only the written digits differ. The inputs' own leakage is 0.9 % of the state.
+LEAKAGE_LIMIT = 0.005
+
+SEPARATION = 2              # times the limit, from the figure to the value a mix-up would give
 GRID_LIMIT = 0.001          # stated slew and load against the Liberty index
 SLEW_LIMIT = 0.01           # measured input slew against the stated slew
 RAIL_MARGIN = 0.05          # of VDD, from the rail a start or end level must be on
 RAILS = {"low": 0.0, "high": 1.0}
+
+# Liberty unit and printed unit in SI, the printed unit's name and decimal places
+UNITS = {"time": (1e-9, 1e-12, "ps", 1), "energy": (1e-12, 1e-15, "fJ", 3), "leakage": (1e-12, 1e-12, "pW", 1)}
+
+TT_LIBERTY = "kadensemux_tt_1p20V_27C.lib"
+SS_LIBERTY = "kadensemux_ss_1p08V_125C.lib"
 
 
 class CrosscheckError(RuntimeError):
@@ -29,45 +46,79 @@ def fail(message):
 
 
 @dataclass(frozen=True)
+class Figure:
+    """One Liberty value and the deck measures that repeat it."""
+    table: str              # cell_fall, rise_transition, rise_power or leakage_power
+    measures: tuple         # the greatest is the figure
+    limit: float
+
+    @property
+    def kind(self):
+        if self.table == "leakage_power":
+            return "leakage"
+        return "energy" if self.table.endswith("_power") else "time"
+
+    @property
+    def other(self):
+        """The table of the other output edge, which a swap would read."""
+        first, second = ("rise", "fall") if "rise" in self.table else ("fall", "rise")
+        return self.table.replace(first, second)
+
+
+@dataclass(frozen=True)
 class Case:
-    """One Liberty table value and the hand-written deck that simulates it."""
+    """A hand-written deck and the Liberty values it repeats, at one grid point or in one leakage state."""
     name: str
     deck: str
     liberty: str
     supply: float           # V
     cell: str
     ports: tuple
-    output: str
-    related: str
-    table: str              # cell_rise or cell_fall
-    row: int
-    column: int
-    slew: float             # ns, as written in the deck
-    load: float             # pF, as written in the deck
-    delays: tuple           # delay measures, the greatest is the figure
-    slews: tuple            # input slew measures
+    figures: tuple
     levels: tuple           # (measure, low or high)
-
-    @property
-    def edge(self):
-        return self.table.removeprefix("cell_")
+    slews: tuple = ()       # input slew measures
+    output: str = ""
+    related: str = ""
+    row: int = 0
+    column: int = 0
+    slew: float = 0.0       # ns, as written in the deck
+    load: float = 0.0       # pF, as written in the deck
+    when: str = ""          # leakage state
 
     @property
     def point(self):
-        return f"{self.slew * 1e3:g} ps, {self.load * 1e3:g} fF"
+        if self.when:
+            return f"when {self.when}"
+        return f"at {self.slew * 1e3:g} ps, {self.load * 1e3:g} fF"
 
+    @property
+    def arc(self):
+        return f"{self.related}->{self.output}" if self.output else ""
+
+
+INVERTER_PORTS = ("A", "Y", "VDD", "VSS")
+MUX_PORTS = ("D0", "D1", "S", "Y", "VDD", "VSS")
 
 CASES = (
-    Case("inv_x1_a_fall_tt", "inv_x1_a_fall_tt.sp", "kadensemux_tt_1p20V_27C.lib", 1.20,
-         "INV_X1", ("A", "Y", "VDD", "VSS"), "Y", "A", "cell_fall", 3, 4, 0.2, 0.05,
-         delays=("y_delay",), slews=("a_slew",),
-         levels=(("a_start", "low"), ("a_end", "high"), ("y_start", "high"), ("y_end", "low"))),
-    Case("mux2_x1_s_rise_ss", "mux2_x1_s_rise_ss.sp", "kadensemux_ss_1p08V_125C.lib", 1.08,
-         "MUX2_X1", ("D0", "D1", "S", "Y", "VDD", "VSS"), "Y", "S", "cell_rise", 2, 6, 0.08, 0.2,
-         delays=("up_delay", "down_delay"), slews=("up_s_slew", "down_s_slew"),
+    Case("inv_x1_a_fall_tt", "inv_x1_a_fall_tt.sp", TT_LIBERTY, 1.20, "INV_X1", INVERTER_PORTS,
+         figures=(Figure("cell_fall", ("y_delay",), TIMING_LIMIT),
+                  Figure("fall_transition", ("y_slew",), TIMING_LIMIT)),
+         levels=(("a_start", "low"), ("a_end", "high"), ("y_start", "high"), ("y_end", "low")),
+         slews=("a_slew",), output="Y", related="A", row=3, column=4, slew=0.2, load=0.05),
+    Case("mux2_x1_s_rise_ss", "mux2_x1_s_rise_ss.sp", SS_LIBERTY, 1.08, "MUX2_X1", MUX_PORTS,
+         figures=(Figure("cell_rise", ("up_delay", "down_delay"), TIMING_LIMIT),
+                  Figure("rise_transition", ("up_y_slew", "down_y_slew"), TIMING_LIMIT)),
          levels=(("up_s_start", "low"), ("up_s_end", "high"), ("up_y_start", "low"), ("up_y_end", "high"),
                  ("down_s_start", "high"), ("down_s_end", "low"), ("down_y_start", "low"),
-                 ("down_y_end", "high"))),
+                 ("down_y_end", "high")),
+         slews=("up_s_slew", "down_s_slew"), output="Y", related="S", row=2, column=6, slew=0.08, load=0.2),
+    Case("inv_x1_a_rise_power_tt", "inv_x1_a_rise_power_tt.sp", TT_LIBERTY, 1.20, "INV_X1", INVERTER_PORTS,
+         figures=(Figure("rise_power", ("energy",), ENERGY_LIMIT),),
+         levels=(("a_start", "high"), ("a_end", "low"), ("y_start", "low"), ("y_end", "high")),
+         slews=("a_slew",), output="Y", related="A", row=2, column=0, slew=0.08, load=0.001),
+    Case("mux2_x1_leakage_ss", "mux2_x1_leakage_ss.sp", SS_LIBERTY, 1.08, "MUX2_X1", MUX_PORTS,
+         figures=(Figure("leakage_power", ("power",), LEAKAGE_LIMIT),),
+         levels=(("y_level", "high"),), when="D0&D1&!S"),
 )
 
 
@@ -76,27 +127,87 @@ def within(value, reference, limit):
     return abs(value / reference - 1) <= limit * (1 + 1e-9)
 
 
+def apart(value, other, share):
+    """Whether the greater of two values lies at least share above the smaller, in magnitude."""
+    return abs(value - other) >= share * min(abs(value), abs(other)) * (1 - 1e-9)
+
+
+def shown(figure, value):
+    _, scale, unit, places = UNITS[figure.kind]
+    return f"{value / scale:.{places}f} {unit}"
+
+
 def measures(case):
-    return [*case.delays, *case.slews, *(name for name, _ in case.levels)]
+    return [*(name for figure in case.figures for name in figure.measures), *case.slews,
+            *(name for name, _ in case.levels)]
 
 
 # Liberty side
 
-def check_grid(case, slew, load):
+def check_grid(case, table, slew, load):
     """Fail when the Liberty index at the case's row and column is not the slew and load the deck is written for."""
     for what, stated, index in (("slew", case.slew, slew), ("load", case.load, load)):
         if not within(index, stated, GRID_LIMIT):
-            fail(f"{case.name}: {case.liberty} has {what} {index:g} at {case.table} ({case.row}, {case.column}), "
+            fail(f"{case.name}: {case.liberty} has {what} {index:g} at {table} ({case.row}, {case.column}), "
                  f"the deck is written for {stated:g}")
 
 
-def table_value(case, folder=LIB):
-    """The Liberty delay of the case in seconds, after checking the supply and the grid point."""
+def check_separation(case, figure, value, others):
+    """Fail when a value that a swapped edge or state would give is not clearly apart from the figure's own."""
+    share = SEPARATION * figure.limit
+    for label, other in others.items():
+        if not apart(value, other, share):
+            fail(f"{case.name}: {figure.table} {case.point} is {shown(figure, value)} and {label} is "
+                 f"{shown(figure, other)}, less than {share:.0%} apart, so a swap would not show")
+
+
+def power_group(library, case):
+    """The one unconditional internal_power group of the case's output from its related pin."""
+    groups = [group for group in libertyfile.pin(library, case.cell, case.output).get_groups("internal_power")
+              if libertyfile.unwrap(group.get("related_pin")) == case.related and group.get("when") is None]
+    if len(groups) != 1:
+        fail(f"{case.name}: {case.liberty} has {len(groups)} unconditional internal_power groups of "
+             f"{case.cell} {case.arc}, expected 1")
+    return groups[0]
+
+
+def grid_table(library, case, table):
+    """A table's value at the case's grid point, in Liberty units, after checking the point."""
+    if table.endswith("_power"):
+        group = power_group(library, case)
+    else:
+        group = libertyfile.timing_group(library, case.cell, case.output, case.related)
+    value, slew, load = libertyfile.grid_value(group, table, case.row, case.column)
+    check_grid(case, table, slew, load)
+    return value
+
+
+def leakage_states(library, case):
+    """Leakage power of each state of the case's cell by its when, in Liberty units."""
+    cells = library.get_groups("cell", case.cell)
+    if len(cells) != 1:
+        fail(f"{case.name}: {case.liberty} has no cell {case.cell}")
+    found = {}
+    for group in cells[0].get_groups("leakage_power"):
+        when = libertyfile.unwrap(group.get("when"))
+        try:
+            value = float(libertyfile.unwrap(group.get("value")))
+        except (TypeError, ValueError):
+            fail(f"{case.name}: {case.liberty} {case.cell} leakage_power when {when} has no number")
+        if when in found:
+            fail(f"{case.name}: {case.liberty} {case.cell} has two leakage_power groups when {when}")
+        found[when] = value
+    if case.when not in found:
+        fail(f"{case.name}: {case.liberty} {case.cell} has no leakage_power when {case.when}")
+    return found
+
+
+def table_values(case, folder=LIB):
+    """Each figure's Liberty value and the values a mix-up would give by their table or state, in SI
+    units, after checking the supply, the grid point and the separation."""
     path = Path(folder) / case.liberty
     try:
         library = libertyfile.read(path, [case.cell])
-        group = libertyfile.timing_group(library, case.cell, case.output, case.related)
-        value, slew, load = libertyfile.grid_value(group, case.table, case.row, case.column)
         voltage = libertyfile.unwrap(library.get("nom_voltage"))
     except libertyfile.LibertyFileError as error:
         fail(f"{case.name}: {error}")
@@ -109,11 +220,25 @@ def table_value(case, folder=LIB):
     if not within(voltage, case.supply, GRID_LIMIT):
         fail(f"{case.name}: {path} is at {voltage:g} V, the deck at {case.supply:g} V")
 
-    check_grid(case, slew, load)
-    if not value > 0:
-        fail(f"{case.name}: {path} {case.cell} {case.related}->{case.output} {case.table} "
-             f"is {value:g} ns at {case.point}")
-    return value * 1e-9
+    # read each figure and what a swapped edge or state would read instead
+    found = {}
+    for figure in case.figures:
+        try:
+            if figure.kind == "leakage":
+                others = leakage_states(library, case)
+                value = others.pop(case.when)
+            else:
+                value = grid_table(library, case, figure.table)
+                others = {figure.other: grid_table(library, case, figure.other)}
+        except libertyfile.LibertyFileError as error:
+            fail(f"{case.name}: {error}")
+        unit = UNITS[figure.kind][0]
+        value, others = value * unit, {label: other * unit for label, other in others.items()}
+        if not value > 0:
+            fail(f"{case.name}: {path} {case.cell} {case.arc} {figure.table} is {shown(figure, value)} {case.point}")
+        check_separation(case, figure, value, others)
+        found[figure] = value, others
+    return found
 
 
 # deck side
@@ -167,70 +292,93 @@ def check_slews(case, values):
             fail(f"{case.name}: {name} is {slew * 1e12:.1f} ps, the grid point is {case.slew * 1e3:g} ps")
 
 
-def deck_delay(case, values):
-    """The greatest of the case's delay measures, which must all be positive."""
-    delays = [value_of(case, values, name) for name in case.delays]
-    for name, delay in zip(case.delays, delays):
-        if not delay > 0:
-            fail(f"{case.name}: {name} is {delay * 1e12:.1f} ps, the output moved before the input")
-    return max(delays)
+def greatest(case, figure, values):
+    """The greatest of a figure's measures, which must all be positive."""
+    found = [value_of(case, values, name) for name in figure.measures]
+    for name, value in zip(figure.measures, found):
+        if not value > 0:
+            fail(f"{case.name}: {name} is {shown(figure, value)}, not a positive value")
+    return max(found)
 
 
-def ratio(table, deck):
+def deck_values(case, values):
+    """Each figure's deck value in SI units, after checking the levels and the input slews."""
+    check_levels(case, values)
+    check_slews(case, values)
+    return {figure: greatest(case, figure, values) for figure in case.figures}
+
+
+def ratio(table, deck, limit):
     """Table over deck, and whether it is within the limit."""
-    return table / deck, within(table, deck, LIMIT)
+    return table / deck, within(table, deck, limit)
 
 
-def line(case, table, deck, share, ok):
-    return (f"lib-check: {case.liberty} {case.cell} {case.related}->{case.output} {case.edge} "
-            f"at {case.point}: table {table * 1e12:.1f} ps, deck {deck * 1e12:.1f} ps, "
-            f"ratio {share:.3f}{'' if ok else '  DIFFERS'}")
-
-
-def check(cases, folder=LIB, work=WORK):
-    """Failure messages of every case; each case prints its comparison line or its failure."""
+def compare(case, figure, table, others, deck):
+    """The comparison line of one figure and its failures: a table off the deck, or a swap that would pass."""
+    share, ok = ratio(table, deck, figure.limit)
+    matching = [label for label, other in others.items() if within(other, deck, figure.limit)]
     failures = []
+    if not ok:
+        failures.append(f"{case.name}: {figure.table} table over deck is {share:.3f}, outside 1 +- {figure.limit:g}"
+                        + "".join(f"; {label} {shown(figure, others[label])} matches the deck, so the tables "
+                                  f"may be swapped" for label in matching))
+    else:
+        failures += [f"{case.name}: {label} {shown(figure, others[label])} is within {figure.limit:.1%} "
+                     f"of the deck too, so a swap would pass" for label in matching]
+
+    line = (f"lib-check: {case.liberty} {case.cell} {case.arc + ' ' if case.arc else ''}{figure.table} "
+            f"{case.point}: table {shown(figure, table)}, deck {shown(figure, deck)}, ratio {share:.3f}")
+    if others:
+        nearest = min(others, key=lambda label: abs(others[label] / deck - 1))
+        line += f"; {nearest} {shown(figure, others[nearest])}"
+    return line + ("" if not failures else "  DIFFERS"), failures
+
+
+def check(cases, folder=LIB, work=WORK, benches=BENCHES, extracted=EXTRACTED):
+    """Failure messages of every case; each figure prints its comparison line, each case its failure."""
+    failures = []
+
+    def failed(error):
+        failures.append(str(error))
+        print(f"lib-check: FAILED {error}", flush=True)
 
     # read every table value and check its grid point before any run
     tables = {}
     for case in cases:
         try:
-            tables[case] = table_value(case, folder)
+            tables[case] = table_values(case, folder)
         except CrosscheckError as error:
-            failures.append(str(error))
-            print(f"lib-check: FAILED {error}", flush=True)
+            failed(error)
 
     try:
         kit = spice.kit_files()
     except spice.SpiceError as error:
-        failures.append(str(error))
-        print(f"lib-check: FAILED {error}", flush=True)
+        failed(error)
         return failures
 
-    # run each deck, check its levels and compare its delay
+    # run each deck, check its levels and compare its figures
     for case in cases:
         try:
-            values = run_deck(case, kit, work=work)
-            check_levels(case, values)
-            check_slews(case, values)
-            deck = deck_delay(case, values)
+            decks = deck_values(case, run_deck(case, kit, benches, extracted, work))
         except CrosscheckError as error:
-            failures.append(str(error))
-            print(f"lib-check: FAILED {error}", flush=True)
+            failed(error)
             continue
         if case not in tables:
-            print(f"lib-check: {case.name}: deck {deck * 1e12:.1f} ps, no table value to compare", flush=True)
+            figures = ", ".join(f"{figure.table} {shown(figure, decks[figure])}" for figure in case.figures)
+            print(f"lib-check: {case.name}: deck {figures}, no table value to compare", flush=True)
             continue
-        share, ok = ratio(tables[case], deck)
-        print(line(case, tables[case], deck, share, ok), flush=True)
-        if not ok:
-            failures.append(f"{case.name}: table over deck is {share:.3f}, outside 1 +- {LIMIT:g}")
+        for figure in case.figures:
+            table, others = tables[case][figure]
+            line, found = compare(case, figure, table, others, decks[figure])
+            print(line, flush=True)
+            failures += found
     return failures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kadensemux.characterise.crosscheck",
-                                     description="Compare one delay of each Liberty file with a hand-written deck")
+                                     description="Compare delays, slews, an energy and a leakage of each "
+                                                 "Liberty file with hand-written decks")
     parser.add_argument("--lib", type=Path, default=LIB, help="folder of the Liberty files")
     args = parser.parse_args(argv)
 

@@ -17,7 +17,7 @@ Each stage of `make test` ends with its time in a line such as `make: xor took N
 
 `make sizing` compares the delays of the logic cells with the kit's cells at the slow corner, at -40 C and 125 C (see "Sizing at the slow corner").
 
-`make review` repeats the simulations of the second review of the plan on the kit's cells (see `doc/design_review.rst`).
+`make review` repeats the simulations of the plan's second review on the kit's cells and prints the figures listed in `benches/review/README.rst`. The findings of every review, each with its fix and what covers it, are in `doc/design_review.rst`.
 
 `make xor` checks the device PCells and the rule table. It prints one line for each set, the documented example first, then the known misses, then the rule comparison.
 
@@ -95,7 +95,7 @@ Each generator gives its device sizes in a table with a reason for every width, 
 
 A drive name promises the drive of the kit cell of the same name. `make sizing` (part of `make test`) simulates INV_X1, MUX2_X1 and EBUFN_X2 from their extracted netlists beside the kit's inv_1, mux2_1 and ebufn_2, at mos_ss and 1.08 V, at -40 C and 125 C, with 100 ps and 500 ps input ramps and loads of 5, 20, 50 and 100 fF. For every point it prints the delay (50 % to 50 %) and the output transition (20 % to 80 % of VDD) of both cells and their ratio. A delay or transition more than 3 % above the kit cell's at 50 or 100 fF is a drive miss. Each arc that misses must stand in `signoff/pending` as `plan:drive:<CELL>:<arc>`, where the arc is the input pin and the output edge with any side states (`A_rise`, `S_fall_D0=1_D1=0`), and the study fails when its misses and those rows differ.
 
-The study checks its own delays at two points. The kit cells' delays at 125 C, 100 ps and 5 fF must agree with the kit's slow Liberty file within a factor of 1.35 (0.935 to 1.117 in the run below). The A to Z rising delays of EBUFN_X2 and ebufn_2 at 500 ps, 100 fF and 125 C must agree within 5 % with the hand-written bench `benches/sizing/ebufn_a_rise_100ff.sp` (704.0 and 710.6 ps in both).
+The study checks its own delays at two points. The kit cells' delays at 125 C, 100 ps and 5 fF must agree with the kit's slow Liberty file within a factor of 1.35 (0.935 to 1.117 in the run below). The A to Z rising delays and 20 to 80 % transitions of EBUFN_X2 and ebufn_2 at 500 ps, 100 fF and 125 C must agree within 5 % with the hand-written bench `benches/sizing/ebufn_a_rise_100ff.sp` (delays 704.0 and 710.6 ps, transitions 643.6 and 643.2 ps, equal in both). The study checks that the bench states the model section, temperature and supply of the corner it compares at. The falling transition at that point is 465.8 ps, so a swapped edge fails the 5 % bound.
 
 In the run of `make sizing` on this commit no arc misses. The largest ratios at 50 and 100 fF and the slowest points were these (times in ps):
 
@@ -133,12 +133,27 @@ Each table is one ngspice process on one thread, which loops over the grid with 
 
 The Verilog models take their `specify` delays from `lib/kadensemux_tt_1p20V_27C.lib` at the grid point of 80 ps and 10 fF, which the file names, so each delay lies within its table.
 
-`make lib-check` (part of `make test`) repeats one delay of each Liberty file with a hand-written deck in `benches/char/` and fails when they differ by more than 5 %. Each point lies where the other output edge differs by at least 10 %, so a swapped table would fail too. In the run of `.ci/run` on a fresh clone of 4f5dfed the two points gave:
+`make lib-check` (part of `make test`) repeats figures of each Liberty file that `signoff` does not re-simulate, or re-simulates only as a sum, with hand-written decks in `benches/char/`. Each deck is written apart from the characteriser, with its corner as literals, and the check fails when the file's `nom_voltage` is not the deck's supply, when an input slew or grid point is not the one the deck is written for, or when an input or output is off its rail before or after the edge.
 
-| file | arc | grid point | table (ps) | deck (ps) |
+| file | figure | point | bound | deck |
 |---|---|---|---|---|
-| `kadensemux_tt_1p20V_27C.lib` | INV_X1 A to Y falling | 200 ps, 50 fF | 208.9 | 208.9 |
-| `kadensemux_ss_1p08V_125C.lib` | MUX2_X1 S to Y rising, slower of both states | 80 ps, 200 fF | 1070.6 | 1070.5 |
+| `kadensemux_tt_1p20V_27C.lib` | INV_X1 A to Y `cell_fall` and `fall_transition` | 200 ps, 50 fF | 5 % | `inv_x1_a_fall_tt.sp` |
+| `kadensemux_tt_1p20V_27C.lib` | INV_X1 A to Y `rise_power` | 80 ps, 1 fF | 10 % | `inv_x1_a_rise_power_tt.sp` |
+| `kadensemux_ss_1p08V_125C.lib` | MUX2_X1 S to Y `cell_rise` and `rise_transition`, slower of both states | 80 ps, 200 fF | 5 % | `mux2_x1_s_rise_ss.sp` |
+| `kadensemux_ss_1p08V_125C.lib` | MUX2_X1 leakage when `D0&D1&!S` | operating point | 0.5 % | `mux2_x1_leakage_ss.sp` |
+
+A swapped table must not pass, so before any deck runs, the value that the other output edge's table gives at the same point must lie at least twice the bound away (10 % for delay and slew, 20 % for energy), and every other leakage state at least 1 % away. After the run, the check also fails when the other edge's value or another state lies within the bound of the deck. The energy deck integrates with Gear and measures internal energy as defined above, so its 10 % bound covers the ringing of the trapezoidal tables (see `plan:char:energy_step`) and still fails a factor of 2. The leakage deck sums the power of the supply and of every input source, because the inputs carry about 0.9 % of the state's leakage. The leakage state was chosen among those that `signoff` did not compare in its run, and is at least 13 % from every other state.
+
+In the run of `.ci/run` on a fresh clone of COMMIT the points gave:
+
+| file | figure | table | deck | other edge or nearest state |
+|---|---|---|---|---|
+| tt | INV_X1 `cell_fall` | 208.9 ps | 208.9 ps | `cell_rise` 234.2 ps |
+| tt | INV_X1 `fall_transition` | 159.1 ps | 158.9 ps | `rise_transition` 210.5 ps |
+| tt | INV_X1 `rise_power` | 3.865 fJ | 3.824 fJ | `fall_power` -0.623 fJ |
+| ss | MUX2_X1 `cell_rise` | 1070.6 ps | 1070.5 ps | `cell_fall` 971.7 ps |
+| ss | MUX2_X1 `rise_transition` | 1254.7 ps | 1254.7 ps | `fall_transition` 1006.1 ps |
+| ss | MUX2_X1 leakage, `D0&D1&!S` | 992.8 pW | 992.8 pW | `!D0&D1&!S` 862.0 pW |
 
 `make bench-char` characterises both cells at tt and ss in `build/bench-char/` and prints the same lines with a summary.
 
@@ -210,7 +225,7 @@ The build and the tests need these tools on `PATH`. `.ci/run` installs the Pytho
 | `cells/` | CDL schematics |
 | `lef/`, `verilog/`, `lib/` | committed views |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases; `tests/cases/` holds the inputs the project writes (the XOR sweep), `tests/faults/` the planted faults |
+| `tests/` | pytest cases; `tests/cases/` holds the inputs the project writes (the XOR sweep, and small netlists and Liberty files for the tests), `tests/faults/` the planted faults |
 | `doc/` | design review table |
-| `benches/review/` | simulations of the second review of the plan |
-| `benches/sizing/`, `benches/char/` | hand-written decks that repeat one point of the sizing study and of each Liberty file |
+| `benches/sizing/`, `benches/char/` | hand-written decks that repeat one point of the sizing study and figures of each Liberty file |
+| `benches/review/` | simulations of the plan's second review, with their figures in `README.rst` |
