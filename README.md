@@ -144,7 +144,7 @@ The Verilog models take their `specify` delays from `lib/kadensemux_tt_1p20V_27C
 
 A swapped table must not pass, so before any deck runs, the value that the other output edge's table gives at the same point must lie at least twice the bound away (10 % for delay and slew, 20 % for energy), and every other leakage state at least 1 % away. After the run, the check also fails when the other edge's value or another state lies within the bound of the deck. The energy deck integrates with Gear and measures internal energy as defined above, so its 10 % bound covers the ringing of the trapezoidal tables (see `plan:char:energy_step`) and still fails a factor of 2. The leakage deck sums the power of the supply and of every input source, because the inputs carry about 0.9 % of the state's leakage. The leakage state was chosen among those that `signoff` did not compare in its run, and is at least 13 % from every other state.
 
-In the run of `.ci/run` on a fresh clone of COMMIT the points gave:
+In the run of `.ci/run` on a fresh clone of 334d622 the points gave:
 
 | file | figure | table | deck | other edge or nearest state |
 |---|---|---|---|---|
