@@ -233,7 +233,7 @@ Findings
 History
 -------
 
-The plan was reviewed in five rounds. Before any design work three reviewers, each hunting one kind of
+The findings come from five rounds. Before any design work three reviewers, each hunting one kind of
 failure, raised DR-1 to DR-11 from cases worked in ngspice on the kit's extracted cells, in KLayout on the
 kit's PCells, and in Yosys and OpenROAD. A second review of the plan and the specification raised SR-1 to
 SR-4 without a severity, so they are graded here on the same scale, and one reviewer then read the parts

@@ -31,6 +31,7 @@ LOADS = (5e-15, 20e-15, 50e-15, 100e-15)
 # The ramp is straight, so its 20-80 % time is 0.6 of its 0-100 % time.
 START = 100e-12
 SETTLE = 3e-9
+PRINT_STEP = 1e-12
 MAX_STEP = 5e-12
 RAIL_MARGIN = 0.1
 TRANSITION_LOW = 0.2
@@ -334,17 +335,6 @@ def transition_measure(name, node, edge, vdd):
             f"targ v({node}) val={last:.6g} {edge}=1")
 
 
-def deck_end(stop):
-    return ["",
-            f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}",
-            "",
-            ".control",
-            "set num_threads=1",
-            ".endc",
-            "",
-            ".end"]
-
-
 def deck_text(job, models):
     cell = job.netlist.cell
     vdd = job.corner.vdd
@@ -375,7 +365,7 @@ def deck_text(job, models):
                 for kind in ("delay", "transition", "start", "end"):
                     measures[f"{kind}{index}"] = (arc_index, slew, load, kind)
 
-    lines += deck_end(stop)
+    lines += spice.tran_end(PRINT_STEP, stop, MAX_STEP)
     return "\n".join(lines) + "\n", measures
 
 
@@ -438,7 +428,7 @@ def pin_deck_text(job, models):
                   f"x{index} {' '.join(nodes)} {cell}",
                   f".meas tran charge{index} integ i(vin{index}) from={START:.6g} to={stop:.6g}"]
         measures[f"charge{index}"] = pin
-    lines += deck_end(stop)
+    lines += spice.tran_end(PRINT_STEP, stop, MAX_STEP)
     return "\n".join(lines) + "\n", measures
 
 

@@ -69,6 +69,18 @@ def corner_lines(corner, models):
             f".param vdd={corner.vdd:g}"]
 
 
+def tran_end(print_step, stop, max_step):
+    """The transient line and the one-thread control block that end a measure deck."""
+    return ["",
+            f".tran {print_step:.6g} {stop:.6g} 0 {max_step:.6g}",
+            "",
+            ".control",
+            ONE_THREAD,
+            ".endc",
+            "",
+            ".end"]
+
+
 # netlists
 
 def logical_lines(text):

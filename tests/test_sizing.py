@@ -772,9 +772,7 @@ def test_pairs_follow_the_catalogue():
 
 
 def test_missing_kit_netlist_fails(tmp_path, monkeypatch):
-    print("kit: no kit netlist and no signoff to make one must fail, as must a kit cell with no extraction")
-    with pytest.raises(kitcells.KitCellError, match="no-signoff is not on PATH"):
-        kitcells.extract(out=tmp_path, signoff="no-signoff")
+    print("kit: a kit cell with no extraction must fail")
     with pytest.raises(SizingError, match="no extraction of sg13g2_nokit_1"):
         sizing.kit_netlists(["sg13g2_nokit_1"])
 

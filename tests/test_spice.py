@@ -236,3 +236,9 @@ def test_divider_runs(tmp_path):
     values = spice.run(tmp_path / "run", "divider.sp", DIVIDER, ["tap"])
     assert values == {"tap": pytest.approx(0.9, rel=1e-9, abs=0)}
     assert "failed" not in (tmp_path / "run" / "ngspice.log").read_text().lower()
+
+
+def test_tran_end():
+    print("deck end: the transient line with its print and largest steps, then one thread and .end")
+    lines = spice.tran_end(10e-12, 2e-9, 1e-12)
+    assert lines == ["", ".tran 1e-11 2e-09 0 1e-12", "", ".control", "set num_threads=1", ".endc", "", ".end"]

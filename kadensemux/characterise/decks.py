@@ -79,14 +79,7 @@ def capacitance_deck(netlist, corner, models, cases, slew, load):
                   f"cload{index} out{index} 0 {load:.6g}",
                   f".meas tran charge{index} integ i(vin{index}) from=0 to={stop:.6g}"]
         names.append(f"charge{index}")
-    lines += ["",
-              f".tran {PRINT_STEP:.6g} {stop:.6g} 0 {max_step(slew):.6g}",
-              "",
-              ".control",
-              "set num_threads=1",
-              ".endc",
-              "",
-              ".end"]
+    lines += spice.tran_end(PRINT_STEP, stop, max_step(slew))
     return "\n".join(lines) + "\n", names
 
 

@@ -95,7 +95,7 @@ Each generator gives its device sizes in a table with a reason for every width, 
 
 A drive name promises the drive of the kit cell of the same name. `make sizing` (part of `make test`) simulates INV_X1, MUX2_X1 and EBUFN_X2 from their extracted netlists beside the kit's inv_1, mux2_1 and ebufn_2, at mos_ss and 1.08 V, at -40 C and 125 C, with 100 ps and 500 ps input ramps and loads of 5, 20, 50 and 100 fF. For every point it prints the delay (50 % to 50 %) and the output transition (20 % to 80 % of VDD) of both cells and their ratio. A delay or transition more than 3 % above the kit cell's at 50 or 100 fF is a drive miss. Each arc that misses must stand in `signoff/pending` as `plan:drive:<CELL>:<arc>`, where the arc is the input pin and the output edge with any side states (`A_rise`, `S_fall_D0=1_D1=0`), and the study fails when its misses and those rows differ.
 
-The study checks its own delays at two points. The kit cells' delays at 125 C, 100 ps and 5 fF must agree with the kit's slow Liberty file within a factor of 1.35 (0.935 to 1.117 in the run below). The A to Z rising delays and 20 to 80 % transitions of EBUFN_X2 and ebufn_2 at 500 ps, 100 fF and 125 C must agree within 5 % with the hand-written bench `benches/sizing/ebufn_a_rise_100ff.sp` (delays 704.0 and 710.6 ps, transitions 643.6 and 643.2 ps, equal in both). The study checks that the bench states the model section, temperature and supply of the corner it compares at. The falling transition at that point is 465.8 ps, so a swapped edge fails the 5 % bound.
+The study checks its own delays at two points. The kit cells' delays at 125 C, 100 ps and 5 fF must agree with the kit's slow Liberty file within a factor of 1.35 (0.935 to 1.117 in the run below). The A to Z rising delays and 20 to 80 % transitions of EBUFN_X2 and ebufn_2 at 500 ps, 100 fF and 125 C must agree within 5 % with the hand-written bench `benches/sizing/ebufn_a_rise_100ff.sp` (delays 704.0 and 710.6 ps, transitions 643.6 and 643.2 ps, equal in both, in the `make sizing` of the fresh-clone CI run of 04740a2). The study checks that the bench states the model section, temperature and supply of the corner it compares at. The falling transition at that point is 465.8 ps in the same run, so a swapped edge fails the 5 % bound.
 
 In the run of `make sizing` on this commit no arc misses. The largest ratios at 50 and 100 fF and the slowest points were these (times in ps):
 
