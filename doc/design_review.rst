@@ -172,9 +172,12 @@ Findings
      - The screen keeps states apart by 0.05 ps (5 to 8 of the 8 states of each data arc of the kit's
        mux4_1). A screen costs about 0.3 of a table, so MUX4_X1 alone needs about 137 CPU-minutes.
      - Blocks the release
-     - States within 0.5 % or 0.5 ps at all four screen points are merged. The screen is budgeted at
-       its measured cost, and the cost per table is halved before MUX4_X1 is characterised.
-     - ``plan:char:screen_merge``, ``plan:budget:char``, ``make bench-char``
+     - States of one sense whose delays and slews agree within 0.5 % or 0.5 ps at all four screen
+       points are merged into one group with a disjunctive ``when``. A MUX2_X1 table costs 39 % of
+       what it did and a screen 0.13 of a table, measured by ``make bench-char``.
+     - ``test_states_inside_tolerance_merge``, ``test_states_just_outside_tolerance_kept``,
+       ``test_screen_slowest_at_one_point_kept``, ``test_merged_group_writes_one_arc``,
+       ``make bench-char``, ``plan:budget:char``
    * - DR-24
      - A 0 V source in series with a pulled and loaded Z also times the discharge of Z's own
        capacitance. ebufn_2 at ss 125 C gives 132.9 ps at 5 fF against 26.7 ps for the driver alone.
@@ -186,9 +189,12 @@ Findings
      - The leakage term of each energy rests on single samples of the supply current, which ring by
        about 0.9 uA under the trapezoidal method, so energy errs by -18 to +14 % along a table row.
      - Wrong result
-     - Gear integration, and leakage from the settled states. Halving the step must move no corner
-       point by more than 0.5 % in delay and slew or 2 % in energy, which ``make lib-check`` checks.
-     - ``plan:char:energy_step``
+     - Gear integration with truncation control at the cell's charges, leakage from operating points
+       of the states before and after the edge, and a rising output's load charge from the load's
+       own current. Halving the step moves no corner point of one arc of each cell at tt and ss by
+       more than 0.5 % in delay and slew or 2 % in energy.
+     - ``make lib-check`` (step check), ``test_ringing_supply_current``,
+       ``test_ten_ps_cap_fails_on_fast_edge_behind_slow_ramp``, ``test_rule_holds_on_the_same_case``
    * - DR-26
      - The plan's 1.35 to 1.45x S-edge energy of MUX2_X1 came from its Liberty beside the kit's. On one
        bench it is 0.99 to 1.11x mux2_1, and mux2_1 is 1.30 to 1.44x its own Liberty.

@@ -14,6 +14,7 @@ from kadensemux.characterise.states import State, StateError
 
 VDD = 1.2
 TT = corners.get("tt")
+NO_LEAKAGE = (0.0, 0.0)
 CASES = Path(__file__).parent / "cases" / "characterise"
 
 
@@ -28,12 +29,13 @@ def ramp(time, start, end, first, last):
 
 
 def wave(input_edge="rise", output_edge="fall", out_first=None, out_last=None, out_start=200e-12,
-         out_end=300e-12, current=0.0, leakage=0.0, leakage_after=None):
+         out_end=300e-12, current=0.0, leakage=0.0, leakage_after=None, load=1e-15):
     """Input ramp 100 to 200 ps and output ramp out_start to out_end over 1 ns in 1 ps steps.
 
     The supply draws a pulse of current that rises over 100 to 150 ps and falls over 250 to
     300 ps, a charge of current times 150 ps, on top of leakage, which steps to leakage_after
-    over 149 to 151 ps, around the input's 50 % point."""
+    over 149 to 151 ps, around the input's 50 % point. The load current is that of a capacitor
+    of load on the output."""
     times = [index * 1e-12 for index in range(0, 1001)]
     in_first, in_last = (0.0, VDD) if input_edge == "rise" else (VDD, 0.0)
     default_first, default_last = (0.0, VDD) if output_edge == "rise" else (VDD, 0.0)
@@ -47,12 +49,15 @@ def wave(input_edge="rise", output_edge="fall", out_first=None, out_last=None, o
     pulse = [min(ramp(time, 100e-12, 150e-12, 0.0, current), ramp(time, 250e-12, 300e-12, current, 0.0))
              for time in times]
     supply = [-(ramp(time, 149e-12, 151e-12, leakage, leakage_after) + value) for time, value in zip(times, pulse)]
-    return Waveform(tuple(times), {"in": tuple(signal_in), "out": tuple(signal_out), "supply": tuple(supply)})
+    slope = (out_last - out_first) / (out_end - out_start)
+    charging = [load * slope if out_start <= time < out_end else 0.0 for time in times]
+    return Waveform(tuple(times), {"in": tuple(signal_in), "out": tuple(signal_out), "supply": tuple(supply),
+                                   "load": tuple(charging)})
 
 
 def test_known_crossings():
     print("input 50 % at 150 ps, output 50 % at 250 ps, 80 to 20 % over 60 ps")
-    point = measure.measure_point(wave(), VDD, "rise", "fall", 1e-15, "synthetic")
+    point = measure.measure_point(wave(), VDD, "rise", "fall", NO_LEAKAGE, "synthetic")
     assert point.delay * 1e12 == pytest.approx(100, abs=1e-3)
     assert point.slew * 1e12 == pytest.approx(60, abs=1e-3)
 
@@ -61,13 +66,55 @@ def test_known_crossings():
 # more than a real cell, so that an energy that keeps it cannot pass.
 def test_known_energy():
     print("10 uA for 150 ps over leakage of 1 uA, then 3 uA, gives 1.8 fJ on a falling output; "
-          "50 uA on a rising output gives 9 fJ less C VDD^2 of 5 fF, also 1.8 fJ")
-    falling = measure.measure_point(wave(current=10e-6, leakage=1e-6, leakage_after=3e-6), VDD, "rise", "fall",
-                                    5e-15, "synthetic")
+          "50 uA on a rising output gives 9 fJ less the 7.2 fJ that 5 fF takes from the supply, also 1.8 fJ")
+    leakage = (1e-6, 3e-6)
+    falling = measure.measure_point(wave(current=10e-6, leakage=1e-6, leakage_after=3e-6, load=5e-15), VDD,
+                                    "rise", "fall", leakage, "synthetic")
     assert falling.energy * 1e15 == pytest.approx(1.8, abs=1e-6)
-    rising = measure.measure_point(wave("fall", "rise", current=50e-6, leakage=1e-6, leakage_after=3e-6), VDD,
-                                   "fall", "rise", 5e-15, "synthetic")
+    rising = measure.measure_point(wave("fall", "rise", current=50e-6, leakage=1e-6, leakage_after=3e-6,
+                                        load=5e-15), VDD, "fall", "rise", leakage, "synthetic")
     assert rising.energy * 1e15 == pytest.approx(1.8, abs=1e-6)
+
+
+def test_rising_output_takes_load_charge():
+    print("a rising output subtracts the charge that its load current carries, 1 % less charge gives "
+          "0.072 fJ more; a falling output subtracts none, whatever its load")
+    rising = measure.measure_point(wave("fall", "rise", current=50e-6, load=4.95e-15), VDD, "fall", "rise",
+                                   NO_LEAKAGE, "synthetic")
+    assert rising.energy * 1e15 == pytest.approx(1.872, abs=1e-6)
+    for load in (5e-15, 50e-15):
+        falling = measure.measure_point(wave(current=10e-6, load=load), VDD, "rise", "fall", NO_LEAKAGE,
+                                        "synthetic")
+        assert falling.energy * 1e15 == pytest.approx(1.8, abs=1e-6)
+
+
+# Trapezoidal integration left the supply current ringing by about 0.9 uA
+# against 1.3 nA of leakage, and the old measure read the leakage from the
+# last sample.
+def test_ringing_supply_current():
+    print("a supply current ringing by 0.9 uA over its last 100 samples: the settled leakage of 1.3 nA gives "
+          "1.8 fJ, the last sample's current gives an energy almost 1 fJ off")
+    data = wave(current=10e-6, leakage=1.3e-9)
+    supply = list(data.columns["supply"])
+    for index in range(len(supply) - 100, len(supply)):
+        supply[index] -= 0.9e-6 * (-1) ** index
+    data = Waveform(data.time, dict(data.columns, supply=tuple(supply)))
+
+    settled = measure.measure_point(data, VDD, "rise", "fall", (1.3e-9, 1.3e-9), "synthetic")
+    assert settled.energy * 1e15 == pytest.approx(1.8, abs=1e-3)
+    one_sample = measure.measure_point(data, VDD, "rise", "fall", (-supply[0], -supply[-1]), "synthetic")
+    print(f"settled {settled.energy * 1e15:.4f} fJ, one sample {one_sample.energy * 1e15:.4f} fJ")
+    assert abs(one_sample.energy * 1e15 - 1.8) > 0.5
+
+
+@pytest.mark.parametrize("leakage", [(-1e-9, 1e-9), (1e-9, -1e-9), (1e-9, math.nan), (math.inf, 1e-9),
+                                     (1e-9,), None, ("1e-9", 1e-9)])
+def test_leakage_not_a_current_fails(leakage):
+    print(f"a leakage of {leakage!r} fails")
+    with pytest.raises(MeasureError, match="leakage"):
+        measure.measure_point(wave(), VDD, "rise", "fall", leakage, "synthetic")
+    with pytest.raises(MeasureError, match="leakage"):
+        measure.quiet_energy(wave(out_first=VDD, out_last=VDD), VDD, "rise", leakage, "synthetic")
 
 
 @pytest.mark.parametrize("offset, passes", [(0.0099, True), (0.0101, False)])
@@ -75,10 +122,10 @@ def test_end_margin(offset, passes):
     print(f"an output that settles {offset:.2%} of VDD from its rail {'passes' if passes else 'fails'}")
     data = wave(out_last=offset * VDD)
     if passes:
-        measure.measure_point(data, VDD, "rise", "fall", 1e-15, "synthetic")
+        measure.measure_point(data, VDD, "rise", "fall", NO_LEAKAGE, "synthetic")
     else:
         with pytest.raises(MeasureError, match="output ends at"):
-            measure.measure_point(data, VDD, "rise", "fall", 1e-15, "synthetic")
+            measure.measure_point(data, VDD, "rise", "fall", NO_LEAKAGE, "synthetic")
 
 
 @pytest.mark.parametrize("offset, passes", [(0.099, True), (0.101, False)])
@@ -86,10 +133,10 @@ def test_start_margin(offset, passes):
     print(f"an output that starts {offset:.1%} of VDD from its rail {'passes' if passes else 'fails'}")
     data = wave(out_first=VDD * (1 - offset))
     if passes:
-        measure.measure_point(data, VDD, "rise", "fall", 1e-15, "synthetic")
+        measure.measure_point(data, VDD, "rise", "fall", NO_LEAKAGE, "synthetic")
     else:
         with pytest.raises(MeasureError, match="output starts at"):
-            measure.measure_point(data, VDD, "rise", "fall", 1e-15, "synthetic")
+            measure.measure_point(data, VDD, "rise", "fall", NO_LEAKAGE, "synthetic")
 
 
 @pytest.mark.parametrize("share, passes", [(0.499, True), (0.501, False), (0.199, True), (0.201, False),
@@ -107,19 +154,19 @@ def test_threshold_crossing(share, passes):
 def test_output_never_crosses_fails():
     print("an output that falls only to 21 % of VDD has no 20 % crossing and fails")
     with pytest.raises(MeasureError):
-        measure.measure_point(wave(out_last=0.21 * VDD), VDD, "rise", "fall", 1e-15, "synthetic")
+        measure.measure_point(wave(out_last=0.21 * VDD), VDD, "rise", "fall", NO_LEAKAGE, "synthetic")
 
 
 def test_swapped_output_edge_fails():
     print("a falling output measured as a rising edge fails")
     with pytest.raises(MeasureError, match="output starts at"):
-        measure.measure_point(wave(), VDD, "rise", "rise", 1e-15, "synthetic")
+        measure.measure_point(wave(), VDD, "rise", "rise", NO_LEAKAGE, "synthetic")
 
 
 def test_swapped_input_edge_fails():
     print("a rising input measured as a falling edge fails")
     with pytest.raises(MeasureError, match="input never falls"):
-        measure.measure_point(wave(), VDD, "fall", "fall", 1e-15, "synthetic")
+        measure.measure_point(wave(), VDD, "fall", "fall", NO_LEAKAGE, "synthetic")
 
 
 def test_glitch_takes_last_crossing():
@@ -129,7 +176,7 @@ def test_glitch_takes_last_crossing():
     for index in range(120, 131):
         signal_out[index] = 0.4 * VDD
     data = Waveform(data.time, dict(data.columns, out=tuple(signal_out)))
-    point = measure.measure_point(data, VDD, "rise", "fall", 1e-15, "synthetic")
+    point = measure.measure_point(data, VDD, "rise", "fall", NO_LEAKAGE, "synthetic")
     assert point.delay * 1e12 == pytest.approx(100, abs=1e-3)
 
 
@@ -139,7 +186,8 @@ def test_quiet_energy(level):
           f"gives 1.8 fJ")
     rail = VDD if level == "high" else 0.0
     data = wave(out_first=rail, out_last=rail, current=10e-6, leakage=1e-6, leakage_after=3e-6)
-    assert measure.quiet_energy(data, VDD, "rise", "synthetic") * 1e15 == pytest.approx(1.8, abs=1e-6)
+    energy = measure.quiet_energy(data, VDD, "rise", (1e-6, 3e-6), "synthetic")
+    assert energy * 1e15 == pytest.approx(1.8, abs=1e-6)
 
 
 @pytest.mark.parametrize("offset, passes", [(0.0099, True), (0.0101, False)])
@@ -147,21 +195,21 @@ def test_quiet_output_must_return(offset, passes):
     print(f"an output held high that ends {offset:.2%} of VDD low {'passes' if passes else 'fails'}")
     data = wave(out_first=VDD, out_last=VDD * (1 - offset))
     if passes:
-        measure.quiet_energy(data, VDD, "rise", "synthetic")
+        measure.quiet_energy(data, VDD, "rise", NO_LEAKAGE, "synthetic")
     else:
         with pytest.raises(MeasureError, match="not back at"):
-            measure.quiet_energy(data, VDD, "rise", "synthetic")
+            measure.quiet_energy(data, VDD, "rise", NO_LEAKAGE, "synthetic")
 
 
 def test_quiet_swapped_input_edge_fails():
     print("a rising input measured as a falling one fails")
     with pytest.raises(MeasureError, match="input never falls"):
-        measure.quiet_energy(wave(out_first=VDD, out_last=VDD), VDD, "fall", "synthetic")
+        measure.quiet_energy(wave(out_first=VDD, out_last=VDD), VDD, "fall", NO_LEAKAGE, "synthetic")
 
 
 # waveform files
 
-HEADER = " time            v(in)           v(out)          i(vdd)\n"
+HEADER = " time            v(in)           v(out)          i(vdd)          @cload[i]\n"
 
 
 def write(tmp_path, text):
@@ -172,20 +220,22 @@ def write(tmp_path, text):
 
 def test_read_wrdata(tmp_path):
     print("a wrdata file with its header reads back by the short names")
-    path = write(tmp_path, HEADER + " 0 0 1.2 -1e-11\n 1e-12 0.1 1.1 -2e-11\n")
+    path = write(tmp_path, HEADER + " 0 0 1.2 -1e-11 0\n 1e-12 0.1 1.1 -2e-11 1e-6\n")
     data = measure.read_wrdata(path, run.WAVE, run.VECTORS)
     assert data.time == (0.0, 1e-12)
     assert data.column("out") == (1.2, 1.1)
+    assert data.column("load") == (0.0, 1e-6)
 
 
 @pytest.mark.parametrize("text, message", [
     (None, "waveform missing"),
-    (HEADER + " 0 0 1.2 -1e-11\n", "fewer than two samples"),
-    (" time v(in) v(y) i(vdd)\n 0 0 1.2 0\n 1e-12 0 1.2 0\n", "header"),
-    (HEADER + " 0 0 1.2 -1e-11\n 1e-12 0.1 oops -2e-11\n", "not numbers"),
-    (HEADER + " 0 0 1.2 -1e-11\n 1e-12 0.1 1.1\n", "finite numbers"),
-    (HEADER + " 0 0 1.2 -1e-11\n 1e-12 0.1 nan -2e-11\n", "finite numbers"),
-    (HEADER + " 1e-12 0 1.2 -1e-11\n 1e-12 0.1 1.1 -2e-11\n", "time does not rise"),
+    (HEADER + " 0 0 1.2 -1e-11 0\n", "fewer than two samples"),
+    (" time v(in) v(y) i(vdd) @cload[i]\n 0 0 1.2 0 0\n 1e-12 0 1.2 0 0\n", "header"),
+    (" time v(in) v(out) i(vdd)\n 0 0 1.2 0\n 1e-12 0 1.2 0\n", "header"),
+    (HEADER + " 0 0 1.2 -1e-11 0\n 1e-12 0.1 oops -2e-11 0\n", "not numbers"),
+    (HEADER + " 0 0 1.2 -1e-11 0\n 1e-12 0.1 1.1 -2e-11\n", "finite numbers"),
+    (HEADER + " 0 0 1.2 -1e-11 0\n 1e-12 0.1 nan -2e-11 0\n", "finite numbers"),
+    (HEADER + " 1e-12 0 1.2 -1e-11 0\n 1e-12 0.1 1.1 -2e-11 0\n", "time does not rise"),
 ])
 def test_garbled_wrdata_fails(tmp_path, text, message):
     print(f"a waveform file that is {message} fails")
@@ -217,34 +267,130 @@ CORNER_POINTS = ("least slew, least load", "least slew, greatest load",
                  "greatest slew, least load", "greatest slew, greatest load")
 
 
-def delays(*rows):
-    return {name: dict(zip(CORNER_POINTS, values)) for name, values in rows}
+def side(name, sense="positive_unate"):
+    """A side state of a made-up arc, named by its one side pin."""
+    return State("A", "Y", ((name, 1),), sense)
+
+
+def screened(*rows):
+    """Screen results of rows (state, delays in ps, slews in ps) at the four corner points of the rising edge;
+    a slew of None is 20 ps at every point."""
+    found = {}
+    for state, delay_values, slew_values in rows:
+        slew_values = slew_values or (20, 20, 20, 20)
+        found[state] = {("rise", point): (delay * 1e-12, slew * 1e-12)
+                        for point, delay, slew in zip(CORNER_POINTS, delay_values, slew_values)}
+    return found
+
+
+def kept(groups):
+    return sorted(group.representative.levels[0][0] for group in groups)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_screen_unequal_both_orders(order):
     print(f"the slowest and fastest states are kept and the middle one dropped, states {'in' if order > 0 else 'against'} order")
-    rows = [("a", (30, 60, 90, 120)), ("b", (20, 50, 80, 110)), ("c", (10, 40, 70, 100))][::order]
-    assert sorted(states.screen(delays(*rows))) == ["a", "c"]
+    rows = [(side("a"), (30, 60, 90, 120), None), (side("b"), (20, 50, 80, 110), None),
+            (side("c"), (10, 40, 70, 100), None)][::order]
+    assert kept(states.screen(screened(*rows))) == ["a", "c"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_screen_slowest_moves_with_slew(order):
     print("a state slowest at the least slew but not at the greatest is kept beside the one slowest there")
-    rows = [("a", (30, 60, 80, 100)), ("b", (20, 50, 90, 120)), ("c", (25, 55, 85, 110)),
-            ("d", (10, 40, 70, 90))][::order]
-    assert sorted(states.screen(delays(*rows))) == ["a", "b", "d"]
+    rows = [(side("a"), (30, 60, 80, 100), None), (side("b"), (20, 50, 90, 120), None),
+            (side("c"), (25, 55, 85, 110), None), (side("d"), (10, 40, 70, 90), None)][::order]
+    assert kept(states.screen(screened(*rows))) == ["a", "b", "d"]
 
 
 def test_screen_fastest_moves_with_load():
     print("a state fastest at the least load but not at the greatest is kept beside the one fastest there")
-    rows = [("a", (10, 60, 70, 100)), ("b", (20, 40, 80, 90)), ("c", (30, 70, 90, 130))]
-    assert sorted(states.screen(delays(*rows))) == ["a", "b", "c"]
+    rows = [(side("a"), (10, 60, 70, 100), None), (side("b"), (20, 40, 80, 90), None),
+            (side("c"), (30, 70, 90, 130), None)]
+    assert kept(states.screen(screened(*rows))) == ["a", "b", "c"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_screen_slowest_at_one_point_kept(order):
+    print("a state that is the slowest at only one of the four points is kept")
+    rows = [(side("a"), (30, 60, 90, 125), None), (side("b"), (40, 70, 100, 120), None),
+            (side("c"), (10, 40, 70, 100), None)][::order]
+    assert kept(states.screen(screened(*rows))) == ["a", "b", "c"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_screen_keeps_greatest_slew(order):
+    print("of three states with equal delays, the ones with the greatest and the least slew at a point are kept")
+    rows = [(side("a"), (20, 40, 60, 80), (20, 30, 40, 50)), (side("b"), (20, 40, 60, 80), (20, 30, 40, 60)),
+            (side("c"), (20, 40, 60, 80), (20, 30, 40, 55))][::order]
+    assert kept(states.screen(screened(*rows))) == ["a", "b"]
 
 
 def test_screen_one_state():
     print("an arc with one state keeps it")
-    assert states.screen(delays(("a", (1, 2, 3, 4)))) == ["a"]
+    assert kept(states.screen(screened((side("a"), (1, 2, 3, 4), None)))) == ["a"]
+
+
+# 0.5 ps is the greater tolerance up to 100 ps, 0.5 % above it
+MERGE_CASES = {
+    "delay 0.5 ps at 20 ps": ((20, 40, 60, 80), (20.5, 40, 60, 80), None, None),
+    "delay 0.5 % at 1000 ps": ((20, 40, 60, 1000), (20, 40, 60, 1005), None, None),
+    "slew 0.5 ps at 20 ps": ((20, 40, 60, 80), (20, 40, 60, 80), (20, 20, 20, 20), (20, 20, 20.5, 20)),
+    "slew 0.5 % at 1000 ps": ((20, 40, 60, 80), (20, 40, 60, 80), (20, 20, 20, 1000), (20, 20, 20, 1005)),
+}
+
+
+def just_past(values, reference):
+    """values moved 0.02 ps further from reference where they differ from it."""
+    if values is None:
+        return None
+    return tuple(value + 0.02 * (value > other) - 0.02 * (value < other) for value, other in zip(values, reference))
+
+
+@pytest.mark.parametrize("case", MERGE_CASES)
+@pytest.mark.parametrize("order", [1, -1])
+def test_states_inside_tolerance_merge(case, order):
+    print(f"two states apart by {case} merge into one group, the greater {'second' if order > 0 else 'first'}")
+    first_delays, second_delays, first_slews, second_slews = MERGE_CASES[case]
+    rows = [(side("a"), first_delays, first_slews), (side("b"), second_delays, second_slews)][::order]
+    groups = states.screen(screened(*rows))
+    assert len(groups) == 1
+    assert groups[0].states == (side("a"), side("b"))
+    assert groups[0].when == "a | b"
+
+
+@pytest.mark.parametrize("case", MERGE_CASES)
+@pytest.mark.parametrize("order", [1, -1])
+def test_states_just_outside_tolerance_kept(case, order):
+    print(f"two states 0.02 ps further apart than {case} stay two groups, the greater {'second' if order > 0 else 'first'}")
+    first_delays, second_delays, first_slews, second_slews = MERGE_CASES[case]
+    rows = [(side("a"), first_delays, first_slews),
+            (side("b"), just_past(second_delays, first_delays), just_past(second_slews, first_slews))][::order]
+    groups = states.screen(screened(*rows))
+    assert [group.states for group in groups] == [(side("a"),), (side("b"),)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_group_simulated_by_its_slowest(order):
+    print("a merged group is simulated by the member that is the slowest at most points")
+    rows = [(side("a"), (20.1, 40.1, 60.1, 80), None), (side("b"), (20, 40, 60, 80.1), None)][::order]
+    (group,) = states.screen(screened(*rows))
+    assert group.representative == side("a")
+
+
+def test_opposite_senses_stay_apart():
+    print("two states of opposite sense with equal delays and slews stay two groups")
+    rows = [(side("a"), (20, 40, 60, 80), None), (side("b", "negative_unate"), (20, 40, 60, 80), None)]
+    groups = states.merge(screened(*rows))
+    assert [group.states for group in groups] == [(side("a"),), (side("b", "negative_unate"),)]
+
+
+def test_chain_is_not_one_group():
+    print("three states 0.4 ps apart in a row: the first two merge, the third is 0.8 ps from the first and stays apart")
+    rows = [(side("a"), (20, 40, 60, 80), None), (side("b"), (20.4, 40, 60, 80), None),
+            (side("c"), (20.8, 40, 60, 80), None)]
+    groups = states.merge(screened(*rows))
+    assert [group.states for group in groups] == [(side("a"), side("b")), (side("c"),)]
 
 
 def test_screen_bad_input_fails():
@@ -252,7 +398,7 @@ def test_screen_bad_input_fails():
     with pytest.raises(StateError):
         states.screen({})
     with pytest.raises(StateError, match="other points"):
-        states.screen({"a": {"p": 1, "q": 2}, "b": {"p": 1}})
+        states.screen({side("a"): {"p": (1, 1), "q": (2, 2)}, side("b"): {"p": (1, 1)}})
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -511,7 +657,8 @@ def test_chosen_states_take_both_edges(edge):
         delay = (rank + 1) * 1e-12 if job.output_edge == edge else 1e-12
         screens[job] = [measure.Point(delay, 10e-12, 1e-15)] * len(job.points)
     chosen = run.chosen_states(MUX, TT, screens)
-    assert chosen == {("Y", pin): states.states(MUX, pin, "Y") for pin in states.input_names(MUX)}
+    assert chosen == {("Y", pin): [states.Group((state,), state) for state in states.states(MUX, pin, "Y")]
+                      for pin in states.input_names(MUX)}
 
 
 def mux_pins():
@@ -560,6 +707,41 @@ def test_unconditional_table_is_pointwise_greatest():
                 expected = [[turn_value(edge, quantity, row * len(loads) + column, rank)
                              for column in range(len(loads))] for row in range(len(slews))]
                 assert arc[edge][quantity] == expected, (arc["pin"], arc["when"], edge, quantity)
+
+
+def test_merged_group_writes_one_arc():
+    print("a D0 arc whose two states were merged writes one unconditional arc with the representative's tables "
+          "and no when arcs; the other arcs keep theirs")
+    slews, loads = run.grid(MUX)
+    found = states.states(MUX, "D0", "Y")
+    chosen = {("Y", pin): [states.Group((state,), state) for state in states.states(MUX, pin, "Y")]
+              for pin in states.input_names(MUX)}
+    chosen["Y", "D0"] = [states.Group(tuple(found), found[1])]
+    made = run.cell_record(MUX, TT, MUX_NETLIST, turns_full(MUX), mux_pins(), [1e-10] * 8, mux_quiet(), chosen)
+    arcs = made["outputs"]["Y"]["arcs"]
+    assert [(arc["pin"], arc["when"]) for arc in arcs] == [
+        ("D0", ""), ("D1", ""), ("D1", "!D0&S"), ("D1", "D0&S"), ("S", ""), ("S", "!D0&D1"), ("S", "D0&!D1")]
+    assert arcs[0]["sense"] == "positive_unate"
+    for edge in states.EDGES:
+        for quantity in QUANTITIES:
+            expected = [[turn_value(edge, quantity, row * len(loads) + column, 1) for column in range(len(loads))]
+                        for row in range(len(slews))]
+            assert arcs[0][edge][quantity] == expected, (edge, quantity)
+
+
+def test_group_when_reads_back(tmp_path):
+    print("a when arc of a merged group is written as the disjunction of its states and reads back")
+    data = record()
+    arc = dict(data["outputs"]["Y"]["arcs"][0], when="A | !A")
+    data["outputs"]["Y"]["arcs"].append(arc)
+    path = tmp_path / "tiny.lib"
+    path.write_text(liberty.library_text(TT, [data], "test library"))
+    groups = libertyfile.pin(libertyfile.read(path), "INV_X1", "Y").get_groups("timing")
+    assert [libertyfile.unwrap(group.get("when")) for group in groups if group.get("when") is not None] == ["A | !A"]
+    group = states.Group((State("S", "Y", (("D0", 0), ("D1", 1)), "positive_unate"),
+                          State("S", "Y", (("D0", 1), ("D1", 1)), "positive_unate")),
+                         State("S", "Y", (("D0", 0), ("D1", 1)), "positive_unate"))
+    assert group.when == "!D0&D1 | D0&D1"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -644,3 +826,19 @@ def test_command_line_refuses(tmp_path, capsys, arguments, message):
     assert status == 1
     assert message in capsys.readouterr().err
     assert not (tmp_path / "lib").exists()
+
+
+def test_summary_divides_cpu_by_kind():
+    print("the run's summary gives the CPU time of each kind of table and the mean full table of each cell")
+    screen = run.Table(MUX_NETLIST, TT, states.states(MUX, "S", "Y")[0], "rise", (), "screen")
+    full = run.Table(MUX_NETLIST, TT, states.states(MUX, "S", "Y")[0], "rise", (), "full")
+    other = run.Table(MUX_NETLIST, TT, states.states(MUX, "S", "Y")[1], "fall", (), "full")
+    pins = run.PinTable(MUX_NETLIST, TT, (), 1e-15)
+    result = run.Run(None, None)
+    result.times = [(screen, 1.0, 1.0), (full, 4.0, 4.0), (other, 6.0, 6.0), (pins, 0.5, 0.5)]
+    lines = run.summary(result)
+    print("\n".join(lines))
+    assert "char: 4 tables: 1 screens, 2 full tables" in lines[0]
+    assert "screen 1.0 s, full 10.0 s, quiet 0.0 s, capacitance 0.5 s, leakage 0.0 s" in lines[2]
+    assert "ngspice cpu 11.5 s" in lines[2]
+    assert lines[3] == "char: MUX2_X1 full table cpu 5.00 s on average (4.00 to 6.00 s, 2 tables)"

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kadensemux import libertyfile, spice
+from kadensemux.characterise import stepcheck
 
 ROOT = Path(__file__).resolve().parents[2]
 LIB = ROOT / "build" / "lib"
@@ -15,10 +16,10 @@ WORK = ROOT / "build" / "char-check"
 
 TIMING_LIMIT = 0.05         # of the deck's figure, so a factor of 2 or a swapped edge shows
 
-# The energy tables are integrated with the trapezoidal rule and ring by up to
-# about 18 % on MUX2_X1 S at ss. The energy deck runs INV_X1 at tt with Gear,
-# where both agree within about 1 %, and 10 % still fails a factor of 2.
-ENERGY_LIMIT = 0.10
+# The energy deck and the tables both integrate with Gear, and the deck's
+# leakage samples of 1 fF at a 2 ps cap do not ring, so the two agree within
+# a few parts in a thousand. The step check allows a table 2 % of energy.
+ENERGY_LIMIT = 0.02
 
 # The leakage deck solves the operating point the characteriser solves, so
 # only the written digits differ. The inputs' own leakage is 0.9 % of the state.
@@ -378,11 +379,13 @@ def check(cases, folder=LIB, work=WORK, benches=BENCHES, extracted=EXTRACTED):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kadensemux.characterise.crosscheck",
                                      description="Compare delays, slews, an energy and a leakage of each "
-                                                 "Liberty file with hand-written decks")
+                                                 "Liberty file with hand-written decks, and check the "
+                                                 "characteriser's solver step")
     parser.add_argument("--lib", type=Path, default=LIB, help="folder of the Liberty files")
     args = parser.parse_args(argv)
 
     failures = check(CASES, args.lib)
+    failures += stepcheck.check()
     if failures:
         for message in failures:
             print(f"lib-check: error: {message}", file=sys.stderr)

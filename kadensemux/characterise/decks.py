@@ -1,5 +1,7 @@
 # ngspice decks of the characteriser
 
+from dataclasses import dataclass, replace
+
 from kadensemux import spice
 
 START = 100e-12
@@ -9,12 +11,40 @@ PRINT_STEP = 10e-12
 CAP_SETTLE = 2e-9
 
 
+@dataclass(frozen=True)
+class Step:
+    """Solver settings of every characterisation transient."""
+    method: str
+    trtol: float
+    chgtol: float           # C
+    cap: float              # s
+
+    def halved(self):
+        # The truncation error of a second-order method grows with the cube of
+        # the step, so an eighth of trtol halves every step that it limits.
+        return replace(self, trtol=self.trtol / 8, cap=self.cap / 2)
+
+    @property
+    def option(self):
+        return f".option method={self.method} trtol={self.trtol:g} chgtol={self.chgtol:g}"
+
+    @property
+    def label(self):
+        return f"{self.method}, trtol {self.trtol:g}, chgtol {self.chgtol:g} C, cap {self.cap * 1e12:g} ps"
+
+
+# The default chgtol of 1e-14 C lies above every charge in an X1 cell, so
+# truncation control never acts and the step sits on its cap. At 1e-16 C and
+# trtol 0.05 the step shrinks wherever the output or an inner node moves fast
+# and grows where nothing moves. The 50 ps cap holds the slow ramps, where a
+# small energy is the difference of the supply's integral and the leakage
+# over the run. Gear damps the ringing that the trapezoidal method leaves in
+# the supply current.
+STEP = Step("gear", 0.05, 1e-16, 50e-12)
+
+
 def stop_time(slew, load):
     return START + spice.ramp_time(slew) + SETTLE + SETTLE_RESISTANCE * load
-
-
-def max_step(slew):
-    return min(PRINT_STEP, max(1e-12, slew / 10))
 
 
 def held(levels, high, low="vss"):
@@ -28,35 +58,60 @@ def header(title, corner, models, cell):
             ""]
 
 
-def table_deck(netlist, corner, models, pin, output, levels, input_edge, points, prefix):
+def ramp_values(vdd, input_edge, slew):
+    """Corners of the input ramp as a PWL list."""
+    first, last = (0, vdd) if input_edge == "rise" else (vdd, 0)
+    return f"0 {first:g} {START:.6g} {first:g} {START + spice.ramp_time(slew):.6g} {last:g}"
+
+
+def table_deck(netlist, corner, models, pin, output, levels, input_edge, points, prefix, step=STEP):
     """One arc and side state over its grid points, one transient each, each written by wrdata.
 
-    points is a list of (slew, load); the waveform of point k goes to the file {prefix}{k}."""
+    points is a list of (slew, load); the waveform of point k, with the input, the output, the
+    supply current and the load's current, goes to the file {prefix}{k}. The deck prints
+    leakage_before and leakage_after, the supply current of the settled states on either side
+    of the edge."""
     vdd = corner.vdd
-    first, last = (0, "{vdd}") if input_edge == "rise" else ("{vdd}", 0)
+    last = vdd if input_edge == "rise" else 0
+    first = vdd - last
     nodes = {"VDD": "vdd", "VSS": "vss", pin: "in", output: "out", **held(levels, "vdd")}
     slew, load = points[0]
     lines = header(f"{netlist.cell} {pin} to {output}, input {input_edge}, {corner.label}",
                    corner, models, netlist.cell)
-    lines += [f".param slew={slew:.6g} load={load:.6g} start={START:.6g}",
+    lines += [step.option,
               "vdd vdd 0 {vdd}",
               "vss vss 0 0",
-              f"vin in 0 pwl(0 {first} {{start}} {first} {{start+slew/{spice.RAMP_SHARE:g}}} {last})",
+              f"vin in 0 pwl({ramp_values(vdd, input_edge, slew)})",
               f"x1 {' '.join(spice.port_nodes(netlist, nodes))} {netlist.cell}",
-              "cload out 0 {load}",
+              f"cload out 0 {load:.6g}",
               "",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
-              "set wr_vecnames"]
+              "set wr_vecnames",
+              "save in out vdd#branch @cload[i]",
+              "",
+              "* solve the states before and after the edge",
+              "op",
+              "let leakage_before = -i(vdd)",
+              "print leakage_before",
+              f"alter vin dc = {last:g}",
+              "op",
+              "let leakage_after = -i(vdd)",
+              "print leakage_after",
+              f"alter vin dc = {first:g}",
+              "destroy all"]
+
+    # The load and the ramp are altered in place, because a reset to take new
+    # parameters reads the model library again at about 50 ms a point.
     for index, (slew, load) in enumerate(points):
-        lines += [f"alterparam slew={slew:.6g}",
-                  f"alterparam load={load:.6g}",
-                  "reset",
-                  f"tran {PRINT_STEP:.6g} {stop_time(slew, load):.6g} 0 {max_step(slew):.6g}",
-                  f"wrdata {prefix}{index} v(in) v(out) i(vdd)",
+        lines += ["",
+                  f"alter cload capacitance = {load:.6g}",
+                  f"alter @vin[pwl] = [ {ramp_values(vdd, input_edge, slew)} ]",
+                  f"tran {PRINT_STEP:.6g} {stop_time(slew, load):.6g} 0 {step.cap:.6g}",
+                  f"wrdata {prefix}{index} v(in) v(out) i(vdd) @cload[i]",
                   "destroy all"]
-    lines += ["quit", ".endc", "", ".end"]
+    lines += ["", "quit", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -67,7 +122,7 @@ def capacitance_deck(netlist, corner, models, cases, slew, load):
     vdd = corner.vdd
     stop = START + spice.ramp_time(slew) + CAP_SETTLE
     lines = header(f"{netlist.cell} input capacitance, {corner.label}", corner, models, netlist.cell)
-    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0"]
+    lines += [STEP.option, "vdd vdd 0 {vdd}", "vss vss 0 0"]
     names = []
     for index, (pin, output, levels, edge) in enumerate(cases, 1):
         first, last = (0, "{vdd}") if edge == "rise" else ("{vdd}", 0)
@@ -79,7 +134,7 @@ def capacitance_deck(netlist, corner, models, cases, slew, load):
                   f"cload{index} out{index} 0 {load:.6g}",
                   f".meas tran charge{index} integ i(vin{index}) from=0 to={stop:.6g}"]
         names.append(f"charge{index}")
-    lines += spice.tran_end(PRINT_STEP, stop, max_step(slew))
+    lines += spice.tran_end(PRINT_STEP, stop, STEP.cap)
     return "\n".join(lines) + "\n", names
 
 

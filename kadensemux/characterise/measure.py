@@ -99,9 +99,32 @@ def integral(time, values):
                for index in range(1, len(time)))
 
 
-def measure_point(wave, vdd, input_edge, output_edge, load, what):
-    """Delay, slew and internal energy of one edge on wave, with vectors in, out and supply
-    (the current of the VDD source, negative while it delivers)."""
+def check_leakage(leakage, what):
+    """The supply currents of the settled states before and after the edge, which must be
+    finite and drawn from the supply."""
+    try:
+        before, after = leakage
+    except (TypeError, ValueError):
+        fail(f"{what}: leakage is not a pair of currents: {leakage!r}")
+    for label, current in (("before", before), ("after", after)):
+        if not isinstance(current, (int, float)) or not math.isfinite(current) or current < 0:
+            fail(f"{what}: leakage {label} the edge is {current!r}, not a current drawn from the supply")
+    return before, after
+
+
+# The supply current of one sample can ring far above the leakage, so the
+# leakage comes from the settled states on either side of the edge, each
+# solved by an operating point of its own.
+def leakage_energy(time, input_time, vdd, leakage, what):
+    before, after = check_leakage(leakage, what)
+    return vdd * (before * (input_time - time[0]) + after * (time[-1] - input_time))
+
+
+def measure_point(wave, vdd, input_edge, output_edge, leakage, what):
+    """Delay, slew and internal energy of one edge on wave, with vectors in, out, supply (the
+    current of the VDD source, negative while it delivers) and load (the current into the load
+    capacitor). leakage is the current that the settled states before and after the edge draw
+    from the supply."""
     time = wave.time
     signal_in, signal_out, supply = wave.column("in"), wave.column("out"), wave.column("supply")
 
@@ -122,15 +145,17 @@ def measure_point(wave, vdd, input_edge, output_edge, load, what):
     if slew <= 0:
         fail(f"{what}: output passes {SLEW_HIGH:.0%} and {SLEW_LOW:.0%} of VDD in the wrong order")
 
-    # take the energy from VDD, less the leakage before and after the input edge
-    # and the charge that a rising output leaves on the load
+    # Take the charge that a rising output leaves on the load from the load's
+    # own current. It is most of the supply's charge on a large load, and
+    # integrated over the same samples its error cancels, where C VDD^2 would
+    # leave that error in the internal energy.
     delivered = -vdd * integral(time, supply)
-    leakage = -vdd * (supply[0] * (input_time - time[0]) + supply[-1] * (time[-1] - input_time))
-    stored = load * vdd * vdd if output_edge == "rise" else 0.0
-    return Point(output_time - input_time, slew, delivered - leakage - stored)
+    stored = vdd * integral(time, wave.column("load")) if output_edge == "rise" else 0.0
+    return Point(output_time - input_time, slew,
+                 delivered - leakage_energy(time, input_time, vdd, leakage, what) - stored)
 
 
-def quiet_energy(wave, vdd, input_edge, what):
+def quiet_energy(wave, vdd, input_edge, leakage, what):
     """Energy from VDD, less leakage, while an input moves and the output holds its level."""
     time = wave.time
     signal_in, signal_out, supply = wave.column("in"), wave.column("out"), wave.column("supply")
@@ -146,5 +171,4 @@ def quiet_energy(wave, vdd, input_edge, what):
     # take the energy from VDD, less the leakage before and after the input edge
     input_time = last_crossing(time, signal_in, DELAY_SHARE * vdd, input_edge, f"{what}: input")
     delivered = -vdd * integral(time, supply)
-    leakage = -vdd * (supply[0] * (input_time - time[0]) + supply[-1] * (time[-1] - input_time))
-    return delivered - leakage
+    return delivered - leakage_energy(time, input_time, vdd, leakage, what)

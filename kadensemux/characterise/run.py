@@ -28,8 +28,8 @@ GENERATOR = "kadensemux/characterise"
 SLEWS = (10e-12, 30e-12, 80e-12, 200e-12, 500e-12, 1.2e-9, 2.5e-9)
 LOADS = {"X1": (1e-15, 4e-15, 10e-15, 25e-15, 50e-15, 100e-15, 200e-15)}
 CAP_SLEW = SLEWS[2]
-WAVE = ("in", "out", "supply")
-VECTORS = ("v(in)", "v(out)", "i(vdd)")
+WAVE = ("in", "out", "supply", "load")
+VECTORS = ("v(in)", "v(out)", "i(vdd)", "@cload[i]")
 
 
 class CharacteriseError(RuntimeError):
@@ -193,11 +193,16 @@ def timed(function):
     return result, cpu, time.perf_counter() - start
 
 
+LEAKAGE = ("leakage_before", "leakage_after")
+
+
 def run_waves(table, deck_name, deck, kit, measure_point):
-    """Run a deck that writes one waveform a point, and measure each with measure_point(wave, what, slew, load)."""
+    """Run a deck that writes one waveform a point, and measure each with
+    measure_point(wave, what, slew, load, leakage)."""
     folder = FOLDER / table.name
     files = {f"{table.netlist.cell}.spice": table.netlist.text}
-    _, cpu, wall = timed(lambda: spice.run(folder, deck_name, deck, [], files, kit))
+    values, cpu, wall = timed(lambda: spice.run(folder, deck_name, deck, LEAKAGE, files, kit))
+    leakage = tuple(values[name] for name in LEAKAGE)
 
     # measure each point, then drop its waveform
     results = []
@@ -205,7 +210,7 @@ def run_waves(table, deck_name, deck, kit, measure_point):
         path = folder / f"point{index}"
         wave = measure.read_wrdata(path, WAVE, VECTORS)
         what = f"{folder / deck_name} point {index} ({slew * 1e12:g} ps, {load * 1e15:g} fF)"
-        results.append(measure_point(wave, what, slew, load))
+        results.append(measure_point(wave, what, slew, load, leakage))
         path.unlink()
     return results, cpu, wall
 
@@ -215,15 +220,15 @@ def run_table(table, kit):
     input_edge = state.input_edge(table.output_edge)
     deck = decks.table_deck(table.netlist, table.corner, kit.models, state.pin, state.output, state.levels,
                             input_edge, table.points, "point")
-    return run_waves(table, "table.sp", deck, kit, lambda wave, what, slew, load: measure.measure_point(
-        wave, table.corner.vdd, input_edge, table.output_edge, load, what))
+    return run_waves(table, "table.sp", deck, kit, lambda wave, what, slew, load, leakage: measure.measure_point(
+        wave, table.corner.vdd, input_edge, table.output_edge, leakage, what))
 
 
 def run_quiet(table, kit):
     deck = decks.table_deck(table.netlist, table.corner, kit.models, table.pin, table.output, table.levels,
                             table.input_edge, table.points, "point")
-    return run_waves(table, "quiet.sp", deck, kit, lambda wave, what, slew, load: measure.quiet_energy(
-        wave, table.corner.vdd, table.input_edge, what))
+    return run_waves(table, "quiet.sp", deck, kit, lambda wave, what, slew, load, leakage: measure.quiet_energy(
+        wave, table.corner.vdd, table.input_edge, leakage, what))
 
 
 def run_pins(table, kit):
@@ -319,22 +324,23 @@ def quiet_jobs(cell, netlist, corner):
 
 
 def chosen_states(cell, corner, screens):
-    """States to simulate in full for each arc: those slowest or fastest at a corner point on either edge."""
+    """Groups to simulate in full for each arc: the screen's merged groups that are the slowest
+    or the fastest at a corner point of either output edge."""
     chosen = {}
     for output in cell.function:
         for pin in states.input_names(cell):
             found = states.states(cell, pin, output)
             if not found:
                 continue
-            kept = set()
-            for edge in states.EDGES:
-                delays = {}
-                for state in found:
+            screened = {}
+            for state in found:
+                screened[state] = {}
+                for edge in states.EDGES:
                     job = next(job for job in screens if job.state == state and job.output_edge == edge
                                and job.corner == corner and job.netlist.cell == cell.name)
-                    delays[state] = {point: value.delay for point, value in zip(job.points, screens[job])}
-                kept.update(states.screen(delays))
-            chosen[output, pin] = [state for state in found if state in kept]
+                    screened[state].update({(edge, point): (value.delay, value.slew)
+                                            for point, value in zip(job.points, screens[job])})
+            chosen[output, pin] = states.screen(screened)
     return chosen
 
 
@@ -359,29 +365,34 @@ def arc_record(pin, output, when, sense, rise, fall):
     return {"pin": pin, "output": output, "when": when, "sense": sense, "rise": rise, "fall": fall}
 
 
-def cell_record(cell, corner, netlist, full, capacitances, powers, quiet):
+def cell_record(cell, corner, netlist, full, capacitances, powers, quiet, chosen=None):
+    """The record of one cell at one corner. full holds the tables of each group's representative,
+    and chosen the groups of each arc, by default every state of full as a group of its own."""
     slews, loads = grid(cell)
     site = template.load()
     outputs = {}
     for output, expression in cell.function.items():
         arcs = []
         for pin in states.input_names(cell):
-            found = [state for state in states.states(cell, pin, output) if state in full]
-            if not found:
+            if chosen is None:
+                groups = [states.Group((state,), state) for state in states.states(cell, pin, output)
+                          if state in full]
+            else:
+                groups = chosen.get((output, pin), [])
+            if not groups:
                 continue
-            tables = {state: {edge: edge_tables(full[state][edge], slews, loads) for edge in states.EDGES}
-                      for state in found}
+            tables = {group: {edge: edge_tables(full[group.representative][edge], slews, loads)
+                              for edge in states.EDGES} for group in groups}
 
-            # take the slowest state at each point, then each state as its own when arc
-            merged = {edge: {quantity: states.slowest([tables[state][edge][quantity] for state in found])
+            # take the slowest group at each point, then each group as its own when arc
+            merged = {edge: {quantity: states.slowest([tables[group][edge][quantity] for group in groups])
                              for quantity in ("delay", "slew", "energy")} for edge in states.EDGES}
-            sense = states.combined_sense(state.sense for state in found)
+            sense = states.combined_sense(state.sense for group in groups for state in group.states)
             arcs.append(arc_record(pin, output, "", sense, merged["rise"], merged["fall"]))
-            if len(found) > 1:
-                for state in found:
-                    when = states.liberty_condition(state.levels)
-                    arcs.append(arc_record(pin, output, when, state.sense, tables[state]["rise"],
-                                           tables[state]["fall"]))
+            if len(groups) > 1:
+                for group in groups:
+                    arcs.append(arc_record(pin, output, group.when, group.sense, tables[group]["rise"],
+                                           tables[group]["fall"]))
         outputs[output] = {"function": verilog.liberty_function(expression), "arcs": arcs}
 
     inputs = {}
@@ -454,10 +465,10 @@ def characterise(cell_names, corner_names, work, workers, extracted=EXTRACTED):
                 screens = {job: value for job, value in results.items() if isinstance(job, Table)
                            and job.corner == corner and job.netlist.cell == cell.name}
                 chosen[corner.name, cell.name] = chosen_states(cell, corner, screens)
-                for kept in chosen[corner.name, cell.name].values():
-                    for state in kept:
+                for groups in chosen[corner.name, cell.name].values():
+                    for group in groups:
                         for edge in states.EDGES:
-                            second.append(Table(netlists[cell.name], corner, state, edge,
+                            second.append(Table(netlists[cell.name], corner, group.representative, edge,
                                                 all_points(*grid(cell)), "full"))
         results.update(run.gather(second))
 
@@ -478,26 +489,47 @@ def characterise(cell_names, corner_names, work, workers, extracted=EXTRACTED):
                           and job.corner == corner and job.netlist.cell == cell.name)
             quiet = {(job.pin, job.levels, job.input_edge): values for job, values in results.items()
                      if isinstance(job, QuietTable) and job.corner == corner and job.netlist.cell == cell.name}
-            record = cell_record(cell, corner, netlists[cell.name], full, pins, powers, quiet)
+            record = cell_record(cell, corner, netlists[cell.name], full, pins, powers, quiet,
+                                 chosen[corner.name, cell.name])
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(record, indent=1) + "\n")
     return run
 
 
+def job_kind(job):
+    if isinstance(job, Table):
+        return job.kind
+    return {QuietTable: "quiet", PinTable: "capacitance", LeakageTable: "leakage"}[type(job)]
+
+
 def summary(run):
-    """Lines with the cost of the run: tables, screened and fully simulated states, CPU and wall time."""
-    screened = sum(1 for job, _, _ in run.times if isinstance(job, Table) and job.kind == "screen")
-    full = sum(1 for job, _, _ in run.times if isinstance(job, Table) and job.kind == "full")
+    """Lines with the cost of the run: tables, screened states and kept groups, and CPU time by kind."""
+    counts, cpu = {}, {}
+    for job, seconds, _ in run.times:
+        kind = job_kind(job)
+        counts[kind] = counts.get(kind, 0) + 1
+        cpu[kind] = cpu.get(kind, 0.0) + seconds
     states_screened = len({(job.corner.name, job.state) for job, _, _ in run.times
                            if isinstance(job, Table) and job.kind == "screen"})
-    states_full = sum(len(kept) for chosen in run.chosen.values() for kept in chosen.values())
-    cpu = sum(cpu for _, cpu, _ in run.times)
-    quiet = sum(1 for job, _, _ in run.times if isinstance(job, QuietTable))
-    return [f"char: {len(run.times)} tables: {screened} screens, {full} full tables, "
-            f"{quiet} tables of inputs that move no output, "
-            f"{len(run.times) - screened - full - quiet} capacitance and leakage tables",
-            f"char: {states_screened} side states screened, {states_full} simulated over the whole grid",
-            f"char: ngspice cpu {cpu:.1f} s"]
+    groups = [group for chosen in run.chosen.values() for kept in chosen.values() for group in kept]
+    merged = sum(len(group.states) for group in groups)
+    total = sum(cpu.values())
+    names = {"screen": "screens", "full": "full tables", "quiet": "tables of inputs that move no output",
+             "capacitance": "capacitance tables", "leakage": "leakage tables"}
+    lines = [f"char: {len(run.times)} tables: " + ", ".join(f"{counts.get(kind, 0)} {name}"
+                                                            for kind, name in names.items()),
+             f"char: {states_screened} side states screened, {len(groups)} groups of {merged} states "
+             f"simulated over the whole grid",
+             f"char: ngspice cpu {total:.1f} s: " + ", ".join(f"{kind} {cpu.get(kind, 0.0):.1f} s"
+                                                             for kind in names)]
+    full = {}
+    for job, seconds, _ in run.times:
+        if isinstance(job, Table) and job.kind == "full":
+            full.setdefault(job.netlist.cell, []).append(seconds)
+    for cell, times in full.items():
+        lines.append(f"char: {cell} full table cpu {sum(times) / len(times):.2f} s on average "
+                     f"({min(times):.2f} to {max(times):.2f} s, {len(times)} tables)")
+    return lines
 
 
 def write_library(corner_name, cell_names, work, out, extracted=EXTRACTED):

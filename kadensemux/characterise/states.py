@@ -82,27 +82,88 @@ def combined_sense(senses):
     return senses.pop() if len(senses) == 1 else "non_unate"
 
 
-# The screen runs every state at the four corner points of the grid. A
-# state that is the slowest or the fastest at any of them is kept.
-def screen(delays):
-    """States to simulate in full, from delays: {state: {point: delay}} for one output edge.
+# Screen tolerance: states closer than this in every delay and slew are one group
+MERGE_SHARE = 0.005
+MERGE_TIME = 0.5e-12        # s
 
-    Every state must give a delay at the same points. Ties go to the state given first."""
-    if not delays:
+
+@dataclass(frozen=True)
+class Group:
+    """Side states of one arc that the screen could not tell apart, simulated once, by the
+    member that was the slowest at the most screen points."""
+    states: tuple           # in side-state order
+    representative: State
+
+    @property
+    def when(self):
+        return " | ".join(state.when for state in self.states)
+
+    @property
+    def sense(self):
+        return self.representative.sense
+
+
+# Widen the tolerance by a rounding step, so a difference exactly at it merges.
+def agree(first, second):
+    limit = max(MERGE_TIME, MERGE_SHARE * min(abs(first), abs(second)))
+    return abs(first - second) <= limit * (1 + 1e-9)
+
+
+def check_screen(screened):
+    """Fail on an empty screen or states screened at other points than the first."""
+    if not screened:
         raise StateError("no state was screened")
-    names = list(delays)
-    points = set(delays[names[0]])
+    names = list(screened)
+    points = set(screened[names[0]])
     if not points:
         raise StateError("the screen holds no point")
     for name in names:
-        if set(delays[name]) != points:
+        if set(screened[name]) != points:
             raise StateError(f"state {name} was screened at other points than {names[0]}")
+    return sorted(points)
+
+
+def merge(screened):
+    """Groups of states of one sense whose delays and slews all agree within the tolerance.
+
+    screened is {state: {point: (delay, slew)}}, a point being an output edge and a grid corner.
+    States are taken in side-state order, whatever the order of screened, and a state joins the
+    first group in which it agrees with every member, so a chain of states each close to the next
+    is not one group."""
+    points = check_screen(screened)
+    groups = []
+    for state in sorted(screened, key=lambda state: state.levels):
+        for group in groups:
+            if all(member.sense == state.sense
+                   and all(agree(screened[member][point][quantity], screened[state][point][quantity])
+                           for point in points for quantity in (0, 1))
+                   for member in group):
+                group.append(state)
+                break
+        else:
+            groups.append([state])
+
+    # simulate each group by the member that is the slowest at the most points
+    found = []
+    for members in groups:
+        wins = [sum(1 for point in points
+                    if screened[member][point][0] == max(screened[other][point][0] for other in members))
+                for member in members]
+        found.append(Group(tuple(members), members[wins.index(max(wins))]))
+    return found
+
+
+def screen(screened):
+    """Groups to simulate in full: those whose representative has the greatest or the least
+    delay or slew at any screen point. Ties go to the group first in side-state order."""
+    groups = merge(screened)
     kept = set()
-    for point in sorted(points):
-        values = [(delays[name][point], index) for index, name in enumerate(names)]
-        kept.add(names[max(values, key=lambda item: (item[0], -item[1]))[1]])
-        kept.add(names[min(values)[1]])
-    return [name for name in names if name in kept]
+    for point in check_screen(screened):
+        for quantity in (0, 1):
+            values = [(screened[group.representative][point][quantity], index) for index, group in enumerate(groups)]
+            kept.add(max(values, key=lambda item: (item[0], -item[1]))[1])
+            kept.add(min(values)[1])
+    return [group for index, group in enumerate(groups) if index in kept]
 
 
 def slowest(tables):

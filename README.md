@@ -122,14 +122,23 @@ Every table is 7 by 7, input slew by load. The slew index is 10, 30, 80, 200, 50
 | output slew | 20 % to 80 % of VDD |
 | pin capacitance | charge drawn by the input over one 80 ps ramp, divided by VDD, with the output on the least load. `rise_capacitance` and `fall_capacitance` are the greatest over the side states in which the pin moves the output, and `capacitance` is their mean |
 | leakage | power drawn from VDD at the operating point, for every input state with its `when`. `cell_leakage_power` is the mean of the states |
-| internal energy | energy drawn from VDD over the edge, less the leakage before and after the input crosses 50 % and, for a rising output, the load's C VDD^2 |
+| internal energy | energy drawn from VDD over the run, less the leakage and, for a rising output, less VDD times the charge that the load's own current carries (C VDD^2 once the output has settled). The leakage is the supply current of the state before the edge until the input crosses 50 %, and of the state after it from then on, each taken from an operating point of that state |
 | input energy | the same for an input that moves no output (S with D0 = D1, for example), one table over the slew index for each such state |
 
-ngspice writes every solver step of each waveform, with steps of at most 10 ps, and the measures are taken from those samples by linear interpolation. The output must leave within 10 % of one rail and settle within 1 % of VDD of the other before the run ends, or the cell fails.
+ngspice writes every solver step of each waveform, and the measures are taken from those samples by linear interpolation. The output must leave within 10 % of one rail and settle within 1 % of VDD of the other before the run ends, or the cell fails. Every transient of the characteriser runs under one step rule, `STEP` in `kadensemux/characterise/decks.py`:
 
-An arc in which other inputs can take several levels is first screened. Each side state in which the pin moves the output is simulated at the four corner points of the grid, and each state that is the slowest or the fastest on either output edge at one of them is then simulated over the whole grid on both edges. The unconditional timing group takes the greatest delay and the greatest slew over those states at each grid point, so it is never faster than any state allows, and each kept state is also written as a group of its own with `when` and `sdf_cond`, for hold checks. On MUX2_X1 every arc has two states and both are kept. S to Y is `non_unate`, made of the positive state `!D0&D1` and the negative state `D0&!D1`.
+| setting | value | reason |
+|---|---|---|
+| method | Gear | the trapezoidal method leaves the supply current ringing by about 0.9 uA against about 1 nA of leakage |
+| `trtol` | 0.05 | the step shrinks wherever the output or an inner node moves fast, so a fast output behind a slow ramp is crossed in many steps |
+| `chgtol` | 1e-16 C | at the default of 1e-14 C, above every charge in an X1 cell, truncation control never acts |
+| step cap | 50 ps | holds the slow ramps, where a small energy is the difference of the supply's integral and the leakage over the run |
 
-Each table is one ngspice process on one thread, which loops over the grid with `alterparam`. The tables go to a pool of one worker per core, each worker in its own run folder under `build/char/`. The characteriser prints one line for each finished table, with its CPU and wall time. It keeps one record for each cell and corner in `build/char/<corner>/<CELL>.json` and writes a Liberty file from the records of every library cell, so `make lib LIB_CELLS=MUX2_X1 CORNERS=ss` characterises one cell at one corner and rewrites only that corner's file. Writing fails when a cell's record is missing or was made from another netlist than the one in `build/extracted/`. A failed measure, a missing netlist or an ngspice error stops the cell with a message that names the deck, and then no Liberty file is written.
+The rule is right when halving the step moves no delay or slew at a corner point of a table by more than 0.5 % and no energy by more than 2 %. Half the step is an eighth of `trtol`, because the truncation error of a second-order method grows with the cube of the step, and half the cap. `make lib-check` checks this (see below). The rule replaced a cap of 10 ps or a tenth of the input slew under the trapezoidal method, which read the output slew of MUX2_X1 S to Y at 2.5 ns and 1 fF about 3 % slow and let the energies along a row swing by up to 20 %.
+
+An arc in which other inputs can take several levels is first screened. Each side state in which the pin moves the output is simulated at the four corner points of the grid on both output edges. States of one sense whose delays and slews all agree within 0.5 % or 0.5 ps (the greater) at these eight points are merged into one group, whose `when` is the disjunction of its states, such as `!D0&D1 | D0&D1`. States are taken in side-state order, and a state joins the first group in which it agrees with every member, so a chain of states each close to the next does not become one group. Each group that has the greatest or the least delay or slew at one of the points is then simulated over the whole grid on both edges, by the member that was the slowest at the most points. The unconditional timing group takes the greatest delay, slew and energy over those groups at each grid point, so it is never faster than any state allows, and when more than one group is kept, each is also written as a group of its own with `when` and `sdf_cond`, for hold checks. On MUX2_X1 every arc has two states, at least 38 times the tolerance apart in some slew, so none are merged and both are kept. S to Y is `non_unate`, made of the positive state `!D0&D1` and the negative state `D0&!D1`.
+
+Each table is one ngspice process on one thread. It solves the operating points of the states before and after the edge, then loops over the grid, altering the load and the input ramp in place, because a `reset` to take new parameters reads the model library again at about 50 ms a point. The tables go to a pool of one worker per core, each worker in its own run folder under `build/char/`. The characteriser prints one line for each finished table, with its CPU and wall time. It keeps one record for each cell and corner in `build/char/<corner>/<CELL>.json` and writes a Liberty file from the records of every library cell, so `make lib LIB_CELLS=MUX2_X1 CORNERS=ss` characterises one cell at one corner and rewrites only that corner's file. Writing fails when a cell's record is missing or was made from another netlist than the one in `build/extracted/`. A failed measure, a missing netlist or an ngspice error stops the cell with a message that names the deck, and then no Liberty file is written.
 
 The Verilog models take their `specify` delays from `lib/kadensemux_tt_1p20V_27C.lib` at the grid point of 80 ps and 10 fF, which the file names, so each delay lies within its table.
 
@@ -138,11 +147,11 @@ The Verilog models take their `specify` delays from `lib/kadensemux_tt_1p20V_27C
 | file | figure | point | bound | deck |
 |---|---|---|---|---|
 | `kadensemux_tt_1p20V_27C.lib` | INV_X1 A to Y `cell_fall` and `fall_transition` | 200 ps, 50 fF | 5 % | `inv_x1_a_fall_tt.sp` |
-| `kadensemux_tt_1p20V_27C.lib` | INV_X1 A to Y `rise_power` | 80 ps, 1 fF | 10 % | `inv_x1_a_rise_power_tt.sp` |
+| `kadensemux_tt_1p20V_27C.lib` | INV_X1 A to Y `rise_power` | 80 ps, 1 fF | 2 % | `inv_x1_a_rise_power_tt.sp` |
 | `kadensemux_ss_1p08V_125C.lib` | MUX2_X1 S to Y `cell_rise` and `rise_transition`, slower of both states | 80 ps, 200 fF | 5 % | `mux2_x1_s_rise_ss.sp` |
 | `kadensemux_ss_1p08V_125C.lib` | MUX2_X1 leakage when `D0&D1&!S` | operating point | 0.5 % | `mux2_x1_leakage_ss.sp` |
 
-A swapped table must not pass, so before any deck runs, the value that the other output edge's table gives at the same point must lie at least twice the bound away (10 % for delay and slew, 20 % for energy), and every other leakage state at least 1 % away. After the run, the check also fails when the other edge's value or another state lies within the bound of the deck. The energy deck integrates with Gear and measures internal energy as defined above, so its 10 % bound covers the ringing of the trapezoidal tables (see `plan:char:energy_step`) and still fails a factor of 2. The leakage deck sums the power of the supply and of every input source, because the inputs carry about 0.9 % of the state's leakage. The leakage state was chosen among those that `signoff` did not compare in its run, and is at least 13 % from every other state.
+A swapped table must not pass, so before any deck runs, the value that the other output edge's table gives at the same point must lie at least twice the bound away (10 % for delay and slew, 4 % for energy), and every other leakage state at least 1 % away. After the run, the check also fails when the other edge's value or another state lies within the bound of the deck. The energy deck integrates with Gear at a 2 ps cap and takes its leakage from the supply current at the start and end of the run, which do not ring on a 1 fF load. The leakage deck sums the power of the supply and of every input source, because the inputs carry about 0.9 % of the state's leakage. The leakage state was chosen among those that `signoff` did not compare in its run, and is at least 13 % from every other state.
 
 In the run of `.ci/run` on a fresh clone of 334d622 the points gave:
 
@@ -154,6 +163,8 @@ In the run of `.ci/run` on a fresh clone of 334d622 the points gave:
 | ss | MUX2_X1 `cell_rise` | 1070.6 ps | 1070.5 ps | `cell_fall` 971.7 ps |
 | ss | MUX2_X1 `rise_transition` | 1254.7 ps | 1254.7 ps | `fall_transition` 1006.1 ps |
 | ss | MUX2_X1 leakage, `D0&D1&!S` | 992.8 pW | 992.8 pW | `!D0&D1&!S` 862.0 pW |
+
+`make lib-check` then runs the step check of `kadensemux/characterise/stepcheck.py`. It takes one arc of each cell at tt and at ss (INV_X1 A to Y, and MUX2_X1 S to Y with D0 high and D1 low, whose fast output behind a slow ramp was read slow under the old rule), runs the characteriser's own deck and measures at the four corner points of the grid on both output edges, once under the step rule and once at half its step, and fails when a delay or slew moves by more than 0.5 % or an energy by more than 2 %, or when an energy changes sign. It prints one line for each point. Under the old rule (trapezoidal, 10 ps cap) the same MUX2_X1 case fails on the output slew at 2.5 ns and 1 fF, which `tests/test_stepcheck.py` shows on the schematic netlist.
 
 `make bench-char` characterises both cells at tt and ss in `build/bench-char/` and prints the same lines with a summary.
 
@@ -220,7 +231,7 @@ The build and the tests need these tools on `PATH`. `.ci/run` installs the Pytho
 | path | holds |
 |---|---|
 | `kadensemux/` | rule table, row template reader, device PCells, cell generators, LEF and Verilog writers, Liberty reader, XOR study, rule comparison, corner table, ngspice runner, kit-cell extraction and sizing study |
-| `kadensemux/characterise/` | characteriser and Liberty writer, and the cross-check against the hand-written decks |
+| `kadensemux/characterise/` | characteriser and Liberty writer, the cross-check against the hand-written decks, and the step check |
 | `tech/` | row template, and the layout rules' values for the rule comparison |
 | `cells/` | CDL schematics |
 | `lef/`, `verilog/`, `lib/` | committed views |
