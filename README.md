@@ -136,7 +136,7 @@ ngspice writes every solver step of each waveform, and the measures are taken fr
 
 The rule is right when halving the step moves no delay or slew at a corner point of a table by more than 0.5 % and no energy by more than 2 %. Half the step is an eighth of `trtol`, because the truncation error of a second-order method grows with the cube of the step, and half the cap. `make lib-check` checks this (see below). The rule replaced a cap of 10 ps or a tenth of the input slew under the trapezoidal method, which read the output slew of MUX2_X1 S to Y at 2.5 ns and 1 fF about 3 % slow and let the energies along a row swing by up to 20 %.
 
-An arc in which other inputs can take several levels is first screened. Each side state in which the pin moves the output is simulated at the four corner points of the grid on both output edges. States of one sense whose delays and slews all agree within 0.5 % or 0.5 ps (the greater) at these eight points are merged into one group, whose `when` is the disjunction of its states, such as `!D0&D1 | D0&D1`. States are taken in side-state order, and a state joins the first group in which it agrees with every member, so a chain of states each close to the next does not become one group. Each group that has the greatest or the least delay or slew at one of the points is then simulated over the whole grid on both edges, by the member that was the slowest at the most points. The unconditional timing group takes the greatest delay, slew and energy over those groups at each grid point, so it is never faster than any state allows, and when more than one group is kept, each is also written as a group of its own with `when` and `sdf_cond`, for hold checks. On MUX2_X1 every arc has two states, at least 38 times the tolerance apart in some slew, so none are merged and both are kept. S to Y is `non_unate`, made of the positive state `!D0&D1` and the negative state `D0&!D1`.
+An arc in which other inputs can take several levels is first screened. Each side state in which the pin moves the output is simulated at the four corner points of the grid on both output edges. States of one sense whose delays and slews all agree within 0.5 % or 0.5 ps (the greater) at these eight points are merged into one group, whose `when` is the disjunction of its states, such as `!D0&D1 | D0&D1`. States are taken in side-state order, and a state joins the first group in which it agrees with every member, so a chain of states each close to the next does not become one group. Each group that has the greatest or the least delay or slew at one of the points is then simulated over the whole grid on both edges, by the member that was the slowest at the most points. The unconditional timing group takes the greatest delay, slew and energy over those groups at each grid point, so it is never faster than any state allows, and when more than one group is kept, each is also written as a group of its own with `when` and `sdf_cond`, for hold checks. On MUX2_X1 every arc has two states, 19 ps or more apart in some slew, so none are merged and both are kept. S to Y is `non_unate`, made of the positive state `!D0&D1` and the negative state `D0&!D1`.
 
 Each table is one ngspice process on one thread. It solves the operating points of the states before and after the edge, then loops over the grid, altering the load and the input ramp in place, because a `reset` to take new parameters reads the model library again at about 50 ms a point. The tables go to a pool of one worker per core, each worker in its own run folder under `build/char/`. The characteriser prints one line for each finished table, with its CPU and wall time. It keeps one record for each cell and corner in `build/char/<corner>/<CELL>.json` and writes a Liberty file from the records of every library cell, so `make lib LIB_CELLS=MUX2_X1 CORNERS=ss` characterises one cell at one corner and rewrites only that corner's file. Writing fails when a cell's record is missing or was made from another netlist than the one in `build/extracted/`. A failed measure, a missing netlist or an ngspice error stops the cell with a message that names the deck, and then no Liberty file is written.
 
@@ -153,33 +153,44 @@ The Verilog models take their `specify` delays from `lib/kadensemux_tt_1p20V_27C
 
 A swapped table must not pass, so before any deck runs, the value that the other output edge's table gives at the same point must lie at least twice the bound away (10 % for delay and slew, 4 % for energy), and every other leakage state at least 1 % away. After the run, the check also fails when the other edge's value or another state lies within the bound of the deck. The energy deck integrates with Gear at a 2 ps cap and takes its leakage from the supply current at the start and end of the run, which do not ring on a 1 fF load. The leakage deck sums the power of the supply and of every input source, because the inputs carry about 0.9 % of the state's leakage. The leakage state was chosen among those that `signoff` did not compare in its run, and is at least 13 % from every other state.
 
-In the run of `.ci/run` on a fresh clone of 334d622 the points gave:
+In the run of `.ci/run` on a fresh clone of 81ed55f the points gave:
 
 | file | figure | table | deck | other edge or nearest state |
 |---|---|---|---|---|
-| tt | INV_X1 `cell_fall` | 208.9 ps | 208.9 ps | `cell_rise` 234.2 ps |
-| tt | INV_X1 `fall_transition` | 159.1 ps | 158.9 ps | `rise_transition` 210.5 ps |
-| tt | INV_X1 `rise_power` | 3.865 fJ | 3.824 fJ | `fall_power` -0.623 fJ |
-| ss | MUX2_X1 `cell_rise` | 1070.6 ps | 1070.5 ps | `cell_fall` 971.7 ps |
-| ss | MUX2_X1 `rise_transition` | 1254.7 ps | 1254.7 ps | `fall_transition` 1006.1 ps |
+| tt | INV_X1 `cell_fall` | 208.8 ps | 208.9 ps | `cell_rise` 234.3 ps |
+| tt | INV_X1 `fall_transition` | 159.5 ps | 158.9 ps | `rise_transition` 210.8 ps |
+| tt | INV_X1 `rise_power` | 3.822 fJ | 3.824 fJ | `fall_power` -0.608 fJ |
+| ss | MUX2_X1 `cell_rise` | 1070.5 ps | 1070.5 ps | `cell_fall` 971.8 ps |
+| ss | MUX2_X1 `rise_transition` | 1255.4 ps | 1254.7 ps | `fall_transition` 1007.1 ps |
 | ss | MUX2_X1 leakage, `D0&D1&!S` | 992.8 pW | 992.8 pW | `!D0&D1&!S` 862.0 pW |
 
 `make lib-check` then runs the step check of `kadensemux/characterise/stepcheck.py`. It takes one arc of each cell at tt and at ss (INV_X1 A to Y, and MUX2_X1 S to Y with D0 high and D1 low, whose fast output behind a slow ramp was read slow under the old rule), runs the characteriser's own deck and measures at the four corner points of the grid on both output edges, once under the step rule and once at half its step, and fails when a delay or slew moves by more than 0.5 % or an energy by more than 2 %, or when an energy changes sign. It prints one line for each point. Under the old rule (trapezoidal, 10 ps cap) the same MUX2_X1 case fails on the output slew at 2.5 ns and 1 fF, which `tests/test_stepcheck.py` shows on the schematic netlist.
 
+In the same run the largest moves under half the step, over both corners, both output edges and the four corner points, were:
+
+| cell and arc | delay | slew | energy |
+|---|---|---|---|
+| INV_X1 A to Y | -0.07 % (ss rise, 2.5 ns, 1 fF) | +0.22 % (ss fall, 2.5 ns, 1 fF) | +0.78 % (ss fall, 2.5 ns, 200 fF, 0.390 against 0.387 fJ) |
+| MUX2_X1 S to Y, `D0&!D1` | +0.04 % (tt rise, 10 ps, 200 fF) | +0.32 % (tt rise, 2.5 ns, 1 fF) | -0.05 % (tt fall, 10 ps, 1 fF) |
+
+The energies of INV_X1's falling output lie near zero at some points (-0.027 fJ at ss, 10 ps and 200 fF), where they are the difference of the supply's integral and the leakage over the run, and the step check holds them to 2 % like every other energy.
+
 `make bench-char` characterises both cells at tt and ss in `build/bench-char/` and prints the same lines with a summary.
 
-In the run of `make bench-char` on commit d3ce6a0, on 8 workers, the two cells at both corners took 88 tables, 509.6 s of ngspice CPU time and 72 s of wall time:
+`make bench-char` was run on 86950a0, before the step rule, the operating-point leakage and the screen tolerance, and on 81ed55f, which brought them, each on 8 workers on the same machine:
 
-| tables | count | CPU each (s) | CPU (s) |
-|---|---|---|---|
-| INV_X1 screens, 4 points | 4 | 0.88 to 1.08 | 3.9 |
-| INV_X1 full tables, 49 points | 4 | 2.67 to 4.16 | 14.0 |
-| MUX2_X1 screens, 4 points | 24 | 2.94 to 4.03 | 81.5 |
-| MUX2_X1 full tables, 49 points | 24 | 13.4 to 18.3 | 368.5 |
-| MUX2_X1 inputs that move no output, 7 points | 24 | 0.93 to 1.90 | 35.2 |
-| capacitance and leakage | 8 | 0.23 to 2.21 | 6.5 |
+| tables | count | CPU each on 86950a0 (s) | CPU on 86950a0 (s) | CPU each on 81ed55f (s) | CPU on 81ed55f (s) |
+|---|---|---|---|---|---|
+| INV_X1 screens, 4 points | 4 | 0.76 to 1.03 | 3.6 | 0.21 to 0.38 | 1.1 |
+| INV_X1 full tables, 49 points | 4 | 3.20 to 3.57 | 13.5 | 0.70 to 1.00 | 3.4 |
+| MUX2_X1 screens, 4 points | 24 | 2.77 to 3.85 | 78.2 | 0.48 to 0.92 | 15.9 |
+| MUX2_X1 full tables, 49 points | 24 | 11.7 to 16.4 | 347.9 | 3.67 to 6.53 | 121.4 |
+| MUX2_X1 inputs that move no output, 7 points | 24 | 0.99 to 1.67 | 34.7 | 0.41 to 0.85 | 15.1 |
+| capacitance | 4 | 0.21 to 2.14 | 4.8 | 0.17 to 2.21 | 4.3 |
+| leakage | 4 | 0.23 to 0.72 | 1.9 | 0.23 to 0.72 | 1.7 |
+| all | 88 | | 484.5 | | 163.0 |
 
-Seven side states were screened at each corner (one of INV_X1, six of MUX2_X1) and all 14 were simulated over the whole grid, because every arc of these cells has two states. The plan's budget is about 26 CPU-minutes for all central and core cells at tt and ss. These two cells take 8.5 CPU-minutes, about 4.3 minutes on 2 workers, and a MUX2_X1 table costs about what the plan allowed for a MUX4_X1 table, so the budget will not hold for the core cells at this cost per point.
+The wall time fell from 68.7 s to 23.6 s. A MUX2_X1 full table costs 5.06 s on average against 14.5 s, 35 %, and a screen 0.13 of a full table. The saving comes from the step, which is fine only where something moves, and from altering each point in place, since a reset reads the model library again. CPU times vary between runs of the same code: the same command on the code of 81ed55f before it was committed gave 184.8 s. No states were merged, because in the records that `.ci/run` made on a fresh clone of 81ed55f the two states of every MUX2_X1 arc differ by 19 ps or more in a delay or slew at some corner point, so the 14 screened states were all simulated over the whole grid. `plan:budget:char` carries these figures until MUX4_X1 and MUX2_X2 are characterised.
 
 ## Corners and simulation
 
