@@ -174,7 +174,8 @@ Findings
      - Blocks the release
      - States of one sense whose delays and slews agree within 0.5 % or 0.5 ps at all four screen
        points are merged into one group with a disjunctive ``when``. A MUX2_X1 table costs 35 % of
-       what it did and a screen 0.13 of a table, measured by ``make bench-char``.
+       what it did and a screen 0.13 of a table, measured by ``make bench-char`` on 86950a0 and
+       81ed55f.
      - ``test_states_inside_tolerance_merge``, ``test_states_just_outside_tolerance_kept``,
        ``test_screen_slowest_at_one_point_kept``, ``test_merged_group_writes_one_arc``,
        ``make bench-char``, ``plan:budget:char``

@@ -16,9 +16,10 @@ WORK = ROOT / "build" / "char-check"
 
 TIMING_LIMIT = 0.05         # of the deck's figure, so a factor of 2 or a swapped edge shows
 
-# The energy deck and the tables both integrate with Gear, and the deck's
-# leakage samples of 1 fF at a 2 ps cap do not ring, so the two agree within
-# a few parts in a thousand. The step check allows a table 2 % of energy.
+# The energy deck and the tables both integrate with Gear, and the supply
+# current that the deck samples for its leakage does not ring on 1 fF at a
+# 2 ps cap, so the two agree within a few parts in a thousand. The step check
+# allows a table 2 % of energy.
 ENERGY_LIMIT = 0.02
 
 # The leakage deck solves the operating point the characteriser solves, so

@@ -58,9 +58,14 @@ def header(title, corner, models, cell):
             ""]
 
 
+def rails(vdd, input_edge):
+    """The input's level before and after its edge."""
+    return (0, vdd) if input_edge == "rise" else (vdd, 0)
+
+
 def ramp_values(vdd, input_edge, slew):
     """Corners of the input ramp as a PWL list."""
-    first, last = (0, vdd) if input_edge == "rise" else (vdd, 0)
+    first, last = rails(vdd, input_edge)
     return f"0 {first:g} {START:.6g} {first:g} {START + spice.ramp_time(slew):.6g} {last:g}"
 
 
@@ -72,8 +77,7 @@ def table_deck(netlist, corner, models, pin, output, levels, input_edge, points,
     leakage_before and leakage_after, the supply current of the settled states on either side
     of the edge."""
     vdd = corner.vdd
-    last = vdd if input_edge == "rise" else 0
-    first = vdd - last
+    first, last = rails(vdd, input_edge)
     nodes = {"VDD": "vdd", "VSS": "vss", pin: "in", output: "out", **held(levels, "vdd")}
     slew, load = points[0]
     lines = header(f"{netlist.cell} {pin} to {output}, input {input_edge}, {corner.label}",

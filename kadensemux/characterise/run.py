@@ -196,10 +196,8 @@ def timed(function):
 LEAKAGE = ("leakage_before", "leakage_after")
 
 
-def run_waves(table, deck_name, deck, kit, measure_point):
-    """Run a deck that writes one waveform a point, and measure each with
-    measure_point(wave, what, slew, load, leakage)."""
-    folder = FOLDER / table.name
+def run_waves(table, folder, deck_name, deck, kit, measure_point):
+    """Run a deck that writes one waveform a point, and measure each with measure_point(wave, what, leakage)."""
     files = {f"{table.netlist.cell}.spice": table.netlist.text}
     values, cpu, wall = timed(lambda: spice.run(folder, deck_name, deck, LEAKAGE, files, kit))
     leakage = tuple(values[name] for name in LEAKAGE)
@@ -210,25 +208,28 @@ def run_waves(table, deck_name, deck, kit, measure_point):
         path = folder / f"point{index}"
         wave = measure.read_wrdata(path, WAVE, VECTORS)
         what = f"{folder / deck_name} point {index} ({slew * 1e12:g} ps, {load * 1e15:g} fF)"
-        results.append(measure_point(wave, what, slew, load, leakage))
+        results.append(measure_point(wave, what, leakage))
         path.unlink()
     return results, cpu, wall
 
 
-def run_table(table, kit):
+def run_table(table, kit, folder=None, step=decks.STEP):
+    """Delay, slew and energy at each point of table, run in folder (by default this worker's) under step."""
     state = table.state
     input_edge = state.input_edge(table.output_edge)
     deck = decks.table_deck(table.netlist, table.corner, kit.models, state.pin, state.output, state.levels,
-                            input_edge, table.points, "point")
-    return run_waves(table, "table.sp", deck, kit, lambda wave, what, slew, load, leakage: measure.measure_point(
-        wave, table.corner.vdd, input_edge, table.output_edge, leakage, what))
+                            input_edge, table.points, "point", step)
+    return run_waves(table, folder or FOLDER / table.name, "table.sp", deck, kit,
+                     lambda wave, what, leakage: measure.measure_point(
+                         wave, table.corner.vdd, input_edge, table.output_edge, leakage, what))
 
 
 def run_quiet(table, kit):
     deck = decks.table_deck(table.netlist, table.corner, kit.models, table.pin, table.output, table.levels,
                             table.input_edge, table.points, "point")
-    return run_waves(table, "quiet.sp", deck, kit, lambda wave, what, slew, load, leakage: measure.quiet_energy(
-        wave, table.corner.vdd, table.input_edge, leakage, what))
+    return run_waves(table, FOLDER / table.name, "quiet.sp", deck, kit,
+                     lambda wave, what, leakage: measure.quiet_energy(
+                         wave, table.corner.vdd, table.input_edge, leakage, what))
 
 
 def run_pins(table, kit):
@@ -504,11 +505,13 @@ def job_kind(job):
 
 def summary(run):
     """Lines with the cost of the run: tables, screened states and kept groups, and CPU time by kind."""
-    counts, cpu = {}, {}
+    counts, cpu, full = {}, {}, {}
     for job, seconds, _ in run.times:
         kind = job_kind(job)
         counts[kind] = counts.get(kind, 0) + 1
         cpu[kind] = cpu.get(kind, 0.0) + seconds
+        if kind == "full":
+            full.setdefault(job.netlist.cell, []).append(seconds)
     states_screened = len({(job.corner.name, job.state) for job, _, _ in run.times
                            if isinstance(job, Table) and job.kind == "screen"})
     groups = [group for chosen in run.chosen.values() for kept in chosen.values() for group in kept]
@@ -522,10 +525,6 @@ def summary(run):
              f"simulated over the whole grid",
              f"char: ngspice cpu {total:.1f} s: " + ", ".join(f"{kind} {cpu.get(kind, 0.0):.1f} s"
                                                              for kind in names)]
-    full = {}
-    for job, seconds, _ in run.times:
-        if isinstance(job, Table) and job.kind == "full":
-            full.setdefault(job.netlist.cell, []).append(seconds)
     for cell, times in full.items():
         lines.append(f"char: {cell} full table cpu {sum(times) / len(times):.2f} s on average "
                      f"({min(times):.2f} to {max(times):.2f} s, {len(times)} tables)")

@@ -1,6 +1,5 @@
 # Solver step check
 
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -68,19 +67,10 @@ def state_of(case, cell):
 
 
 def simulate(case, netlist, state, output_edge, points, step, kit, folder):
-    """Points measured with the characteriser's deck and measures under step."""
-    corner = corners.get(case.corner)
-    input_edge = state.input_edge(output_edge)
-    deck = decks.table_deck(netlist, corner, kit.models, state.pin, state.output, state.levels, input_edge,
-                            points, "point", step)
+    """Points measured by the characteriser's own table runner under step."""
+    table = run.Table(netlist, corners.get(case.corner), state, output_edge, tuple(points), "step")
     try:
-        values = spice.run(folder, "table.sp", deck, run.LEAKAGE, {f"{netlist.cell}.spice": netlist.text}, kit)
-        leakage = tuple(values[name] for name in run.LEAKAGE)
-        found = []
-        for index in range(len(points)):
-            wave = measure.read_wrdata(folder / f"point{index}", run.WAVE, run.VECTORS)
-            what = f"{folder / 'table.sp'} point {index}"
-            found.append(measure.measure_point(wave, corner.vdd, input_edge, output_edge, leakage, what))
+        found, _, _ = run.run_table(table, kit, Path(folder), step)
     except (spice.SpiceError, measure.MeasureError, OSError) as error:
         fail(f"{case.label}: {error}")
     return found
@@ -150,15 +140,3 @@ def check(cases=CASES, extracted=run.EXTRACTED, work=WORK):
             print(line, flush=True)
         failures += found
     return failures
-
-
-def main():
-    failures = check()
-    for message in failures:
-        print(f"step-check: error: {message}", file=sys.stderr)
-    print("step-check: passed" if not failures else f"step-check: failed, {len(failures)} failures")
-    return 1 if failures else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
