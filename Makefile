@@ -25,7 +25,7 @@ CHAR_SOURCES := $(wildcard kadensemux/characterise/*.py) kadensemux/spice.py kad
 	kadensemux/catalog.py kadensemux/verilog.py kadensemux/template.py
 
 .PHONY: all venv gds lef verilog extract lib lib-check bench-char views review xor sizing print-python312 \
-	test pytest signoff clean
+	tristate-check test pytest signoff clean
 
 all: gds lef verilog extract lib
 
@@ -66,6 +66,10 @@ $(LIBERTY) &: $(EXTRACTED) $(CHAR_SOURCES) $(VENV)/.done
 # one delay of each Liberty file against a hand-written deck
 lib-check: lib
 	$(PY) -m kadensemux.characterise.crosscheck
+
+# off-state capacitance and floating leakage of every three-state output against each Liberty file
+tristate-check: lib $(EXTRACTED)
+	$(PY) -m kadensemux.tristate --corners $(CORNERS)
 
 # cost of characterising the central cells, in a folder of its own
 bench-char: $(VENV)/.done $(EXTRACTED)
@@ -110,7 +114,7 @@ $(GF_VENV)/.done:
 	touch $@
 
 # tests and sign-off
-test: all pytest xor sizing lib-check signoff
+test: all pytest xor sizing lib-check tristate-check signoff
 
 pytest: $(VENV)/.done
 	@start=$$(date +%s); $(PY) -m pytest -v; status=$$?; \

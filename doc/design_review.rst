@@ -30,7 +30,9 @@ Findings
      - Blocks the release
      - The project's tri-state check takes Z's capacitance with the driver off and the supply leakage
        with Z floating, and compares both with every Liberty file within a factor of 1.35.
-     - ``plan:check:tristate``, ``plan:fault:tristate_cap_driver_on``
+     - ``make tristate-check``, the ``[[fault]]`` ``tristate_cap_driver_on.patch`` (Z at 288.6 fF against
+       5.5 fF), ``test_capacitance_past_factor_fails``, ``test_leakage_past_factor_fails``,
+       ``test_no_output_pin_fails``, ``test_garbled_liberty_fails``
    * - DR-2
      - At 1.08 V the thin-oxide devices are slower cold. The kit's inv_1 with a 500 ps input takes
        168 ps at -40 C against 115 ps at 125 C, so timing at slow 125 C alone misses the worst point.
@@ -43,7 +45,8 @@ Findings
      - Blocks the release
      - The mislabel fault moves every slow-corner run to 27 C, leakage included. The leakage items of
        check arcs catch it (ebufn_2 off-state leakage is 1.4 pA at 27 C against 211 pA at 125 C).
-     - ``plan:fault:liberty_27c_labelled_125c``
+     - The ``[[fault]]`` ``liberty_27c_labelled_125c.patch``, caught by ``arcs:EBUFN_X2/ss/leakage/A&!EN_N``
+       (29.9 pW written against 815.2 pW simulated)
    * - DR-4
      - The kit's PCells draw no Cont on some narrow fingers and return an empty cell with status 0 for
        a parameter they cannot parse. A comparison on the kit's layers alone calls these matches.
@@ -57,7 +60,8 @@ Findings
        ebufn_2 crosses after 1.13 to 1.29 ns, while Z leaves its rail within 29 to 62 ps.
      - Wrong result
      - Replaced by the rule of DR-24.
-     - ``plan:check:disable_delay``
+     - ``test_disable_known``, ``test_current_that_never_falls_to_ten_percent_fails``, the EBUFN_X2
+       disable case of ``make lib-check``
    * - DR-6
      - The fast corner was only reported, so ff leakage taken at a wrong temperature (inv_1 0.212
        instead of 0.057 nA) would ship.
@@ -95,7 +99,8 @@ Findings
        to 27 minutes, past the 60-minute limit on 2 cores.
      - Costly
      - A fault build re-makes one cell at one corner, and CI's measured stage times replace the estimates.
-     - ``make lib LIB_CELLS=MUX2_X1 CORNERS=ss``, ``plan:budget:ci``
+     - The two Liberty ``[[fault]]`` entries, each built by ``make lib LIB_CELLS=EBUFN_X2 CORNERS=ss``,
+       ``plan:budget:ci``
    * - DR-12
      - Simulating every side state over the whole grid costs 128 full tables a corner for MUX4_X1, and
        about 84 CPU-minutes for tt and ss, 42 minutes on 2 workers.
@@ -107,7 +112,8 @@ Findings
        power with Z floating. For ebufn_2 at ss 125 C they differ 1.36 to 12.5 times.
      - Blocks the release
      - The bench also takes the supply leakage with Z floating, and only that is compared with Liberty.
-     - ``plan:bench:tristate_offstate``, ``plan:check:tristate``
+     - ``make tristate-check`` (the held-Z currents printed, never compared), ``test_leakage_past_factor_fails``,
+       ``test_missing_state_fails``, ``test_reordered_state_passes``, ``plan:bench:tristate_offstate``
    * - DR-14
      - A digest stamp that fails ``make test`` on every changed source keeps CI red, while a changed
        SDC, RTL or platform, or an old slow -40 C file put back, leaves it matching.
@@ -121,7 +127,9 @@ Findings
      - Wrong result
      - Disable ends on the driver's current (DR-24), and enable starts at the opposite rail by ``.ic``
        with no pull.
-     - ``plan:check:disable_delay``, ``plan:char:EBUFN_X2``
+     - ``test_weak_driver_far_from_its_rail_is_timed_by_its_current``,
+       ``test_enable_deck_starts_at_the_opposite_rail``, the EBUFN_X2 enable and disable cases of
+       ``make lib-check``, check arcs on the enable (``EN_N-Z~neg``, Z starting at the other rail)
    * - DR-16
      - The off-state list held typical process only at 27 C, so the tt 150 C file's Z capacitance had no check.
      - Wrong result
@@ -136,11 +144,12 @@ Findings
      - ``make sizing``, ``test_drive_limit``, ``test_drive_misses_at_bus_loads``,
        ``test_compare_misses``, ``test_drive_verdict_reaches_the_exit_status``
    * - DR-18
-     - Z's AC capacitance with the driver off moves with bias (2.17 to 4.63 fF from 0 V to VDD), so an
-       AC figure at one bias can fail a correct cell against the charge-based Liberty value.
+     - Z's AC capacitance with the driver off moves with bias (2.17 to 4.63 fF from 0 V to VDD on the
+       first EBUFN_X2, 2.72 to 7.10 fF on the redrawn one), so an AC figure at one bias can fail a
+       correct cell against the charge-based Liberty value.
      - Wrong result
      - AC runs at five biases from 0 V to VDD for each level of A, averaged by the trapezoid rule.
-     - ``plan:check:tristate``
+     - ``make tristate-check``, ``test_swing_average_passes_where_one_bias_fails``
    * - DR-19
      - Against 10 kohm to the opposite rail the first EBUFN_X2 rests at 0.751 V at ss 125 C, under
        VIH of 0.756 V, and the bus test has no pull.
@@ -185,7 +194,8 @@ Findings
      - Wrong result
      - Z is held by a DC source at the driver's rest level against 10 kohm, and disable ends when that
        source's current falls to 10 % of its settled value, whatever the load.
-     - ``plan:check:disable_delay``, ``plan:char:EBUFN_X2``
+     - ``test_kit_like_disable_at_5ff_is_the_drivers`` (24.7 ps with 5 fF and without), the EBUFN_X2
+       disable case of ``make lib-check``
    * - DR-25
      - The leakage term of each energy rests on single samples of the supply current, which ring by
        about 0.9 uA under the trapezoidal method, so energy errs by -18 to +14 % along a table row.
@@ -235,7 +245,7 @@ Findings
        so a disable delay measured from the rail has no crossing or comes out too short.
      - Wrong result
      - Disable ends on the driver's current, never on a threshold of Z's voltage (DR-24).
-     - ``make review``, ``plan:check:disable_delay``
+     - ``make review``, ``test_weak_driver_far_from_its_rail_is_timed_by_its_current``
 
 History
 -------

@@ -48,12 +48,18 @@ def pin(library, cell, name):
     return pins[0]
 
 
-def timing_group(library, cell, output, related):
-    """The one unconditional timing group of output from related."""
+def timing_type(group):
+    return unwrap(group.get("timing_type")) or "combinational"
+
+
+def timing_group(library, cell, output, related, kind="combinational"):
+    """The one unconditional timing group of output from related, of timing type kind."""
     groups = [group for group in pin(library, cell, output).get_groups("timing")
-              if unwrap(group.get("related_pin")) == related and group.get("when") is None]
+              if unwrap(group.get("related_pin")) == related and group.get("when") is None
+              and timing_type(group) == kind]
     if len(groups) != 1:
-        fail(f"Liberty arc {cell} {related}->{output}: found {len(groups)} unconditional timing groups, expected 1")
+        fail(f"Liberty arc {cell} {related}->{output}: found {len(groups)} unconditional {kind} timing groups, "
+             f"expected 1")
     return groups[0]
 
 

@@ -6,10 +6,12 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from kadensemux import catalog, corners, kitcells, libertyfile, spice
+from kadensemux.characterise import measure, states
+from kadensemux.characterise import run as characteriser
 from kadensemux.libertyfile import unwrap
 from kadensemux.spice import Netlist, logical_lines, ramp_time, subckt_ports
 
@@ -48,6 +50,10 @@ DRIVE_PREFIX = "plan:drive:"
 DRIVE_LOADS = (50e-15, 100e-15)
 DRIVE_LIMIT = 1.03
 QUANTITIES = ("delay", "transition")
+
+# three-state arcs, enable at the bus loads and disable with no load
+ENABLE_LOADS = DRIVE_LOADS
+THREE_STATE_KINDS = ("enable", "disable")
 
 # Ratios are rounded to six places before they are judged, so a ratio of
 # exactly 1.03 in decimal is not failed by the last bit of a division.
@@ -104,13 +110,41 @@ class Arc:
         return text
 
 
+@dataclass(frozen=True)
+class ThreeStateArc:
+    three: states.ThreeState    # in our pin names
+    kind: str                   # enable or disable
+
+    @property
+    def output_edge(self):
+        return self.three.enable_output_edge if self.kind == "enable" else self.three.disable_output_edge
+
+    @property
+    def quantities(self):
+        return QUANTITIES if self.kind == "enable" else ("delay",)
+
+    @property
+    def loads(self):
+        return ENABLE_LOADS if self.kind == "enable" else (None,)
+
+    def label(self):
+        sides = "".join(f" {pin}={level}" for pin, level in self.three.levels)
+        return f"{self.three.pin}->{self.three.output} {self.kind}{sides}"
+
+
 # A drive key is plan:drive:<CELL>:<arc>. The arc token is our input pin
 # and the output edge, followed for a conditional arc by its side states
-# (A_rise, S_fall_D0=1_D1=0).
+# (A_rise, S_fall_D0=1_D1=0). A three-state arc names its kind between
+# the pin and the edge, which is Liberty's: the enable rises where Z is
+# driven high, the disable rises where Z leaves 0 (EN_N_enable_rise_A=1,
+# EN_N_disable_fall_A=1).
 ARC_TOKEN = re.compile(r"[A-Za-z]\w*_(rise|fall)(_[A-Za-z]\w*=[01])*")
 
 
 def arc_token(arc):
+    if isinstance(arc, ThreeStateArc):
+        parts = [arc.three.pin, arc.kind, arc.output_edge, *(f"{pin}={level}" for pin, level in arc.three.levels)]
+        return "_".join(parts)
     parts = [arc.pin, arc.output_edge]
     if arc.conditional:
         parts += [f"{pin}={level}" for pin, level in arc.levels]
@@ -125,14 +159,15 @@ class Pair:
     kit_pins: dict
     arcs: tuple
     sides: dict = field(default_factory=dict)
+    enables: tuple = ()         # pins that turn the output on and off
 
     def drive_key(self, arc):
         return f"{DRIVE_PREFIX}{self.ours}:{arc_token(arc)}"
 
 
-def pair(cell, output, kit_pins, arcs, sides):
+def pair(cell, output, kit_pins, arcs, sides, enables=()):
     """Our cell beside the nearest kit cell that the catalogue names for it."""
-    return Pair(cell, catalog.get(cell).nearest_kit_cell, output, kit_pins, arcs, sides)
+    return Pair(cell, catalog.get(cell).nearest_kit_cell, output, kit_pins, arcs, sides, enables)
 
 
 # The S arcs are taken in both side states, because the kit's Liberty
@@ -157,7 +192,8 @@ PAIRS = {
                      {"A": "A", "EN_N": "TE_B", "Z": "Z", "VDD": "VDD", "VSS": "VSS"},
                      (Arc("A", "rise", "rise", (("EN_N", 0),)),
                       Arc("A", "fall", "fall", (("EN_N", 0),))),
-                     {"A": (("EN_N", 0),), "EN_N": (("A", 0),)}),
+                     {"A": (("EN_N", 0),), "EN_N": (("A", 0),)},
+                     ("EN_N",)),
 }
 
 
@@ -200,6 +236,9 @@ class Figure:
 
     @property
     def ratio(self):
+        # a disable has no load
+        if self.load is None:
+            return disable_ratio(self.ours, self.kit)
         return ratio_of(self.ours, self.kit)
 
 
@@ -207,6 +246,19 @@ def ratio_of(ours, kit):
     if ours <= 0 or kit <= 0:
         fail(f"a ratio of {ours:.6g} to {kit:.6g} has no meaning, both must be positive")
     return round(ours / kit, RATIO_PLACES)
+
+
+# A disable delay falls below zero where the driver lets go before the
+# input's midpoint, and ours/kit would then read a later disable as an
+# earlier one. Over a negative kit delay the ratio is therefore 1 plus our
+# lateness over the kit's magnitude, which is ours/kit when the kit's is
+# positive.
+def disable_ratio(ours, kit):
+    if not (math.isfinite(ours) and math.isfinite(kit)) or kit == 0:
+        fail(f"a disable delay of {ours:.6g} against {kit:.6g} has no ratio")
+    if kit > 0:
+        return round(ours / kit, RATIO_PLACES)
+    return round(1 + (ours - kit) / -kit, RATIO_PLACES)
 
 
 def misses_drive(value):
@@ -468,6 +520,66 @@ def capacitance_report(pairs, capacitances):
     return lines
 
 
+# three-state arcs
+
+def three_state_arcs(pair):
+    """The enables of each enable pin, then its disables, in the order of the side states."""
+    cell = catalog.get(pair.ours)
+    arcs = []
+    for pin in pair.enables:
+        found = states.three_states(cell, pin, pair.output)
+        if not found:
+            fail(f"{pair.ours}: {pin} turns {pair.output} neither on nor off")
+        arcs += [ThreeStateArc(three, kind) for kind in THREE_STATE_KINDS for three in found]
+    return tuple(arcs)
+
+
+def kit_three_state(pair, three):
+    """The same side state in the kit cell's port names."""
+    try:
+        return replace(three, pin=pair.kit_pins[three.pin], output=pair.kit_pins[three.output],
+                       levels=tuple((pair.kit_pins[pin], level) for pin, level in three.levels))
+    except KeyError as error:
+        fail(f"{pair.ours}: pin {error.args[0]} has no pin of {pair.kit}")
+
+
+def three_state_points(arc):
+    # The disable deck takes only the slews, so its load is a placeholder.
+    return tuple((slew, 0.0 if load is None else load) for slew in SLEWS for load in arc.loads)
+
+
+def three_state_tables(pair, netlists):
+    """Characteriser tables of both cells at each corner, by (cell, temperature, arc index)."""
+    tables = {}
+    for cell in (pair.ours, pair.kit):
+        for corner in STUDY_CORNERS:
+            for arc_index, arc in enumerate(three_state_arcs(pair)):
+                three = arc.three if cell == pair.ours else kit_three_state(pair, arc.three)
+                tables[cell, corner.temp, arc_index] = characteriser.ThreeStateTable(
+                    netlists[cell], corner, three, arc.kind, three_state_points(arc))
+    return tables
+
+
+def run_three_state(table, kit, out=OUT):
+    """Timings of one table by (slew, load). A disable is keyed by its slew and the load None, and
+    has no transition, because the slew of the driver's current is no transition of Z."""
+    try:
+        values, _, wall = characteriser.run_three_state(table, kit, folder=out / "three_state" / table.name)
+    except measure.MeasureError as error:
+        fail(str(error))
+    if len(values) != len(table.points):
+        fail(f"{table.label}: {len(values)} values for {len(table.points)} points")
+
+    timings = {}
+    for (slew, load), value in zip(table.points, values):
+        if table.kind == "enable":
+            timings[slew, load] = Timing(value.delay, value.slew)
+        else:
+            timings[slew, None] = Timing(value.delay, None)
+    print(f"sizing: done {table.label}, wall {wall:.1f} s")
+    return timings
+
+
 # Liberty
 
 def read_liberty(path, cells):
@@ -646,6 +758,45 @@ def pair_table(pair, results, sources, misses):
     return lines
 
 
+def three_state_table(pair, results, sources, misses):
+    """The three-state arcs of a pair; results holds the timings of each cell and temperature by
+    (arc index, slew, load)."""
+    lines = [f"{pair.ours} ({sources[pair.ours]}) beside {pair.kit} ({sources[pair.kit]}), three-state arcs, "
+             f"{MODEL_SECTION} {VDD:.2f} V, times in ps, ratio ours/kit",
+             f"{'arc':<19} {'edge':<4} {'slew':>4} {'load':>4} {'temp':>6}   "
+             f"{'delay ours':>10} {'kit':>6} {'ratio':>6}   {'trans ours':>10} {'kit':>6} {'ratio':>6}"]
+    negative = False
+    for arc_index, arc in enumerate(three_state_arcs(pair)):
+        for slew in SLEWS:
+            for load in arc.loads:
+                for temp in TEMPS:
+                    ours = three_state_timing(results, pair.ours, temp, arc_index, slew, load)
+                    kit = three_state_timing(results, pair.kit, temp, arc_index, slew, load)
+                    shown_load = "-" if load is None else f"{load * 1e15:.0f}"
+                    row = (f"{arc.label():<19} {arc.output_edge:<4} {slew * 1e12:>4.0f} "
+                           f"{shown_load:>4} {f'{temp} C':>6}")
+                    for quantity in QUANTITIES:
+                        if quantity in arc.quantities:
+                            figure = Figure(quantity, load, slew, temp, getattr(ours, quantity), getattr(kit, quantity))
+                            row += f"   {figure.ours * 1e12:>10.1f} {figure.kit * 1e12:>6.1f} {figure.ratio:>6.3f}"
+                            negative = negative or figure.kit < 0
+                        else:
+                            row += f"   {'-':>10} {'-':>6} {'-':>6}"
+                    missed = [figure.quantity for figure in misses.get(pair.drive_key(arc), [])
+                              if (figure.slew, figure.load, figure.temp) == (slew, load, temp)]
+                    if missed:
+                        row += "  miss: " + ", ".join(missed)
+                    lines.append(row)
+    loads = " and ".join(f"{load * 1e15:g}" for load in DRIVE_LOADS)
+    lines.append(f"miss: ours above {DRIVE_LIMIT} times the kit's, the enable at {loads} fF and every disable")
+    lines.append("the disable runs with no load, and its delay ends where the driver's current falls to "
+                 f"{measure.DISABLE_SHARE * 100:g} % of its settled value")
+    if negative:
+        lines.append("a kit disable delay below zero, where the driver lets go before the input's midpoint, "
+                     "is judged by 1 plus our lateness over its magnitude")
+    return lines
+
+
 def slowest_line(cell, pair, names, results):
     worst = max(((results[cell, temp][arc_index, slew, load].delay, arc_index, slew, load, temp)
                  for arc_index in range(len(pair.arcs)) for slew in SLEWS for load in LOADS for temp in TEMPS))
@@ -700,6 +851,32 @@ def drive_misses(pair, results):
     return misses
 
 
+def three_state_timing(results, cell, temp, arc_index, slew, load):
+    try:
+        return results[cell, temp][arc_index, slew, load]
+    except KeyError:
+        where = "no load" if load is None else f"{load * 1e15:g} fF"
+        fail(f"{cell} at {temp} C has no three-state timing for arc {arc_index} at {slew * 1e12:g} ps, {where}")
+
+
+def three_state_misses(pair, results):
+    """Three-state figures above the drive limit, by pending key: the enable at bus loads and
+    every disable."""
+    misses = {}
+    for arc_index, arc in enumerate(three_state_arcs(pair)):
+        loads = DRIVE_LOADS if arc.kind == "enable" else (None,)
+        for load in loads:
+            for slew in SLEWS:
+                for temp in TEMPS:
+                    ours = three_state_timing(results, pair.ours, temp, arc_index, slew, load)
+                    kit = three_state_timing(results, pair.kit, temp, arc_index, slew, load)
+                    for quantity in arc.quantities:
+                        figure = Figure(quantity, load, slew, temp, getattr(ours, quantity), getattr(kit, quantity))
+                        if misses_drive(figure.ratio):
+                            misses.setdefault(pair.drive_key(arc), []).append(figure)
+    return misses
+
+
 def worst_figure(figures):
     return max(figures, key=lambda figure: figure.ratio)
 
@@ -707,9 +884,13 @@ def worst_figure(figures):
 def miss_reason(pair, figures):
     worst = worst_figure(figures)
     count = "the one point" if len(figures) == 1 else f"the worst of {len(figures)} points"
+
+    # A disable runs with no load, so its figures name none.
     loads = " and ".join(f"{load * 1e15:g}" for load in DRIVE_LOADS)
-    return (f"{count.capitalize()} above {DRIVE_LIMIT} times {pair.kit} at {loads} fF is the {worst.quantity} "
-            f"at {worst.load * 1e15:g} fF, {worst.slew * 1e12:g} ps and {worst.temp} C, "
+    where = "" if worst.load is None else f" at {loads} fF"
+    point = "" if worst.load is None else f"{worst.load * 1e15:g} fF, "
+    return (f"{count.capitalize()} above {DRIVE_LIMIT} times {pair.kit}{where} is the {worst.quantity} "
+            f"at {point}{worst.slew * 1e12:g} ps and {worst.temp} C, "
             f"{worst.ours * 1e12:.1f} ps against {worst.kit * 1e12:.1f} ps (ratio {worst.ratio:.3f}).")
 
 
@@ -749,7 +930,11 @@ def drive_rows(path):
         parts = key[len(DRIVE_PREFIX):].split(":")
         if len(parts) != 2 or parts[0] not in PAIRS or not ARC_TOKEN.fullmatch(parts[1]):
             fail(f"{path}:{number}: {key} is not {DRIVE_PREFIX}<CELL>:<arc> with a studied cell "
-                 f"({' '.join(PAIRS)}) and an arc such as A_rise or S_fall_D0=1_D1=0")
+                 f"({' '.join(PAIRS)}) and an arc such as A_rise, S_fall_D0=1_D1=0 or EN_N_disable_fall_A=1")
+        pair = PAIRS[parts[0]]
+        tokens = [arc_token(arc) for arc in (*pair.arcs, *three_state_arcs(pair))]
+        if parts[1] not in tokens:
+            fail(f"{path}:{number}: {key} names no arc that the study takes of {pair.ours} ({' '.join(tokens)})")
         if key in keys:
             fail(f"{path}:{number}: {key} is listed twice")
         keys.append(key)
@@ -885,22 +1070,31 @@ def study(cells, schematic, workers, out=OUT, pending=PENDING):
     netlists.update(kit_netlists([pair.kit for pair in pairs]))
     sources = {cell: netlist.source for cell, netlist in netlists.items()}
 
-    # run ngspice once for each cell and temperature, once for each cell's pins, and the bench
-    jobs, pin_jobs = [], []
+    # run ngspice once for each cell and temperature, once for each cell's pins, once for each
+    # three-state table, and the bench
+    jobs, pin_jobs, three_tables = [], [], {}
     for pair in pairs:
         for cell, pins in ((pair.ours, {pin: pin for pin in pair.kit_pins}), (pair.kit, pair.kit_pins)):
             for corner in STUDY_CORNERS:
                 jobs.append(Job(netlists[cell], corner, pins, pair.output, pair.arcs))
             pin_jobs.append(PinJob(netlists[cell], CAP_CORNER, pins, pair.output, pair.sides))
+        three_tables.update(three_state_tables(pair, netlists))
     benched = BENCH_PAIR in cells
-    print(f"sizing: running {len(jobs) + len(pin_jobs) + benched} ngspice decks, {workers} at a time")
+    print(f"sizing: running {len(jobs) + len(pin_jobs) + len(three_tables) + benched} ngspice decks, "
+          f"{workers} at a time")
     with ThreadPoolExecutor(max_workers=workers) as pool:
         bench = pool.submit(run_bench, netlists, kit, out) if benched else None
-        timings = list(pool.map(lambda job: run_job(job, kit, out), jobs))
-        capacitances = list(pool.map(lambda job: run_pin_job(job, kit, out), pin_jobs))
+        timings = pool.map(lambda job: run_job(job, kit, out), jobs)
+        capacitances = pool.map(lambda job: run_pin_job(job, kit, out), pin_jobs)
+        three_timings = pool.map(lambda table: run_three_state(table, kit, out), three_tables.values())
+        timings, capacitances, three_timings = list(timings), list(capacitances), list(three_timings)
         bench_values = bench.result() if bench else None
     results = {(job.netlist.cell, job.temp): values for job, values in zip(jobs, timings)}
     pin_results = {job.netlist.cell: values for job, values in zip(pin_jobs, capacitances)}
+    three_results = {}
+    for (cell, temp, arc_index), values in zip(three_tables, three_timings):
+        three_results.setdefault((cell, temp), {}).update(
+            {(arc_index, slew, load): timing for (slew, load), timing in values.items()})
 
     # print the tables, the Liberty comparison and the slowest arcs
     print(f"sizing: reading {liberty_path}")
@@ -908,9 +1102,12 @@ def study(cells, schematic, workers, out=OUT, pending=PENDING):
     check_liberty_corner(library)
     failures = []
     report = []
-    misses = {pair.ours: drive_misses(pair, results) for pair in pairs}
+    misses = {pair.ours: {**drive_misses(pair, results), **three_state_misses(pair, three_results)}
+              for pair in pairs}
     for pair in pairs:
         report += pair_table(pair, results, sources, misses[pair.ours]) + [""]
+        if pair.enables:
+            report += three_state_table(pair, three_results, sources, misses[pair.ours]) + [""]
     comparison, passed = liberty_report(pairs, results, library, liberty_path)
     report += comparison + [""]
     if not passed:

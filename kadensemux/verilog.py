@@ -216,6 +216,19 @@ def delay_text(value):
     return f"{value:.3f}"
 
 
+def three_state_path(library, cell, output, pin):
+    """A path of six delays (01, 10, 0z, z1, 1z, z0) from an enable pin. The enable pin moves the
+    output only to and from z, so 01 and 10 take the enable's z1 and z0."""
+    delays = {}
+    for kind in ("three_state_enable", "three_state_disable"):
+        group = libertyfile.timing_group(library, cell.name, output, pin, kind)
+        for table in ("cell_rise", "cell_fall"):
+            delays[kind, table] = delay_text(libertyfile.grid_value(group, table, *SPECIFY_POINT)[0])
+    rise, fall = delays["three_state_enable", "cell_rise"], delays["three_state_enable", "cell_fall"]
+    off_low, off_high = delays["three_state_disable", "cell_rise"], delays["three_state_disable", "cell_fall"]
+    return f"    ({pin} => {output}) = ({rise}, {fall}, {off_low}, {rise}, {off_high}, {fall});"
+
+
 def timing(cell, library):
     """Lines of the specify block, one path a related pin, read from the library at the grid point SPECIFY_POINT."""
     if library is None or not cell.function or not libertyfile.has_cell(library, cell.name):
@@ -228,6 +241,9 @@ def timing(cell, library):
         if not related:
             raise VerilogError(f"{cell.name}: Liberty gives {output} no timing group")
         for pin in related:
+            if output in cell.three_state and pin in names(cell.three_state[output]):
+                lines.append(three_state_path(library, cell, output, pin))
+                continue
             group = libertyfile.timing_group(library, cell.name, output, pin)
             rise, slew, load = libertyfile.grid_value(group, "cell_rise", *SPECIFY_POINT)
             fall, _, _ = libertyfile.grid_value(group, "cell_fall", *SPECIFY_POINT)

@@ -546,13 +546,6 @@ def test_missing_netlist_fails(tmp_path):
         run.read_netlist("INV_X1", tmp_path)
 
 
-def test_three_state_cell_refused():
-    print("EBUFN_X2 is refused until three-state outputs are characterised")
-    with pytest.raises(run.CharacteriseError, match="three-state"):
-        run.check_cell("EBUFN_X2")
-    assert "EBUFN_X2" not in run.library_cells()
-
-
 def test_missing_netlist_writes_nothing(tmp_path, capsys):
     print("a cell without a netlist fails the run and leaves no record")
     work = tmp_path / "work"
@@ -834,11 +827,17 @@ def test_summary_divides_cpu_by_kind():
     full = run.Table(MUX_NETLIST, TT, states.states(MUX, "S", "Y")[0], "rise", (), "full")
     other = run.Table(MUX_NETLIST, TT, states.states(MUX, "S", "Y")[1], "fall", (), "full")
     pins = run.PinTable(MUX_NETLIST, TT, (), 1e-15)
+    three = states.three_states(catalog.get("EBUFN_X2"), "EN_N", "Z")[0]
+    enable = run.ThreeStateTable(MUX_NETLIST, TT, three, "enable", ())
+    disable = run.ThreeStateTable(MUX_NETLIST, TT, three, "disable", ())
+    off = run.OffTable(MUX_NETLIST, TT, "Z", ())
     result = run.Run(None, None)
-    result.times = [(screen, 1.0, 1.0), (full, 4.0, 4.0), (other, 6.0, 6.0), (pins, 0.5, 0.5)]
+    result.times = [(screen, 1.0, 1.0), (full, 4.0, 4.0), (other, 6.0, 6.0), (pins, 0.5, 0.5), (enable, 3.0, 3.0),
+                    (disable, 0.25, 0.25), (off, 0.125, 0.125)]
     lines = run.summary(result)
     print("\n".join(lines))
-    assert "char: 4 tables: 1 screens, 2 full tables" in lines[0]
-    assert "screen 1.0 s, full 10.0 s, quiet 0.0 s, capacitance 0.5 s, leakage 0.0 s" in lines[2]
-    assert "ngspice cpu 11.5 s" in lines[2]
+    assert "char: 7 tables: 1 screens, 2 full tables, 1 enable tables, 1 disable tables" in lines[0]
+    assert ("screen 1.0 s, full 10.0 s, enable 3.0 s, disable 0.2 s, quiet 0.0 s, capacitance 0.6 s, "
+            "leakage 0.0 s") in lines[2]
+    assert "ngspice cpu 14.9 s" in lines[2]
     assert lines[3] == "char: MUX2_X1 full table cpu 5.00 s on average (4.00 to 6.00 s, 2 tables)"

@@ -9,8 +9,9 @@ from kadensemux import spice
 from kadensemux.characterise import crosscheck
 from kadensemux.characterise.crosscheck import CrosscheckError
 
-INVERTER, MUX, ENERGY, LEAKAGE = crosscheck.CASES
+INVERTER, MUX, ENERGY, LEAKAGE, ENABLE, DISABLE, ENABLE_ENERGY = crosscheck.CASES
 TINY_LIBERTY = (Path(__file__).parent / "cases" / "crosscheck" / "tiny.lib").read_text()
+EBUFN_LIBERTY = (Path(__file__).parent / "cases" / "crosscheck" / "ebufn.lib").read_text()
 FIGURES = [(case, figure) for case in crosscheck.CASES for figure in case.figures]
 FIGURE_NAMES = [f"{case.name}-{figure.table}" for case, figure in FIGURES]
 
@@ -21,15 +22,25 @@ TINY_LEAKAGE = dataclasses.replace(LEAKAGE, liberty=INVERTER.liberty, supply=1.2
                                    ports=INVERTER.ports, levels=(("y_level", "low"),), when="A")
 TINY_FIGURES = [(TINY_INVERTER, figure) for figure in TINY_INVERTER.figures] + [(TINY_ENERGY, ENERGY.figures[0])]
 
+# the three-state cases moved onto the EBUFN_X2 Liberty's grid, which is at 1.08 V
+TINY_DISABLE = dataclasses.replace(DISABLE, row=1, column=0)
+TINY_ENABLE = dataclasses.replace(ENABLE, liberty=DISABLE.liberty, supply=DISABLE.supply, row=0, column=1)
+TINY_ENABLE_ENERGY = dataclasses.replace(ENABLE_ENERGY, liberty=DISABLE.liberty, supply=DISABLE.supply, row=1,
+                                         column=1, slew=0.2, load=0.008)
+
 
 def tiny_folder(tmp_path, text=TINY_LIBERTY, case=TINY_INVERTER):
     (tmp_path / case.liberty).write_text(text)
     return tmp_path
 
 
-def edited(old, new):
-    assert old in TINY_LIBERTY
-    return TINY_LIBERTY.replace(old, new, 1)
+def edited(old, new, text=TINY_LIBERTY):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+def ebufn_edited(old, new):
+    return edited(old, new, EBUFN_LIBERTY)
 
 
 def in_units(figure, value):
@@ -45,6 +56,8 @@ def deck_measures(case, figures=None):
     for figure in case.figures:
         default = crosscheck.UNITS[figure.kind][1]
         values.update({name: figures.get(figure.table, default) for name in figure.measures})
+    for hold in case.holds:
+        values.update({hold.settled: hold.sign * 50e-6, hold.pull: hold.sign * 50e-6, hold.released: 0.0})
     return values
 
 
@@ -355,6 +368,14 @@ def test_deck_values(case):
     assert {figure.table: value for figure, value in found.items()} == figures
 
 
+@pytest.mark.parametrize("case", crosscheck.CASES, ids=lambda case: case.name)
+def test_deck_values_from_listed_measures(case):
+    print(f"lib-check: {case.name}: the measures the run is asked for are all that the checks read")
+    names = crosscheck.measures(case)
+    values = {name: value for name, value in deck_measures(case).items() if name in names}
+    crosscheck.deck_values(case, values)
+
+
 def test_levels_on_rails_pass():
     print("lib-check: every start and end level exactly on its rail passes")
     crosscheck.check_levels(MUX, mux_values(392e-12, 427e-12))
@@ -396,7 +417,8 @@ def test_input_slew_off_grid_fails():
         crosscheck.check_slews(MUX, values)
 
 
-@pytest.mark.parametrize("case", [INVERTER, MUX, ENERGY], ids=lambda case: case.name)
+@pytest.mark.parametrize("case", [INVERTER, MUX, ENERGY, ENABLE, DISABLE, ENABLE_ENERGY],
+                         ids=lambda case: case.name)
 def test_deck_with_input_slew_off_grid_fails(case):
     slew = case.slew * 1e-9 * 1.0101
     print(f"lib-check: {case.name}: an input slew of {slew * 1e12:.2f} ps, 1.01 % off "
@@ -501,3 +523,243 @@ def test_check_fails_without_kit(tmp_path, monkeypatch):
     monkeypatch.setattr(crosscheck.spice, "kit_files", missing)
     failures = crosscheck.check([TINY_INVERTER], tiny_folder(tmp_path), tmp_path / "work")
     assert failures == ["ngspice is not on PATH"]
+
+
+# three-state arcs
+
+def ebufn_folder(tmp_path, text=EBUFN_LIBERTY):
+    return tiny_folder(tmp_path, text, TINY_DISABLE)
+
+
+def delays_in_ps(case, folder):
+    """Each figure's table value and the values a swap would read, by label, in ps."""
+    return {figure.table: {figure.table: value * 1e12, **{label: other * 1e12 for label, other in others.items()}}
+            for figure, (value, others) in crosscheck.table_values(case, folder).items()}
+
+
+def test_three_state_table_values(tmp_path):
+    print("lib-check: the EBUFN_X2 Liberty gives the enable delays and transitions at 30 ps, 8 fF and the "
+          "disable ones at 200 ps, each beside the other edge and the other group")
+    folder = ebufn_folder(tmp_path)
+    found = delays_in_ps(TINY_ENABLE, folder)
+    assert found["cell_rise"] == pytest.approx({"cell_rise": 81, "cell_fall": 112,
+                                                "three_state_disable cell_rise": 63}, abs=1e-9)
+    assert found["fall_transition"] == pytest.approx({"fall_transition": 57, "rise_transition": 72,
+                                                      "three_state_disable fall_transition": 11}, abs=1e-9)
+    found = delays_in_ps(TINY_DISABLE, folder)
+    assert found["cell_rise"] == pytest.approx({"cell_rise": 129, "cell_fall": 29,
+                                                "three_state_enable cell_rise": 104}, abs=1e-9)
+    assert found["cell_fall"] == pytest.approx({"cell_fall": 29, "cell_rise": 129,
+                                                "three_state_enable cell_fall": 155}, abs=1e-9)
+    assert found["rise_transition"] == pytest.approx({"rise_transition": 39, "fall_transition": 99,
+                                                      "three_state_enable rise_transition": 50}, abs=1e-9)
+    assert found["fall_transition"] == pytest.approx({"fall_transition": 99, "rise_transition": 39,
+                                                      "three_state_enable fall_transition": 31}, abs=1e-9)
+
+
+SWAPPED_GROUPS = EBUFN_LIBERTY.replace("three_state_enable", "three_state_swap").replace(
+    "three_state_disable", "three_state_enable").replace("three_state_swap", "three_state_disable")
+TIMINGS = [(case, figure) for case in (TINY_ENABLE, TINY_DISABLE) for figure in case.figures]
+
+
+@pytest.mark.parametrize("case,figure", TIMINGS, ids=[f"{case.name}-{figure.table}" for case, figure in TIMINGS])
+def test_swapped_three_state_groups_fail(tmp_path, case, figure):
+    value, _ = crosscheck.table_values(case, ebufn_folder(tmp_path))[figure]
+    print(f"lib-check: {case.name}: a deck that repeats {figure.table} ({value * 1e12:g} ps) against a Liberty "
+          f"with the enable and disable groups swapped must fail")
+    swapped = dataclasses.replace(case, figures=(figure,))
+    table, others = crosscheck.table_values(swapped, ebufn_folder(tmp_path, SWAPPED_GROUPS))[figure]
+    _, failures = crosscheck.compare(swapped, figure, table, others, value)
+    assert len(failures) == 1 and "may be swapped" in failures[0]
+
+
+@pytest.mark.parametrize("table", ["rise_transition", "fall_transition"])
+@pytest.mark.parametrize("case", [TINY_ENABLE, TINY_DISABLE], ids=lambda case: case.name)
+def test_missing_disable_transition_fails(tmp_path, case, table):
+    print(f"lib-check: {case.name}: a Liberty whose three_state_disable group has no {table} must fail")
+    start = EBUFN_LIBERTY.index("three_state_disable")
+    start = EBUFN_LIBERTY.index(f"        {table}", start)
+    end = EBUFN_LIBERTY.index("        }\n", start) + len("        }\n")
+    folder = ebufn_folder(tmp_path, EBUFN_LIBERTY[:start] + EBUFN_LIBERTY[end:])
+    with pytest.raises(CrosscheckError, match=f"no single {table} table"):
+        crosscheck.table_values(case, folder)
+
+
+@pytest.mark.parametrize("figure,deck,other", [(0, 129, "cell_fall 129.0 ps"), (1, 39, "fall_transition 39.0 ps"),
+                                               (2, 29, "cell_rise 29.0 ps"), (3, 99, "rise_transition 99.0 ps")],
+                         ids=[figure.table for figure in TINY_DISABLE.figures])
+def test_swapped_disable_edges_fail(tmp_path, figure, deck, other):
+    figure = TINY_DISABLE.figures[figure]
+    print(f"lib-check: a deck that repeats the disable {figure.table} {deck} ps against a Liberty whose disable "
+          f"rise and fall tables are swapped must fail")
+    start = EBUFN_LIBERTY.index("three_state_disable")
+    disable = EBUFN_LIBERTY[start:].replace("rise", "swap").replace("fall", "rise").replace("swap", "fall")
+    folder = ebufn_folder(tmp_path, EBUFN_LIBERTY[:start] + disable)
+    table, others = crosscheck.table_values(TINY_DISABLE, folder)[figure]
+    _, failures = crosscheck.compare(TINY_DISABLE, figure, table, others, deck * 1e-12)
+    assert len(failures) == 1 and f"{other} matches the deck" in failures[0]
+
+
+@pytest.mark.parametrize("case", [TINY_ENABLE, TINY_DISABLE], ids=lambda case: case.name)
+def test_missing_disable_group_fails(tmp_path, case):
+    print(f"lib-check: {case.name}: a Liberty without the three_state_disable group must fail")
+    start = EBUFN_LIBERTY.index("      timing () {\n        related_pin : \"EN_N\";\n        timing_sense : positive")
+    end = EBUFN_LIBERTY.index("    }\n  }\n}")
+    folder = ebufn_folder(tmp_path, EBUFN_LIBERTY[:start] + EBUFN_LIBERTY[end:])
+    with pytest.raises(CrosscheckError, match="found 0 unconditional three_state_disable timing groups"):
+        crosscheck.table_values(case, folder)
+
+
+@pytest.mark.parametrize("enable,ok", [("0.1172", True), ("0.1173", False)])
+def test_other_group_separation(tmp_path, enable, ok):
+    verdict = "passes" if ok else "must fail"
+    print(f"lib-check: an enable cell_rise of {float(enable) * 1e3:g} ps beside the disable's 129 ps {verdict}")
+    folder = ebufn_folder(tmp_path, ebufn_edited('"0.104, 0.14"', f'"{enable}, 0.14"'))
+    if ok:
+        crosscheck.table_values(TINY_DISABLE, folder)
+    else:
+        with pytest.raises(CrosscheckError, match="three_state_enable cell_rise is 117.3 ps, less than 10% apart"):
+            crosscheck.table_values(TINY_DISABLE, folder)
+
+
+def check_ebufn(tmp_path, monkeypatch, case, values):
+    stand_in(monkeypatch, values)
+    (tmp_path / case.deck).write_text("title\n.end\n")
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "EBUFN_X2.spice").write_text(".subckt EBUFN_X2 A EN_N Z VDD VSS\n.ends\n")
+    return crosscheck.check([case], ebufn_folder(tmp_path), tmp_path / "work", tmp_path, extracted)
+
+
+@pytest.mark.parametrize("share,ok", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
+@pytest.mark.parametrize("table", ["cell_rise", "rise_transition", "cell_fall", "fall_transition"])
+def test_disable_deck_near_limit(tmp_path, monkeypatch, table, share, ok):
+    figures = {"cell_rise": 129e-12, "rise_transition": 39e-12, "cell_fall": 29e-12, "fall_transition": 99e-12}
+    figures[table] /= share
+    print(f"lib-check: a disable deck at {figures[table] * 1e12:.3f} ps for {table}, table over deck {share}, "
+          f"{'passes' if ok else 'must fail'}")
+    failures = check_ebufn(tmp_path, monkeypatch, TINY_DISABLE, deck_measures(TINY_DISABLE, figures))
+    if ok:
+        assert failures == []
+    else:
+        assert len(failures) == 1 and f"{table} table over deck is {share:.3f}" in failures[0]
+
+
+# enable energy
+
+def energy_edited(rise, fall):
+    """The EBUFN_X2 Liberty with the EN_N energies at 200 ps, 8 fF set to rise and fall, in pJ."""
+    text = ebufn_edited('"0.0161, 0.0160"', f'"0.0161, {rise}"')
+    return text.replace('"0.0162, 0.0161"', f'"0.0162, {fall}"', 1)
+
+
+def test_enable_energy_table_value(tmp_path):
+    print("lib-check: the EBUFN_X2 Liberty gives the EN_N rise_power 16.0 fJ at 200 ps, 8 fF, with fall_power "
+          "16.1 fJ held within the limit and not read as a separation")
+    figure = TINY_ENABLE_ENERGY.figures[0]
+    value, others = crosscheck.table_values(TINY_ENABLE_ENERGY, ebufn_folder(tmp_path))[figure]
+    assert value * 1e15 == pytest.approx(16.0, abs=1e-9)
+    assert others == {}
+
+
+@pytest.mark.parametrize("fall,ok", [("0.01632", True), ("0.016322", False), ("0.01568", True),
+                                     ("0.015678", False)])
+def test_enable_energy_edges_alike(tmp_path, fall, ok):
+    verdict = "passes" if ok else "must fail"
+    print(f"lib-check: an EN_N fall_power of {float(fall) * 1e3:g} fJ beside rise_power 16 fJ {verdict}")
+    folder = ebufn_folder(tmp_path, energy_edited("0.016", fall))
+    if ok:
+        crosscheck.table_values(TINY_ENABLE_ENERGY, folder)
+    else:
+        with pytest.raises(CrosscheckError, match="more than 2% apart, so a swap of the two would not stay"):
+            crosscheck.table_values(TINY_ENABLE_ENERGY, folder)
+
+
+@pytest.mark.parametrize("rise,fall", [("0.0161", "0.016"), ("0.016", "0.0161")])
+def test_swapped_enable_energy_stays_within_limit(tmp_path, monkeypatch, rise, fall):
+    print(f"lib-check: a deck that repeats rise_power {float(fall) * 1e3:g} fJ against a Liberty whose EN_N rise "
+          f"and fall energies are swapped ({float(rise) * 1e3:g} fJ) passes within 2 %")
+    values = deck_measures(TINY_ENABLE_ENERGY, {"rise_power": float(fall) * 1e-12})
+    stand_in(monkeypatch, values)
+    (tmp_path / ENABLE_ENERGY.deck).write_text("title\n.end\n")
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "EBUFN_X2.spice").write_text(".subckt EBUFN_X2 A EN_N Z VDD VSS\n.ends\n")
+    folder = tiny_folder(tmp_path, energy_edited(rise, fall), TINY_DISABLE)
+    assert crosscheck.check([TINY_ENABLE_ENERGY], folder, tmp_path / "work", tmp_path, extracted) == []
+
+
+@pytest.mark.parametrize("share,ok", [(1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False)])
+def test_enable_energy_deck_near_limit(tmp_path, monkeypatch, share, ok):
+    deck = 16e-15 / share
+    print(f"lib-check: an enable energy deck at {deck * 1e15:.4f} fJ, table over deck {share}, "
+          f"{'passes' if ok else 'must fail'}")
+    values = deck_measures(TINY_ENABLE_ENERGY, {"rise_power": deck})
+    failures = check_ebufn(tmp_path, monkeypatch, TINY_ENABLE_ENERGY, values)
+    if ok:
+        assert failures == []
+    else:
+        assert len(failures) == 1 and f"rise_power table over deck is {share:.3f}" in failures[0]
+
+
+def test_missing_enable_energy_group_fails(tmp_path):
+    print("lib-check: a Liberty without the internal_power group of Z related to EN_N must fail")
+    start = EBUFN_LIBERTY.index("      internal_power () {\n        related_pin : \"EN_N\"")
+    end = EBUFN_LIBERTY.index("      timing () {", start)
+    folder = ebufn_folder(tmp_path, EBUFN_LIBERTY[:start] + EBUFN_LIBERTY[end:])
+    with pytest.raises(CrosscheckError, match="0 unconditional internal_power groups of EBUFN_X2 EN_N->Z"):
+        crosscheck.table_values(TINY_ENABLE_ENERGY, folder)
+
+
+@pytest.mark.parametrize("table", ["rise_power", "fall_power"])
+def test_missing_enable_energy_table_fails(tmp_path, table):
+    print(f"lib-check: a Liberty whose EN_N internal_power group has no {table} must fail")
+    start = EBUFN_LIBERTY.index(f"        {table}")
+    end = EBUFN_LIBERTY.index("        }\n", start) + len("        }\n")
+    folder = ebufn_folder(tmp_path, EBUFN_LIBERTY[:start] + EBUFN_LIBERTY[end:])
+    with pytest.raises(CrosscheckError, match=f"no single {table} table"):
+        crosscheck.table_values(TINY_ENABLE_ENERGY, folder)
+
+
+def test_negative_enable_energy_fails(tmp_path):
+    print("lib-check: an EN_N rise_power of -2.6 fJ, the sign of EN_N's own pin power, must fail on reading")
+    folder = ebufn_folder(tmp_path, energy_edited("-0.0026", "-0.0026"))
+    with pytest.raises(CrosscheckError, match="rise_power is -2.600 fJ at 200 ps, 8 fF"):
+        crosscheck.table_values(TINY_ENABLE_ENERGY, folder)
+
+
+# held output
+
+@pytest.mark.parametrize("hold", DISABLE.holds, ids=lambda hold: hold.settled)
+def test_hold_with_wrong_sign_fails(hold):
+    print(f"lib-check: {hold.settled} and {hold.pull} of the wrong sign must fail")
+    values = deck_measures(DISABLE)
+    values[hold.settled] = values[hold.pull] = -hold.sign * 50e-6
+    with pytest.raises(CrosscheckError, match=f"{hold.settled} is .* uA, the driver should"):
+        crosscheck.check_holds(DISABLE, values)
+
+
+@pytest.mark.parametrize("share,ok", [(1.01, True), (1.0101, False), (0.99, True), (0.9899, False)])
+@pytest.mark.parametrize("hold", DISABLE.holds, ids=lambda hold: hold.settled)
+def test_hold_against_pull(hold, share, ok):
+    print(f"lib-check: {hold.settled} at {share:.4f} of {hold.pull} {'passes' if ok else 'must fail'}")
+    values = deck_measures(DISABLE)
+    values[hold.settled] = hold.sign * 50e-6 * share
+    if ok:
+        crosscheck.check_holds(DISABLE, values)
+    else:
+        with pytest.raises(CrosscheckError, match="so Z is not held at the rest level"):
+            crosscheck.check_holds(DISABLE, values)
+
+
+@pytest.mark.parametrize("share,ok", [(0.1, True), (-0.1, True), (0.1001, False), (-0.1001, False)])
+@pytest.mark.parametrize("hold", DISABLE.holds, ids=lambda hold: hold.settled)
+def test_hold_release(hold, share, ok):
+    print(f"lib-check: {hold.released} at {share:g} of {hold.settled} {'passes' if ok else 'must fail'}")
+    values = deck_measures(DISABLE)
+    values[hold.released] = values[hold.settled] * share
+    if ok:
+        crosscheck.check_holds(DISABLE, values)
+    else:
+        with pytest.raises(CrosscheckError, match="so the driver has not let go"):
+            crosscheck.check_holds(DISABLE, values)

@@ -82,14 +82,14 @@ def test_two_unconditional_groups_fail(tmp_path):
     block = timing_block(CASE.read_text(), "D0")
     library = edited(tmp_path, block, block + block.replace("0.127", "0.131"))
     with pytest.raises(LibertyFileError,
-                       match=r"arc MUX2_X1 D0->Y: found 2 unconditional timing groups, expected 1"):
+                       match=r"arc MUX2_X1 D0->Y: found 2 unconditional combinational timing groups, expected 1"):
         libertyfile.timing_group(library, "MUX2_X1", "Y", "D0")
 
 
 def test_conditional_group_alone_fails(tmp_path):
     print("timing group: a D0 arc whose only group is conditional has no unconditional group and fails")
     library = edited(tmp_path, 'related_pin : "D0";', 'related_pin : "D0";\n        when : "!S";')
-    with pytest.raises(LibertyFileError, match=r"arc MUX2_X1 D0->Y: found 0 unconditional timing groups"):
+    with pytest.raises(LibertyFileError, match=r"arc MUX2_X1 D0->Y: found 0 unconditional combinational timing groups"):
         libertyfile.timing_group(library, "MUX2_X1", "Y", "D0")
 
 

@@ -1,11 +1,13 @@
 # Sizing study tests
 
+import math
 import subprocess
 from dataclasses import replace
 
 import pytest
 
 from kadensemux import catalog, corners, kitcells, sizing, spice
+from kadensemux.characterise import measure
 from kadensemux.sizing import Arc, Figure, Job, Netlist, Pair, SizingError, Timing
 
 HOT = corners.get("ss")
@@ -439,6 +441,249 @@ def test_drive_verdict_reaches_the_exit_status(tmp_path, monkeypatch, capsys, sl
     output = capsys.readouterr()
     if slow_factor > 1:
         assert "plan:drive:INV_X1:A_fall" in output.out and "(ratio 1.100)" in output.out
+        assert output.out.count("  miss: delay") == 1
+    if status:
+        assert "the drive misses and the plan:drive: rows" in output.err
+
+
+# three-state arcs
+
+EBUFN = sizing.PAIRS["EBUFN_X2"]
+THREE_STATE_TOKENS = ["EN_N_enable_fall_A=0", "EN_N_enable_rise_A=1", "EN_N_disable_rise_A=0", "EN_N_disable_fall_A=1"]
+
+
+def three_state_results(kind, level, value, slew=100e-12, load=None, temp=125, quantity="delay"):
+    """EBUFN_X2 equal to ebufn_2 in every three-state figure but one of our figures, which is value.
+
+    The enable takes 300 ps and 250 ps, the disable 100 ps."""
+    arcs = sizing.three_state_arcs(EBUFN)
+    results = {}
+    for cell in (EBUFN.ours, EBUFN.kit):
+        for each in sizing.TEMPS:
+            results[cell, each] = {}
+            for arc_index, arc in enumerate(arcs):
+                for ramp in sizing.SLEWS:
+                    for point_load in arc.loads:
+                        timing = Timing(300e-12, 250e-12) if arc.kind == "enable" else Timing(100e-12, None)
+                        results[cell, each][arc_index, ramp, point_load] = timing
+
+    # add the point to both cells where the study takes none, then raise ours
+    [arc_index] = [index for index, arc in enumerate(arcs) if (arc.kind, arc.three.level) == (kind, level)]
+    kit = results[EBUFN.kit, temp].setdefault((arc_index, slew, load), Timing(300e-12, 250e-12))
+    results[EBUFN.ours, temp][arc_index, slew, load] = replace(kit, **{quantity: value})
+    return results
+
+
+def test_three_state_arcs_take_liberty_edges():
+    print("three-state: EN_N enables Z at A's level and disables it from there, named by Liberty's edges")
+    arcs = sizing.three_state_arcs(EBUFN)
+    assert [sizing.arc_token(arc) for arc in arcs] == THREE_STATE_TOKENS
+    assert [(arc.kind, arc.three.level, arc.output_edge) for arc in arcs] == [
+        ("enable", 0, "fall"), ("enable", 1, "rise"), ("disable", 0, "rise"), ("disable", 1, "fall")]
+    assert all(arc.three.enable_edge == "fall" for arc in arcs)
+
+
+def test_three_state_arcs_need_an_enable_pin():
+    print("three-state: a pin that never turns Z off, or a pin the kit cell lacks, fails")
+    with pytest.raises(SizingError, match="A turns Z neither on nor off"):
+        sizing.three_state_arcs(replace(EBUFN, enables=("A",)))
+    short = replace(EBUFN, kit_pins={pin: name for pin, name in EBUFN.kit_pins.items() if pin != "EN_N"})
+    with pytest.raises(SizingError, match="pin EN_N has no pin of sg13g2_ebufn_2"):
+        sizing.kit_three_state(short, sizing.three_state_arcs(EBUFN)[0].three)
+
+
+def test_three_state_tables_use_each_cells_ports():
+    print("three-state: both cells get a characteriser table at each corner and arc, the kit's on TE_B")
+    netlists = {EBUFN.ours: Netlist(EBUFN.ours, "", ("A", "EN_N", "Z", "VDD", "VSS")),
+                EBUFN.kit: Netlist(EBUFN.kit, "", ("Z", "A", "TE_B", "VDD", "VSS"))}
+    tables = sizing.three_state_tables(EBUFN, netlists)
+    assert len(tables) == 2 * len(sizing.STUDY_CORNERS) * 4
+    enable = tables[EBUFN.kit, COLD.temp, 1]
+    assert (enable.three.pin, enable.three.output, enable.three.levels, enable.three.level) == ("TE_B", "Z", (("A", 1),), 1)
+    assert enable.kind == "enable" and enable.corner == COLD
+    assert enable.points == ((100e-12, 50e-15), (100e-12, 100e-15), (500e-12, 50e-15), (500e-12, 100e-15))
+    disable = tables[EBUFN.ours, HOT.temp, 3]
+    assert (disable.three.pin, disable.kind, disable.netlist.cell) == ("EN_N", "disable", "EBUFN_X2")
+    assert [slew for slew, _ in disable.points] == list(sizing.SLEWS)
+
+
+def test_run_three_state_reads_the_characteriser(tmp_path, monkeypatch):
+    print("three-state: the characteriser's points become timings, a disable's by slew alone, in a study folder")
+    netlist = Netlist(EBUFN.kit, "", ("Z", "A", "TE_B", "VDD", "VSS"))
+    tables = sizing.three_state_tables(EBUFN, {EBUFN.ours: netlist, EBUFN.kit: netlist})
+    enable, disable = tables[EBUFN.kit, HOT.temp, 0], tables[EBUFN.kit, HOT.temp, 3]
+    folders = []
+
+    def characterised(table, kit, folder):
+        folders.append(folder)
+        if table.kind == "enable":
+            return [measure.Point(100e-12 * index, 50e-12 * index, 1e-15) for index in (1, 2, 3, 4)], 0.1, 0.1
+        return [measure.Disable(40e-12, 30e-12), measure.Disable(-20e-12, 60e-12)], 0.1, 0.1
+
+    monkeypatch.setattr(sizing.characteriser, "run_three_state", characterised)
+    timings = sizing.run_three_state(enable, stand_in_kit(tmp_path), tmp_path)
+    assert timings[500e-12, 100e-15] == Timing(400e-12, 200e-12) and len(timings) == 4
+    assert sizing.run_three_state(disable, stand_in_kit(tmp_path), tmp_path) == {
+        (100e-12, None): Timing(40e-12, None), (500e-12, None): Timing(-20e-12, None)}
+    assert folders == [tmp_path / "three_state" / enable.name, tmp_path / "three_state" / disable.name]
+
+    print("three-state: a point short, or a failed measure, fails the study")
+    monkeypatch.setattr(sizing.characteriser, "run_three_state",
+                        lambda table, kit, folder: ([measure.Disable(40e-12, 30e-12)], 0.1, 0.1))
+    with pytest.raises(SizingError, match="1 values for 2 points"):
+        sizing.run_three_state(disable, stand_in_kit(tmp_path), tmp_path)
+
+    def unmeasured(table, kit, folder):
+        raise measure.MeasureError("the holding current never falls to 10% of its settled value")
+
+    monkeypatch.setattr(sizing.characteriser, "run_three_state", unmeasured)
+    with pytest.raises(SizingError, match="never falls"):
+        sizing.run_three_state(disable, stand_in_kit(tmp_path), tmp_path)
+
+
+@pytest.mark.parametrize("ours, kit, misses", [
+    (103e-12, 100e-12, False),
+    (103.0001e-12, 100e-12, True),
+    (-48.5e-12, -50e-12, False),
+    (-48.49995e-12, -50e-12, True),
+    (-51.6e-12, -50e-12, False),
+    (-5e-12, 100e-12, False),
+])
+def test_disable_ratio(ours, kit, misses):
+    print(f"three-state: a disable of {ours * 1e12:g} ps against {kit * 1e12:g} ps "
+          f"{'misses' if misses else 'passes'} the limit of 1.03")
+    assert sizing.misses_drive(sizing.disable_ratio(ours, kit)) is misses
+
+
+def test_disable_ratio_without_a_kit_delay_fails():
+    print("three-state: a kit disable delay of exactly zero, or one that is not a number, gives no ratio")
+    for kit in (0.0, math.nan):
+        with pytest.raises(SizingError, match="has no ratio"):
+            sizing.disable_ratio(10e-12, kit)
+
+
+@pytest.mark.parametrize("value, keys", [
+    (103e-12, []),
+    (103.0001e-12, ["plan:drive:EBUFN_X2:EN_N_disable_fall_A=1"]),
+])
+@pytest.mark.parametrize("slew, temp", [(100e-12, 125), (500e-12, -40)])
+def test_disable_limit(value, keys, slew, temp):
+    print(f"three-state: our disable with A=1 at {value * 1e12:.4f} ps against 100 ps, {slew * 1e12:g} ps, "
+          f"{temp} C gives {keys or 'no miss'}")
+    misses = sizing.three_state_misses(EBUFN, three_state_results("disable", 1, value, slew, temp=temp))
+    assert list(misses) == keys
+    for figure in misses.get(keys[0], []) if keys else []:
+        assert (figure.quantity, figure.load, figure.slew, figure.temp) == ("delay", None, slew, temp)
+
+
+@pytest.mark.parametrize("quantity, kit", [("delay", 300e-12), ("transition", 250e-12)])
+@pytest.mark.parametrize("load, factor, keys", [
+    (100e-15, 1.03, []),
+    (100e-15, 1.0301, ["plan:drive:EBUFN_X2:EN_N_enable_rise_A=1"]),
+    (50e-15, 1.0301, ["plan:drive:EBUFN_X2:EN_N_enable_rise_A=1"]),
+    (20e-15, 2.0, []),
+])
+def test_enable_limit_at_bus_loads(quantity, kit, load, factor, keys):
+    print(f"three-state: our enable {quantity} {factor} times the kit's at {load * 1e15:g} fF gives {keys or 'no miss'}")
+    results = three_state_results("enable", 1, kit * factor, 500e-12, load, quantity=quantity)
+    assert list(sizing.three_state_misses(EBUFN, results)) == keys
+
+
+def test_three_state_misses_need_every_point():
+    print("three-state: results without the enable at 100 fF fail rather than pass")
+    results = three_state_results("enable", 0, 300e-12, 100e-12, 50e-15)
+    del results[EBUFN.kit, -40][0, 500e-12, 100e-15]
+    with pytest.raises(SizingError, match="sg13g2_ebufn_2 at -40 C has no three-state timing for arc 0 at 500 ps, 100 fF"):
+        sizing.three_state_misses(EBUFN, results)
+
+
+def test_worst_disable_in_both_orders():
+    print("three-state: the worst disable is the later one over the kit's, whichever comes first, and names no load")
+    early = Figure("delay", None, 500e-12, -40, -40e-12, -50e-12)
+    late = Figure("delay", None, 100e-12, 125, 55e-12, 50e-12)
+    assert (early.ratio, late.ratio) == (1.2, 1.1)
+    for figures in ([early, late], [late, early]):
+        assert sizing.worst_figure(figures) is early
+        reason = sizing.miss_reason(EBUFN, figures)
+        assert reason == ("The worst of 2 points above 1.03 times sg13g2_ebufn_2 is the delay at 500 ps and -40 C, "
+                          "-40.0 ps against -50.0 ps (ratio 1.200).")
+
+
+def test_three_state_table_marks_the_miss():
+    print("three-state: the table gives the disable no transition and marks its miss on its own row")
+    results = three_state_results("disable", 1, 103.0001e-12, 500e-12, temp=-40)
+    misses = sizing.three_state_misses(EBUFN, results)
+    lines = sizing.three_state_table(EBUFN, results, {EBUFN.ours: "extracted", EBUFN.kit: "extracted"}, misses)
+    assert len(lines) == 2 + 16 + 8 + 2
+    marked = [line for line in lines if "miss: delay" in line]
+    assert marked == ["EN_N->Z disable A=1 fall  500    -  -40 C        103.0  100.0  1.030"
+                      "            -      -      -  miss: delay"]
+    assert "EN_N->Z enable A=1  rise  100   50  125 C        300.0  300.0  1.000        250.0  250.0  1.000" in lines
+
+
+def test_three_state_tokens_round_trip(tmp_path):
+    print("pending: every three-state key of EBUFN_X2 is read back from a pending list")
+    keys = [EBUFN.drive_key(arc) for arc in sizing.three_state_arcs(EBUFN)]
+    assert keys == [f"plan:drive:EBUFN_X2:{token}" for token in THREE_STATE_TOKENS]
+    assert all(sizing.ARC_TOKEN.fullmatch(token) for token in THREE_STATE_TOKENS)
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"{key}  reason\n" for key in keys))
+    assert sizing.drive_rows(pending) == keys
+
+
+@pytest.mark.parametrize("token, message", [
+    ("EN_N_disable_A=1", "not plan:drive:<CELL>:<arc>"),
+    ("EN_N_disable_fall_A=2", "not plan:drive:<CELL>:<arc>"),
+    ("EN_N_disable_fall_A1", "not plan:drive:<CELL>:<arc>"),
+    ("EN_N_disabled_fall_A=1", "names no arc that the study takes of EBUFN_X2"),
+    ("EN_N_disable_rise_A=1", "names no arc that the study takes of EBUFN_X2"),
+    ("A_enable_rise_EN_N=0", "names no arc that the study takes of EBUFN_X2"),
+])
+def test_malformed_three_state_token_fails(tmp_path, token, message):
+    print(f"pending: the arc {token} fails with '{message}'")
+    pending = tmp_path / "pending"
+    pending.write_text(f"plan:drive:EBUFN_X2:{token}  reason\n")
+    with pytest.raises(SizingError, match=message):
+        sizing.drive_rows(pending)
+
+
+def fake_three_state_study(monkeypatch, tmp_path, factor, listed):
+    """The verdict stand-ins with EBUFN_X2 in place of INV_X1, and our disable with A=1 factor
+    times the kit's at 100 ps and 125 C."""
+    pending = fake_study(monkeypatch, tmp_path, 1.0, listed=listed)
+    pair = Pair("EBUFN_X2", "tiny_inv", "Z", {"A": "A", "EN_N": "TE_B", "Z": "Y"}, TINY_PAIR.arcs,
+                {"A": (("EN_N", 0),), "EN_N": (("A", 0),)}, ("EN_N",))
+    monkeypatch.setattr(sizing, "PAIRS", {"EBUFN_X2": pair})
+    monkeypatch.setattr(sizing, "run_pin_job", lambda job, kit, out: {"A": 3e-15, "EN_N": 3e-15})
+    monkeypatch.setattr(sizing, "run_bench", lambda netlists, kit, out: {})
+    monkeypatch.setattr(sizing, "bench_report", lambda pair, values, results: (["bench"], []))
+
+    def three_state(table, kit, out):
+        if table.kind == "enable":
+            return {point: Timing(300e-12, 250e-12) for point in table.points}
+        slow = table.netlist.cell == "EBUFN_X2" and table.three.level == 1 and table.corner.temp == 125
+        return {(slew, None): Timing(100e-12 * (factor if slow and slew == 100e-12 else 1), None)
+                for slew, _ in table.points}
+
+    monkeypatch.setattr(sizing, "run_three_state", three_state)
+    return pending
+
+
+@pytest.mark.parametrize("factor, listed, status", [
+    (1.0, (), 0),
+    (1.1, (), 1),
+    (1.1, ("plan:drive:EBUFN_X2:EN_N_disable_fall_A=1",), 0),
+    (1.0, ("plan:drive:EBUFN_X2:EN_N_disable_fall_A=1",), 1),
+])
+def test_three_state_verdict_reaches_the_exit_status(tmp_path, monkeypatch, capsys, factor, listed, status):
+    print(f"verdict: our disable {factor} times the kit's with {list(listed)} listed exits with {status}")
+    pending = fake_three_state_study(monkeypatch, tmp_path, factor, listed)
+    assert sizing.main(["EBUFN_X2", "--out", str(tmp_path / "out"), "--pending", str(pending)]) == status
+    output = capsys.readouterr()
+    assert "EBUFN_X2 (extracted) beside tiny_inv (extracted), three-state arcs" in output.out
+    if factor > 1:
+        assert ("plan:drive:EBUFN_X2:EN_N_disable_fall_A=1 The one point above 1.03 times tiny_inv is the delay "
+                "at 100 ps and 125 C, 110.0 ps against 100.0 ps (ratio 1.100).") in output.out
         assert output.out.count("  miss: delay") == 1
     if status:
         assert "the drive misses and the plan:drive: rows" in output.err

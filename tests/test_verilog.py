@@ -247,7 +247,7 @@ def test_specify_garbled_liberty_fails(tmp_path):
 def test_specify_conditional_only_fails(tmp_path):
     print("an arc with only a conditional timing group has no unconditional delay and fails")
     timing = TIMING.format(pin="A", sense="negative_unate", when='\n        when : "A";', rise="0.1", fall="0.1")
-    with pytest.raises(verilog.VerilogError, match="found 0 unconditional timing groups"):
+    with pytest.raises(verilog.VerilogError, match="found 0 unconditional combinational timing groups"):
         verilog.write([catalog.get("INV_X1")], tmp_path / "out", tiny_liberty(tmp_path, timing))
 
 

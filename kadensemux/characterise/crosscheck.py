@@ -32,6 +32,17 @@ SLEW_LIMIT = 0.01           # measured input slew against the stated slew
 RAIL_MARGIN = 0.05          # of VDD, from the rail a start or end level must be on
 RAILS = {"low": 0.0, "high": 1.0}
 
+# A disable deck holds Z by a DC source at the driver's rest level. The
+# source's current before the edge must equal the pull's current at that level
+# (a source left at 0 V shows), and at the end of the run it must lie below the
+# share where the delay ends.
+HOLD_LIMIT = 0.01
+RELEASE_SHARE = 0.1
+
+# An enable case also reads the disable group's delay and transition at its
+# point, and the other way round, so a Liberty with the two groups swapped would show.
+THREE_STATE = {"three_state_enable": "three_state_disable", "three_state_disable": "three_state_enable"}
+
 # Liberty unit and printed unit in SI, the printed unit's name and decimal places
 UNITS = {"time": (1e-9, 1e-12, "ps", 1), "energy": (1e-12, 1e-15, "fJ", 3), "leakage": (1e-12, 1e-12, "pW", 1)}
 
@@ -53,6 +64,7 @@ class Figure:
     table: str              # cell_fall, rise_transition, rise_power or leakage_power
     measures: tuple         # the greatest is the figure
     limit: float
+    edges_alike: bool = False   # the other edge is held within the limit, not apart from it
 
     @property
     def kind(self):
@@ -65,6 +77,15 @@ class Figure:
         """The table of the other output edge, which a swap would read."""
         first, second = ("rise", "fall") if "rise" in self.table else ("fall", "rise")
         return self.table.replace(first, second)
+
+
+@dataclass(frozen=True)
+class Hold:
+    """The measures of a DC source that holds an output at the driver's rest level."""
+    settled: str            # source current before the edge
+    pull: str               # pull current at the rest level, from the operating point
+    released: str           # source current at the end of the run
+    sign: int               # 1 when the driver pushes current into the output, -1 when it draws it out
 
 
 @dataclass(frozen=True)
@@ -86,6 +107,8 @@ class Case:
     slew: float = 0.0       # ns, as written in the deck
     load: float = 0.0       # pF, as written in the deck
     when: str = ""          # leakage state
+    timing: str = "combinational"
+    holds: tuple = ()
 
     @property
     def point(self):
@@ -95,11 +118,15 @@ class Case:
 
     @property
     def arc(self):
-        return f"{self.related}->{self.output}" if self.output else ""
+        if not self.output:
+            return ""
+        kind = "" if self.timing == "combinational" else f" {self.timing}"
+        return f"{self.related}->{self.output}{kind}"
 
 
 INVERTER_PORTS = ("A", "Y", "VDD", "VSS")
 MUX_PORTS = ("D0", "D1", "S", "Y", "VDD", "VSS")
+EBUFN_PORTS = ("A", "EN_N", "Z", "VDD", "VSS")
 
 CASES = (
     Case("inv_x1_a_fall_tt", "inv_x1_a_fall_tt.sp", TT_LIBERTY, 1.20, "INV_X1", INVERTER_PORTS,
@@ -121,6 +148,35 @@ CASES = (
     Case("mux2_x1_leakage_ss", "mux2_x1_leakage_ss.sp", SS_LIBERTY, 1.08, "MUX2_X1", MUX_PORTS,
          figures=(Figure("leakage_power", ("power",), LEAKAGE_LIMIT),),
          levels=(("y_level", "high"),), when="D0&D1&!S"),
+    Case("ebufn_x2_en_n_enable_tt", "ebufn_x2_en_n_enable_tt.sp", TT_LIBERTY, 1.20, "EBUFN_X2", EBUFN_PORTS,
+         figures=(Figure("cell_rise", ("up_delay",), TIMING_LIMIT),
+                  Figure("rise_transition", ("up_z_slew",), TIMING_LIMIT),
+                  Figure("cell_fall", ("down_delay",), TIMING_LIMIT),
+                  Figure("fall_transition", ("down_z_slew",), TIMING_LIMIT)),
+         levels=(("en_n_start", "high"), ("en_n_end", "low"), ("up_z_start", "low"), ("up_z_end", "high"),
+                 ("down_z_start", "high"), ("down_z_end", "low")),
+         slews=("en_n_slew",), output="Z", related="EN_N", row=1, column=1, slew=0.03, load=0.008,
+         timing="three_state_enable"),
+    # The deck holds Z by a source, so the column's load is not in it and the table is flat along the row.
+    Case("ebufn_x2_en_n_disable_ss", "ebufn_x2_en_n_disable_ss.sp", SS_LIBERTY, 1.08, "EBUFN_X2", EBUFN_PORTS,
+         figures=(Figure("cell_rise", ("rise_delay",), TIMING_LIMIT),
+                  Figure("rise_transition", ("rise_slew",), TIMING_LIMIT),
+                  Figure("cell_fall", ("fall_delay",), TIMING_LIMIT),
+                  Figure("fall_transition", ("fall_slew",), TIMING_LIMIT)),
+         levels=(("en_n_start", "low"), ("en_n_end", "high")),
+         slews=("en_n_slew",), output="Z", related="EN_N", row=3, column=0, slew=0.2, load=0.002,
+         timing="three_state_disable",
+         holds=(Hold("rise_settled", "rise_pull", "rise_released", -1),
+                Hold("fall_settled", "fall_pull", "fall_released", 1))),
+    # The enable energies of Z's two edges lie within 1 % of each other at every
+    # point, so no deck can tell them apart. The other edge is held within the
+    # limit of the figure instead, which keeps a swap of the two harmless.
+    Case("ebufn_x2_en_n_rise_power_tt", "ebufn_x2_en_n_rise_power_tt.sp", TT_LIBERTY, 1.20, "EBUFN_X2",
+         EBUFN_PORTS,
+         figures=(Figure("rise_power", ("energy",), ENERGY_LIMIT, edges_alike=True),),
+         levels=(("en_n_start", "high"), ("en_n_end", "low"), ("z_start", "low"), ("z_end", "high")),
+         slews=("en_n_slew",), output="Z", related="EN_N", row=2, column=2, slew=0.08, load=0.02,
+         timing="three_state_enable"),
 )
 
 
@@ -141,7 +197,8 @@ def shown(figure, value):
 
 def measures(case):
     return [*(name for figure in case.figures for name in figure.measures), *case.slews,
-            *(name for name, _ in case.levels)]
+            *(name for name, _ in case.levels),
+            *(name for hold in case.holds for name in (hold.settled, hold.pull, hold.released))]
 
 
 # Liberty side
@@ -163,6 +220,14 @@ def check_separation(case, figure, value, others):
                  f"{shown(figure, other)}, less than {share:.0%} apart, so a swap would not show")
 
 
+def check_alike(case, figure, value, other):
+    """Fail when the other edge's table, which a swap would read, is not within the figure's limit."""
+    if not within(other, value, figure.limit):
+        fail(f"{case.name}: {figure.table} {case.point} is {shown(figure, value)} and {figure.other} "
+             f"{shown(figure, other)}, more than {figure.limit:.0%} apart, so a swap of the two would not "
+             f"stay within the limit")
+
+
 def power_group(library, case):
     """The one unconditional internal_power group of the case's output from its related pin."""
     groups = [group for group in libertyfile.pin(library, case.cell, case.output).get_groups("internal_power")
@@ -173,12 +238,12 @@ def power_group(library, case):
     return groups[0]
 
 
-def grid_table(library, case, table):
+def grid_table(library, case, table, timing=None):
     """A table's value at the case's grid point, in Liberty units, after checking the point."""
     if table.endswith("_power"):
         group = power_group(library, case)
     else:
-        group = libertyfile.timing_group(library, case.cell, case.output, case.related)
+        group = libertyfile.timing_group(library, case.cell, case.output, case.related, timing or case.timing)
     value, slew, load = libertyfile.grid_value(group, table, case.row, case.column)
     check_grid(case, table, slew, load)
     return value
@@ -232,12 +297,17 @@ def table_values(case, folder=LIB):
             else:
                 value = grid_table(library, case, figure.table)
                 others = {figure.other: grid_table(library, case, figure.other)}
+                swapped = THREE_STATE.get(case.timing)
+                if swapped and figure.kind == "time":
+                    others[f"{swapped} {figure.table}"] = grid_table(library, case, figure.table, swapped)
         except libertyfile.LibertyFileError as error:
             fail(f"{case.name}: {error}")
         unit = UNITS[figure.kind][0]
         value, others = value * unit, {label: other * unit for label, other in others.items()}
         if not value > 0:
             fail(f"{case.name}: {path} {case.cell} {case.arc} {figure.table} is {shown(figure, value)} {case.point}")
+        if figure.edges_alike:
+            check_alike(case, figure, value, others.pop(figure.other))
         check_separation(case, figure, value, others)
         found[figure] = value, others
     return found
@@ -294,6 +364,21 @@ def check_slews(case, values):
             fail(f"{case.name}: {name} is {slew * 1e12:.1f} ps, the grid point is {case.slew * 1e3:g} ps")
 
 
+def check_holds(case, values):
+    """Fail when a held output's settled current has the wrong sign, is not the pull's current or is not released."""
+    for hold in case.holds:
+        settled, pull, released = (value_of(case, values, name) for name in (hold.settled, hold.pull, hold.released))
+        if not settled * hold.sign > 0:
+            direction = "source current into" if hold.sign > 0 else "sink current from"
+            fail(f"{case.name}: {hold.settled} is {settled * 1e6:.3f} uA, the driver should {direction} Z")
+        if not within(settled, pull, HOLD_LIMIT):
+            fail(f"{case.name}: {hold.settled} is {settled * 1e6:.3f} uA and {hold.pull} {pull * 1e6:.3f} uA, "
+                 f"more than {HOLD_LIMIT:.0%} apart, so Z is not held at the rest level")
+        if abs(released) > RELEASE_SHARE * abs(settled) * (1 + 1e-9):
+            fail(f"{case.name}: {hold.released} is {released * 1e6:.3f} uA, over {RELEASE_SHARE:.0%} of "
+                 f"{hold.settled} {settled * 1e6:.3f} uA, so the driver has not let go")
+
+
 def greatest(case, figure, values):
     """The greatest of a figure's measures, which must all be positive."""
     found = [value_of(case, values, name) for name in figure.measures]
@@ -304,9 +389,10 @@ def greatest(case, figure, values):
 
 
 def deck_values(case, values):
-    """Each figure's deck value in SI units, after checking the levels and the input slews."""
+    """Each figure's deck value in SI units, after checking the levels, the input slews and any held output."""
     check_levels(case, values)
     check_slews(case, values)
+    check_holds(case, values)
     return {figure: greatest(case, figure, values) for figure in case.figures}
 
 
@@ -379,9 +465,9 @@ def check(cases, folder=LIB, work=WORK, benches=BENCHES, extracted=EXTRACTED):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kadensemux.characterise.crosscheck",
-                                     description="Compare delays, slews, an energy and a leakage of each "
-                                                 "Liberty file with hand-written decks, and check the "
-                                                 "characteriser's solver step")
+                                     description="Compare delays, slews, three-state delays, an energy "
+                                                 "and a leakage of each Liberty file with hand-written "
+                                                 "decks, and check the characteriser's solver step")
     parser.add_argument("--lib", type=Path, default=LIB, help="folder of the Liberty files")
     args = parser.parse_args(argv)
 

@@ -35,12 +35,14 @@ class Step:
 
 # The default chgtol of 1e-14 C lies above every charge in an X1 cell, so
 # truncation control never acts and the step sits on its cap. At 1e-16 C and
-# trtol 0.05 the step shrinks wherever the output or an inner node moves fast
-# and grows where nothing moves. The 50 ps cap holds the slow ramps, where a
-# small energy is the difference of the supply's integral and the leakage
+# trtol 0.03 the step shrinks wherever the output or an inner node moves fast
+# and grows where nothing moves. At trtol 0.05 the enable of EBUFN_X2 at ss,
+# 2.5 ns and 2 fF, a 52 ps delay between two crossings 2 ns into a slow ramp,
+# moved 0.51 % on halving the step. The 50 ps cap holds the slow ramps, where
+# a small energy is the difference of the supply's integral and the leakage
 # over the run. Gear damps the ringing that the trapezoidal method leaves in
 # the supply current.
-STEP = Step("gear", 0.05, 1e-16, 50e-12)
+STEP = Step("gear", 0.03, 1e-16, 50e-12)
 
 
 def stop_time(slew, load):
@@ -69,13 +71,14 @@ def ramp_values(vdd, input_edge, slew):
     return f"0 {first:g} {START:.6g} {first:g} {START + spice.ramp_time(slew):.6g} {last:g}"
 
 
-def table_deck(netlist, corner, models, pin, output, levels, input_edge, points, prefix, step=STEP):
+def table_deck(netlist, corner, models, pin, output, levels, input_edge, points, prefix, step=STEP, start=None):
     """One arc and side state over its grid points, one transient each, each written by wrdata.
 
     points is a list of (slew, load); the waveform of point k, with the input, the output, the
     supply current and the load's current, goes to the file {prefix}{k}. The deck prints
     leakage_before and leakage_after, the supply current of the settled states on either side
-    of the edge."""
+    of the edge. start sets the output's level at the start of each transient, for an output
+    that is off before the edge."""
     vdd = corner.vdd
     first, last = rails(vdd, input_edge)
     nodes = {"VDD": "vdd", "VSS": "vss", pin: "in", output: "out", **held(levels, "vdd")}
@@ -88,6 +91,7 @@ def table_deck(netlist, corner, models, pin, output, levels, input_edge, points,
               f"vin in 0 pwl({ramp_values(vdd, input_edge, slew)})",
               f"x1 {' '.join(spice.port_nodes(netlist, nodes))} {netlist.cell}",
               f"cload out 0 {load:.6g}",
+              *([f".ic v(out)={start:g}"] if start is not None else []),
               "",
               ".control",
               "set num_threads=1",
@@ -119,6 +123,60 @@ def table_deck(netlist, corner, models, pin, output, levels, input_edge, points,
     return "\n".join(lines) + "\n"
 
 
+PULL = 10e3                 # ohm, to the rail opposite the driven level
+OPEN = 1e15                 # ohm, a resistor that stands for no connection
+SHORT = 1e-3                # ohm
+
+
+def disable_deck(netlist, corner, models, pin, output, levels, level, input_edge, slews, prefix, step=STEP):
+    """Three-state disable of output, which drives level while pin has not moved, over slews.
+
+    An operating point finds where the output rests against PULL to the opposite rail. The pull
+    is then cut and a DC source holds the output at that level, so the source carries the
+    driver's current and nothing else. The deck prints rest, the held level, and held_settled,
+    the source's current before the edge; the waveform of slew k, with the input, the output and
+    the source's current, goes to the file {prefix}{k}."""
+    vdd = corner.vdd
+    first, _ = rails(vdd, input_edge)
+    nodes = {"VDD": "vdd", "VSS": "vss", pin: "in", output: "out", **held(levels, "vdd")}
+    lines = header(f"{netlist.cell} {pin} to {output} disable, input {input_edge}, {corner.label}",
+                   corner, models, netlist.cell)
+    lines += [step.option,
+              "vdd vdd 0 {vdd}",
+              "vss vss 0 0",
+              f"vin in 0 pwl({ramp_values(vdd, input_edge, slews[0])})",
+              f"x1 {' '.join(spice.port_nodes(netlist, nodes))} {netlist.cell}",
+              f"rpull out {'vss' if level else 'vdd'} {PULL:g}",
+              f"rhold out hold {OPEN:g}",
+              "vhold hold 0 dc 0",
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save in out vhold#branch",
+              "",
+              "* find the rest level against the pull, then hold it without the pull",
+              "op",
+              "let rest = v(out)",
+              "print rest",
+              "alter vhold dc = rest",
+              f"alter rhold resistance = {SHORT:g}",
+              f"alter rpull resistance = {OPEN:g}",
+              "op",
+              "let held_settled = i(vhold)",
+              "print held_settled",
+              "destroy all"]
+    for index, slew in enumerate(slews):
+        lines += ["",
+                  f"alter @vin[pwl] = [ {ramp_values(vdd, input_edge, slew)} ]",
+                  f"tran {PRINT_STEP:.6g} {START + spice.ramp_time(slew) + SETTLE:.6g} 0 {step.cap:.6g}",
+                  f"wrdata {prefix}{index} v(in) v(out) i(vhold)",
+                  "destroy all"]
+    lines += ["", "quit", ".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def capacitance_deck(netlist, corner, models, cases, slew, load):
     """Charge into each input on one ramp, for cases: [(pin, output, levels, edge)].
 
@@ -137,6 +195,27 @@ def capacitance_deck(netlist, corner, models, cases, slew, load):
                   f"x{index} {' '.join(spice.port_nodes(netlist, nodes))} {netlist.cell}",
                   f"cload{index} out{index} 0 {load:.6g}",
                   f".meas tran charge{index} integ i(vin{index}) from=0 to={stop:.6g}"]
+        names.append(f"charge{index}")
+    lines += spice.tran_end(PRINT_STEP, stop, STEP.cap)
+    return "\n".join(lines) + "\n", names
+
+
+def off_capacitance_deck(netlist, corner, models, output, cases, slew):
+    """Charge into a three-state output that is off, driven by a ramp, for cases: [(levels, edge)],
+    the levels holding every input. Returns the deck and the measure names in the order of cases."""
+    stop = START + spice.ramp_time(slew) + CAP_SETTLE
+    lines = header(f"{netlist.cell} {output} capacitance with the driver off, {corner.label}",
+                   corner, models, netlist.cell)
+    lines += [STEP.option, "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    names = []
+    for index, (levels, edge) in enumerate(cases, 1):
+        first, last = (0, "{vdd}") if edge == "rise" else ("{vdd}", 0)
+        nodes = {"VDD": "vdd", "VSS": "vss", output: f"out{index}", **held(levels, "vdd")}
+        lines += ["",
+                  f"vout{index} out{index} 0 pwl(0 {first} {START:.6g} {first} "
+                  f"{START + spice.ramp_time(slew):.6g} {last})",
+                  f"x{index} {' '.join(spice.port_nodes(netlist, nodes))} {netlist.cell}",
+                  f".meas tran charge{index} integ i(vout{index}) from=0 to={stop:.6g}"]
         names.append(f"charge{index}")
     lines += spice.tran_end(PRINT_STEP, stop, STEP.cap)
     return "\n".join(lines) + "\n", names

@@ -10,6 +10,7 @@ PLACES = 6
 TIMING_TABLES = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
                  ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew"))
 POWER_TABLES = (("rise_power", "rise"), ("fall_power", "fall"))
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 
 
 class LibertyError(ValueError):
@@ -105,10 +106,13 @@ def template_lines(grids):
 def arc_lines(cell, arc, grid):
     what = f"{cell['cell']} {arc['pin']} to {arc['output']}" + (f" when {arc['when']}" if arc["when"] else "")
     slews, loads = cell["slews"], cell["loads"]
+    kind = arc.get("type", "combinational")
+    if kind not in TIMING_TYPES:
+        fail(f"{what}: unknown timing type {kind!r}")
     lines = ["timing () {",
              f"  related_pin : \"{arc['pin']}\";",
              f"  timing_sense : {arc['sense']};",
-             "  timing_type : combinational;"]
+             f"  timing_type : {kind};"]
     if arc["when"]:
         lines += [f"  when : \"{arc['when']}\";", f"  sdf_cond : \"{arc['when']}\";"]
     for name, edge, quantity in TIMING_TABLES:
@@ -116,6 +120,9 @@ def arc_lines(cell, arc, grid):
                                     f"{what} {name}", positive=quantity == "slew"))
     lines.append("}")
 
+    # A disable moves no output, so its energy goes to the input pin
+    if kind == "three_state_disable":
+        return lines
     lines += ["internal_power () {", f"  related_pin : \"{arc['pin']}\";"]
     if arc["when"]:
         lines.append(f"  when : \"{arc['when']}\";")
@@ -124,6 +131,18 @@ def arc_lines(cell, arc, grid):
                                     f"{what} {name}"))
     lines.append("}")
     return lines
+
+
+def capacitance_lines(capacitance, what, depth):
+    """The mean, rise and fall capacitance of a pin."""
+    rise, fall = capacitance["rise"], capacitance["fall"]
+    for value in (rise, fall):
+        number(value, CAP_UNIT, f"{what} capacitance")
+        if value <= 0:
+            fail(f"{what}: capacitance {value!r} is not positive")
+    return indent([f"capacitance : {number((rise + fall) / 2, CAP_UNIT, what)};",
+                   f"rise_capacitance : {number(rise, CAP_UNIT, what)};",
+                   f"fall_capacitance : {number(fall, CAP_UNIT, what)};"], depth // 2)
 
 
 def cell_lines(cell, grids):
@@ -146,20 +165,15 @@ def cell_lines(cell, grids):
 
     # input pins
     for pin, capacitance in cell["inputs"].items():
-        rise, fall = capacitance["rise"], capacitance["fall"]
-        for value in (rise, fall):
-            number(value, CAP_UNIT, f"{name} {pin} capacitance")
-            if value <= 0:
-                fail(f"{name} {pin}: capacitance {value!r} is not positive")
-        lines += [f"  pin ({pin}) {{",
-                  "    direction : input;",
-                  f"    capacitance : {number((rise + fall) / 2, CAP_UNIT, name)};",
-                  f"    rise_capacitance : {number(rise, CAP_UNIT, name)};",
-                  f"    fall_capacitance : {number(fall, CAP_UNIT, name)};",
-                  f"    max_transition : {number(max(cell['slews']), TIME_UNIT, name)};"]
+        lines += [f"  pin ({pin}) {{", "    direction : input;"]
+        lines += capacitance_lines(capacitance, f"{name} {pin}", 4)
+        lines.append(f"    max_transition : {number(max(cell['slews']), TIME_UNIT, name)};")
         for power in capacitance.get("power", []):
             lines += ["    internal_power () {", f"      when : \"{power['when']}\";"]
-            for table, edge in POWER_TABLES:
+            edges = [(table, edge) for table, edge in POWER_TABLES if edge in power]
+            if not edges:
+                fail(f"{name} {pin}: a power group when {power['when']} holds no table")
+            for table, edge in edges:
                 lines += indent(passive_lines(table, f"passive_{passive_name(grid)}", power[edge], cell["slews"],
                                               f"{name} {pin} {table} when {power['when']}"), 3)
             lines.append("    }")
@@ -169,8 +183,11 @@ def cell_lines(cell, grids):
     for output, data in cell["outputs"].items():
         lines += [f"  pin ({output}) {{",
                   "    direction : output;",
-                  f"    function : \"{data['function']}\";",
-                  f"    max_capacitance : {number(max(cell['loads']), CAP_UNIT, name)};"]
+                  f"    function : \"{data['function']}\";"]
+        if "three_state" in data:
+            lines.append(f"    three_state : \"{data['three_state']}\";")
+            lines += capacitance_lines(data["capacitance"], f"{name} {output}", 4)
+        lines.append(f"    max_capacitance : {number(max(cell['loads']), CAP_UNIT, name)};")
         if not data["arcs"]:
             fail(f"{name} {output}: no arc")
         for arc in data["arcs"]:

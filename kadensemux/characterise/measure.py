@@ -155,8 +155,11 @@ def measure_point(wave, vdd, input_edge, output_edge, leakage, what):
                  delivered - leakage_energy(time, input_time, vdd, leakage, what) - stored)
 
 
-def quiet_energy(wave, vdd, input_edge, leakage, what):
-    """Energy from VDD, less leakage, while an input moves and the output holds its level."""
+def quiet_energy(wave, vdd, input_edge, leakage, what, floating=False):
+    """Energy from VDD, less leakage, while an input moves and the output holds its level.
+
+    A floating output, one that is off after the edge, is only checked at the start, because
+    charge shared with the cell's inner nodes moves it."""
     time = wave.time
     signal_in, signal_out, supply = wave.column("in"), wave.column("out"), wave.column("supply")
 
@@ -165,10 +168,51 @@ def quiet_energy(wave, vdd, input_edge, leakage, what):
     rail = 0.0 if level < vdd / 2 else vdd
     if abs(level - rail) > START_MARGIN * vdd:
         fail(f"{what}: output starts at {level:.4g} V, not near a rail")
-    if abs(signal_out[-1] - rail) > END_MARGIN * vdd:
+    if not floating and abs(signal_out[-1] - rail) > END_MARGIN * vdd:
         fail(f"{what}: output ends at {signal_out[-1]:.4g} V, not back at {rail:g} V")
 
     # take the energy from VDD, less the leakage before and after the input edge
     input_time = last_crossing(time, signal_in, DELAY_SHARE * vdd, input_edge, f"{what}: input")
     delivered = -vdd * integral(time, supply)
     return delivered - leakage_energy(time, input_time, vdd, leakage, what)
+
+
+# A driver against the pull rests far from its rail, so the output passes
+# any voltage threshold while the driver still delivers most of its
+# current. The disable ends on the current instead.
+DISABLE_SHARE = 0.1
+
+
+@dataclass(frozen=True)
+class Disable:
+    delay: float
+    slew: float             # the current's fall between the slew thresholds
+
+
+def disable_delay(wave, vdd, input_edge, settled, what):
+    """Disable of a held output on wave, with vectors in and held (the current of the source that
+    holds the output), settled being that current before the edge. The delay runs from the input's
+    50 % point to the last moment the current falls through DISABLE_SHARE of settled, and the slew
+    from its fall through SLEW_HIGH to its fall through SLEW_LOW of settled."""
+    if isinstance(settled, bool) or not isinstance(settled, (int, float)) or not math.isfinite(settled) \
+            or settled == 0:
+        fail(f"{what}: the settled current {settled!r} is no driver current")
+    time = wave.time
+    share = [current / settled for current in wave.column("held")]
+
+    # check the driver delivers its settled current at the start and lets go by the end
+    if abs(share[0] - 1) > START_MARGIN:
+        fail(f"{what}: the holding current starts at {share[0]:.3g} of its settled value")
+    if abs(share[-1]) >= DISABLE_SHARE:
+        fail(f"{what}: the holding current never falls to {DISABLE_SHARE:.0%} of its settled value "
+             f"({share[-1]:.3g} of it at the end)")
+
+    # time the input and the current's fall
+    input_time = last_crossing(time, wave.column("in"), DELAY_SHARE * vdd, input_edge, f"{what}: input")
+    end = last_crossing(time, share, DISABLE_SHARE, "fall", f"{what}: holding current")
+    high = last_crossing(time, share, SLEW_HIGH, "fall", f"{what}: holding current")
+    low = last_crossing(time, share, SLEW_LOW, "fall", f"{what}: holding current")
+    if low <= high:
+        fail(f"{what}: the holding current passes {SLEW_HIGH:.0%} and {SLEW_LOW:.0%} of its settled value "
+             f"in the wrong order")
+    return Disable(end - input_time, low - high)

@@ -24,9 +24,10 @@ LIBRARY_CORNERS = ("tt", "ss")
 GENERATOR = "kadensemux/characterise"
 
 # Grids are input slew by load. The X1 loads reach 0.2 pF, several times
-# the largest net of the routed block.
+# the largest net of the routed block, and an X2 drives twice as much.
 SLEWS = (10e-12, 30e-12, 80e-12, 200e-12, 500e-12, 1.2e-9, 2.5e-9)
-LOADS = {"X1": (1e-15, 4e-15, 10e-15, 25e-15, 50e-15, 100e-15, 200e-15)}
+LOADS = {"X1": (1e-15, 4e-15, 10e-15, 25e-15, 50e-15, 100e-15, 200e-15),
+         "X2": (2e-15, 8e-15, 20e-15, 50e-15, 100e-15, 200e-15, 400e-15)}
 CAP_SLEW = SLEWS[2]
 WAVE = ("in", "out", "supply", "load")
 VECTORS = ("v(in)", "v(out)", "i(vdd)", "@cload[i]")
@@ -72,6 +73,8 @@ class QuietTable:
     levels: tuple
     input_edge: str
     points: tuple
+    start: float = None     # the output's level at the start, where it is off
+    floating: bool = False  # the output is off after the edge
 
     @property
     def name(self):
@@ -82,6 +85,43 @@ class QuietTable:
     def label(self):
         levels = " ".join(f"{pin}={level}" for pin, level in self.levels)
         return f"{self.corner.name} {self.netlist.cell} {self.pin} {self.input_edge}, {levels}, output held"
+
+
+@dataclass(frozen=True)
+class ThreeStateTable:
+    """An enable or a disable of a three-state output in one side state, over its points."""
+    netlist: spice.Netlist
+    corner: corners.Corner
+    three: states.ThreeState
+    kind: str               # enable or disable
+    points: tuple
+
+    @property
+    def name(self):
+        return (f"{self.netlist.cell}_{self.corner.name}_{self.three.pin}_{self.three.output}_"
+                f"{self.three.token}_{self.kind}")
+
+    @property
+    def label(self):
+        levels = " ".join(f"{pin}={level}" for pin, level in self.three.levels) or "no side state"
+        return f"{self.corner.name} {self.netlist.cell} {self.three.pin}->{self.three.output} {self.kind}, {levels}"
+
+
+@dataclass(frozen=True)
+class OffTable:
+    """Charge into a three-state output that is off, for cases: ((levels, edge), ...)."""
+    netlist: spice.Netlist
+    corner: corners.Corner
+    output: str
+    cases: tuple
+
+    @property
+    def name(self):
+        return f"{self.netlist.cell}_{self.corner.name}_{self.output}_off_capacitance"
+
+    @property
+    def label(self):
+        return f"{self.corner.name} {self.netlist.cell} {self.output} capacitance off, {len(self.cases)} edges"
 
 
 @dataclass(frozen=True)
@@ -119,7 +159,7 @@ class LeakageTable:
 
 def library_cells():
     """Cells that go into the Liberty files, in catalogue order."""
-    return [cell.name for cell in catalog.CELLS.values() if cell.kind == "logic" and not cell.three_state]
+    return [cell.name for cell in catalog.CELLS.values() if cell.kind == "logic"]
 
 
 def check_cell(name):
@@ -129,8 +169,6 @@ def check_cell(name):
         fail(error.args[0])
     if cell.kind != "logic":
         fail(f"{name} has no logic to characterise")
-    if cell.three_state:
-        fail(f"{name}: three-state outputs are not characterised yet")
     return cell
 
 
@@ -226,10 +264,62 @@ def run_table(table, kit, folder=None, step=decks.STEP):
 
 def run_quiet(table, kit):
     deck = decks.table_deck(table.netlist, table.corner, kit.models, table.pin, table.output, table.levels,
-                            table.input_edge, table.points, "point")
+                            table.input_edge, table.points, "point", start=table.start)
     return run_waves(table, FOLDER / table.name, "quiet.sp", deck, kit,
                      lambda wave, what, leakage: measure.quiet_energy(
-                         wave, table.corner.vdd, table.input_edge, leakage, what))
+                         wave, table.corner.vdd, table.input_edge, leakage, what, table.floating))
+
+
+HELD = ("in", "out", "held")
+HELD_VECTORS = ("v(in)", "v(out)", "i(vhold)")
+
+
+def run_three_state(table, kit, folder=None, step=decks.STEP):
+    """Enable delay, slew and energy at each point, or the disable delay and slew at each slew, of table."""
+    three, corner = table.three, table.corner
+    folder = folder or FOLDER / table.name
+    if table.kind == "enable":
+        # start the output at the rail opposite the level it is enabled to
+        deck = decks.table_deck(table.netlist, corner, kit.models, three.pin, three.output, three.levels,
+                                three.enable_edge, table.points, "point", step,
+                                start=0.0 if three.level else corner.vdd)
+        return run_waves(table, folder, "enable.sp", deck, kit,
+                         lambda wave, what, leakage: measure.measure_point(
+                             wave, corner.vdd, three.enable_edge, three.enable_output_edge, leakage, what))
+
+    slews = [slew for slew, _ in table.points]
+    deck = decks.disable_deck(table.netlist, corner, kit.models, three.pin, three.output, three.levels,
+                              three.level, three.disable_edge, slews, "point", step)
+    files = {f"{table.netlist.cell}.spice": table.netlist.text}
+    values, cpu, wall = timed(lambda: spice.run(folder, "disable.sp", deck, ("rest", "held_settled"), files, kit))
+
+    # time each slew, then drop its waveform
+    disables = []
+    for index, slew in enumerate(slews):
+        path = folder / f"point{index}"
+        wave = measure.read_wrdata(path, HELD, HELD_VECTORS)
+        what = f"{folder / 'disable.sp'} point {index} ({slew * 1e12:g} ps, held at {values['rest']:.4g} V)"
+        disables.append(measure.disable_delay(wave, corner.vdd, three.disable_edge, values["held_settled"], what))
+        path.unlink()
+    return disables, cpu, wall
+
+
+def run_off(table, kit):
+    folder = FOLDER / table.name
+    deck, names = decks.off_capacitance_deck(table.netlist, table.corner, kit.models, table.output, table.cases,
+                                             CAP_SLEW)
+    files = {f"{table.netlist.cell}.spice": table.netlist.text}
+    values, cpu, wall = timed(lambda: spice.run(folder, "off_capacitance.sp", deck, names, files, kit))
+
+    # the source ramps the output, so a rising edge draws a negative charge from it
+    capacitances = {}
+    for name, (levels, edge) in zip(names, table.cases):
+        value = (-values[name] if edge == "rise" else values[name]) / table.corner.vdd
+        if not value > 0:
+            fail(f"{folder / 'off_capacitance.sp'}: {table.output} {edge} with "
+                 f"{states.liberty_condition(levels)} takes {value * 1e15:.4g} fF, not a positive value")
+        capacitances.setdefault(edge, []).append(value)
+    return capacitances, cpu, wall
 
 
 def run_pins(table, kit):
@@ -263,7 +353,8 @@ def run_leakage(table, kit):
 
 def run_job(job, kit):
     """Run one table in this worker's folder; any failure comes back as a message naming the deck."""
-    runner = {Table: run_table, QuietTable: run_quiet, PinTable: run_pins, LeakageTable: run_leakage}[type(job)]
+    runner = {Table: run_table, QuietTable: run_quiet, PinTable: run_pins, LeakageTable: run_leakage,
+              ThreeStateTable: run_three_state, OffTable: run_off}[type(job)]
     try:
         return runner(job, kit)
     except (CharacteriseError, spice.SpiceError, measure.MeasureError, OSError) as error:
@@ -316,12 +407,41 @@ def screen_jobs(cell, netlist, corner):
 
 
 def quiet_jobs(cell, netlist, corner):
-    """One table for each input, side state with no output moving, and input edge."""
+    """One table for each input, side state with no output moving, and input edge, and one for
+    each edge that turns a three-state output off."""
     slews, loads = grid(cell)
+    points = tuple((slew, loads[0]) for slew in slews)
     output = next(iter(cell.function))
-    return [QuietTable(netlist, corner, pin, output, levels, edge, tuple((slew, loads[0]) for slew in slews))
-            for pin in states.input_names(cell) for levels in states.quiet_states(cell, pin)
-            for edge in states.EDGES]
+    jobs = []
+    for pin in states.input_names(cell):
+        for levels in states.quiet_states(cell, pin):
+            # start an output that stays off at 0 V, where it would otherwise float
+            off = states.output_value(cell, output, dict(levels, **{pin: 0})) == "z"
+            for edge in states.EDGES:
+                jobs.append(QuietTable(netlist, corner, pin, output, levels, edge, points, 0.0 if off else None, off))
+        for three in states.three_states(cell, pin, output):
+            jobs.append(QuietTable(netlist, corner, pin, output, three.levels, three.disable_edge, points,
+                                   floating=True))
+    return jobs
+
+
+def three_state_jobs(cell, netlist, corner):
+    """The enable over the whole grid and the disable over the slews, in each side state."""
+    slews, loads = grid(cell)
+    jobs = []
+    for output in cell.three_state:
+        for pin in states.input_names(cell):
+            for three in states.three_states(cell, pin, output):
+                jobs.append(ThreeStateTable(netlist, corner, three, "enable", all_points(slews, loads)))
+                jobs.append(ThreeStateTable(netlist, corner, three, "disable",
+                                            tuple((slew, loads[0]) for slew in slews)))
+    return jobs
+
+
+def off_cases(cell, output):
+    """Every input state in which output is off, on both edges."""
+    return tuple((levels, edge) for levels in states.input_states(cell)
+                 if states.output_value(cell, output, dict(levels)) == "z" for edge in states.EDGES)
 
 
 def chosen_states(cell, corner, screens):
@@ -362,13 +482,48 @@ def edge_tables(values, slews, loads):
     return {quantity: table_values(points, slews, loads, quantity) for quantity in ("delay", "slew", "energy")}
 
 
-def arc_record(pin, output, when, sense, rise, fall):
-    return {"pin": pin, "output": output, "when": when, "sense": sense, "rise": rise, "fall": fall}
+def arc_record(pin, output, when, sense, rise, fall, kind="combinational"):
+    return {"pin": pin, "output": output, "when": when, "sense": sense, "type": kind, "rise": rise, "fall": fall}
 
 
-def cell_record(cell, corner, netlist, full, capacitances, powers, quiet, chosen=None):
+def three_state_arcs(cell, output, pin, three, slews, loads):
+    """The enable and disable arcs of output from pin, each edge the slowest of its side states.
+
+    three holds the enable values over the grid and the disables over the slews, by (side state,
+    kind). A disable does not depend on the load, so its figures fill every column."""
+    found = states.three_states(cell, pin, output)
+    if not found:
+        return []
+    arcs = []
+    for kind in ("enable", "disable"):
+        tables = {}
+        for state in found:
+            values = three.get((state, kind))
+            if values is None:
+                fail(f"{cell.name} {pin}->{output}: no {kind} table for {state.when or 'no side state'}")
+            if kind == "enable":
+                tables.setdefault(state.enable_output_edge, []).append(edge_tables(values, slews, loads))
+            else:
+                if len(values) != len(slews):
+                    fail(f"{cell.name} {pin}->{output}: {len(values)} disables for {len(slews)} slews")
+                tables.setdefault(state.disable_output_edge, []).append(
+                    {quantity: [[getattr(value, quantity)] * len(loads) for value in values]
+                     for quantity in ("delay", "slew")})
+        if set(tables) != set(states.EDGES):
+            fail(f"{cell.name} {pin}->{output}: the {kind} arcs do not cover both output edges")
+        edges = {edge: {quantity: states.slowest([table[quantity] for table in tables[edge]])
+                        for quantity in tables[edge][0]} for edge in states.EDGES}
+        edge = found[0].enable_edge if kind == "enable" else found[0].disable_edge
+        sense = "positive_unate" if edge == "rise" else "negative_unate"
+        arcs.append(arc_record(pin, output, "", sense, edges["rise"], edges["fall"], f"three_state_{kind}"))
+    return arcs
+
+
+def cell_record(cell, corner, netlist, full, capacitances, powers, quiet, chosen=None, three=None, off=None):
     """The record of one cell at one corner. full holds the tables of each group's representative,
-    and chosen the groups of each arc, by default every state of full as a group of its own."""
+    and chosen the groups of each arc, by default every state of full as a group of its own. three
+    holds the enable and disable tables of three-state outputs by (side state, kind), and off the
+    charge-based capacitance of each three-state output while it is off, by edge."""
     slews, loads = grid(cell)
     site = template.load()
     outputs = {}
@@ -396,12 +551,28 @@ def cell_record(cell, corner, netlist, full, capacitances, powers, quiet, chosen
                                            tables[group]["fall"]))
         outputs[output] = {"function": verilog.liberty_function(expression), "arcs": arcs}
 
+        # add the enable and disable arcs, and the capacitance while off
+        if output in cell.three_state:
+            for pin in states.input_names(cell):
+                arcs += three_state_arcs(cell, output, pin, three or {}, slews, loads)
+            if not off or output not in off:
+                fail(f"{cell.name} {output}: no capacitance with the driver off")
+            outputs[output]["three_state"] = states.high_impedance(cell, output)
+            outputs[output]["capacitance"] = {edge: max(off[output][edge]) for edge in states.EDGES}
+
     inputs = {}
     for pin in states.input_names(cell):
         inputs[pin] = {edge: max(capacitances[pin][edge]) for edge in states.EDGES}
         inputs[pin]["power"] = [{"when": states.liberty_condition(levels),
                                  **{edge: quiet[pin, levels, edge] for edge in states.EDGES}}
                                 for levels in states.quiet_states(cell, pin)]
+
+        # the edge that turns an output off moves no output, so its energy is the pin's own
+        for output in cell.three_state:
+            inputs[pin]["power"] += [{"when": three_state.when,
+                                      three_state.disable_edge: quiet[pin, three_state.levels,
+                                                                      three_state.disable_edge]}
+                                     for three_state in states.three_states(cell, pin, output)]
     leakage = [{"when": states.liberty_condition(levels), "power": power}
                for levels, power in zip(states.input_states(cell), powers)]
     return {"cell": cell.name, "corner": corner.name, "netlist_sha256": digest(netlist.text),
@@ -449,11 +620,15 @@ def characterise(cell_names, corner_names, work, workers, extracted=EXTRACTED):
                 netlist = netlists[cell.name]
                 first += screen_jobs(cell, netlist, corner)
                 first += quiet_jobs(cell, netlist, corner)
+                first += three_state_jobs(cell, netlist, corner)
                 cases = tuple((pin, output, state.levels, edge)
                               for output in cell.function for pin in states.input_names(cell)
-                              for state in states.states(cell, pin, output) for edge in states.EDGES)
+                              for state in [*states.states(cell, pin, output), *states.three_states(cell, pin, output)]
+                              for edge in states.EDGES)
                 first.append(PinTable(netlist, corner, cases, grid(cell)[1][0]))
                 first.append(LeakageTable(netlist, corner, tuple(states.input_states(cell))))
+                for output in cell.three_state:
+                    first.append(OffTable(netlist, corner, output, off_cases(cell, output)))
         results = run.gather(first)
 
         # simulate the chosen states over the whole grid, on both edges
@@ -490,17 +665,21 @@ def characterise(cell_names, corner_names, work, workers, extracted=EXTRACTED):
                           and job.corner == corner and job.netlist.cell == cell.name)
             quiet = {(job.pin, job.levels, job.input_edge): values for job, values in results.items()
                      if isinstance(job, QuietTable) and job.corner == corner and job.netlist.cell == cell.name}
+            three = {(job.three, job.kind): values for job, values in results.items()
+                     if isinstance(job, ThreeStateTable) and job.corner == corner and job.netlist.cell == cell.name}
+            off = {job.output: values for job, values in results.items()
+                   if isinstance(job, OffTable) and job.corner == corner and job.netlist.cell == cell.name}
             record = cell_record(cell, corner, netlists[cell.name], full, pins, powers, quiet,
-                                 chosen[corner.name, cell.name])
+                                 chosen[corner.name, cell.name], three, off)
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(record, indent=1) + "\n")
     return run
 
 
 def job_kind(job):
-    if isinstance(job, Table):
+    if isinstance(job, (Table, ThreeStateTable)):
         return job.kind
-    return {QuietTable: "quiet", PinTable: "capacitance", LeakageTable: "leakage"}[type(job)]
+    return {QuietTable: "quiet", PinTable: "capacitance", LeakageTable: "leakage", OffTable: "capacitance"}[type(job)]
 
 
 def summary(run):
@@ -517,8 +696,9 @@ def summary(run):
     groups = [group for chosen in run.chosen.values() for kept in chosen.values() for group in kept]
     merged = sum(len(group.states) for group in groups)
     total = sum(cpu.values())
-    names = {"screen": "screens", "full": "full tables", "quiet": "tables of inputs that move no output",
-             "capacitance": "capacitance tables", "leakage": "leakage tables"}
+    names = {"screen": "screens", "full": "full tables", "enable": "enable tables", "disable": "disable tables",
+             "quiet": "tables of inputs that move no output", "capacitance": "capacitance tables",
+             "leakage": "leakage tables"}
     lines = [f"char: {len(run.times)} tables: " + ", ".join(f"{counts.get(kind, 0)} {name}"
                                                             for kind, name in names.items()),
              f"char: {states_screened} side states screened, {len(groups)} groups of {merged} states "

@@ -42,31 +42,88 @@ def input_names(cell):
     return [pin.name for pin in cell.pins if pin.direction == "input"]
 
 
-def states(cell, pin, output):
-    """Every side state in which pin moves output, in the order of the binary count."""
-    expression = cell.function[output]
+def output_value(cell, output, levels):
+    """The output's level for levels, or "z" where its three-state enable is false."""
+    enable = cell.three_state.get(output)
+    if enable is not None and not verilog.evaluate(enable, levels):
+        return "z"
+    return verilog.evaluate(cell.function[output], levels)
+
+
+def side_levels(cell, pin):
     sides = [name for name in input_names(cell) if name != pin]
+    return [tuple(zip(sides, values)) for values in itertools.product((0, 1), repeat=len(sides))]
+
+
+def states(cell, pin, output):
+    """Every side state in which pin moves output between its levels, in the order of the binary count."""
     found = []
-    for values in itertools.product((0, 1), repeat=len(sides)):
-        levels = tuple(zip(sides, values))
-        low = verilog.evaluate(expression, dict(levels, **{pin: 0}))
-        high = verilog.evaluate(expression, dict(levels, **{pin: 1}))
-        if low != high:
+    for levels in side_levels(cell, pin):
+        low = output_value(cell, output, dict(levels, **{pin: 0}))
+        high = output_value(cell, output, dict(levels, **{pin: 1}))
+        if "z" not in (low, high) and low != high:
             found.append(State(pin, output, levels, "positive_unate" if high else "negative_unate"))
     return found
 
 
 def quiet_states(cell, pin):
-    """Side states in which pin moves no output, for the pin's own power."""
-    sides = [name for name in input_names(cell) if name != pin]
+    """Side states in which pin moves no output, for the pin's own power. A three-state output
+    that stays off counts as not moving."""
+    return [levels for levels in side_levels(cell, pin)
+            if all(output_value(cell, output, dict(levels, **{pin: 0}))
+                   == output_value(cell, output, dict(levels, **{pin: 1})) for output in cell.function)]
+
+
+@dataclass(frozen=True)
+class ThreeState:
+    """A side state in which pin turns a three-state output on and off, and the level the output
+    then takes."""
+    pin: str
+    output: str
+    levels: tuple
+    level: int
+    enable_edge: str        # the edge of pin that turns the output on
+
+    @property
+    def disable_edge(self):
+        return "fall" if self.enable_edge == "rise" else "rise"
+
+    @property
+    def enable_output_edge(self):
+        return "rise" if self.level else "fall"
+
+    # Liberty's cell_rise of a disable arc is the output leaving 0 for Z
+    @property
+    def disable_output_edge(self):
+        return "fall" if self.level else "rise"
+
+    @property
+    def when(self):
+        return liberty_condition(self.levels)
+
+    @property
+    def token(self):
+        return "_".join(f"{pin}{level}" for pin, level in self.levels) or "none"
+
+
+def three_states(cell, pin, output):
+    """Every side state in which pin turns output on and off, in the order of the binary count."""
     found = []
-    for values in itertools.product((0, 1), repeat=len(sides)):
-        levels = tuple(zip(sides, values))
-        if all(verilog.evaluate(expression, dict(levels, **{pin: 0}))
-               == verilog.evaluate(expression, dict(levels, **{pin: 1}))
-               for expression in cell.function.values()):
-            found.append(levels)
+    for levels in side_levels(cell, pin):
+        low = output_value(cell, output, dict(levels, **{pin: 0}))
+        high = output_value(cell, output, dict(levels, **{pin: 1}))
+        if (low == "z") != (high == "z"):
+            level = high if low == "z" else low
+            found.append(ThreeState(pin, output, levels, level, "rise" if low == "z" else "fall"))
     return found
+
+
+def high_impedance(cell, output):
+    """Liberty's three_state attribute: the condition under which output is off."""
+    enable = verilog.tree(cell.three_state[output])
+    if enable[0] == "not":
+        return verilog.liberty_function(cell.three_state[output].strip()[1:])
+    return f"!({verilog.liberty_function(cell.three_state[output])})"
 
 
 def input_states(cell):
