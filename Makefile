@@ -74,7 +74,7 @@ tristate-check: lib $(EXTRACTED)
 # cost of characterising the central cells, in a folder of its own
 bench-char: $(VENV)/.done $(EXTRACTED)
 	@start=$$(date +%s); \
-	$(PY) -m kadensemux.characterise --cells INV_X1 MUX2_X1 --corners tt ss \
+	$(PY) -m kadensemux.characterise --cells INV_X1 MUX2_X1 EBUFN_X2 --corners tt ss \
 		--out build/bench-char/lib --work build/bench-char/work; \
 	status=$$?; echo "make: bench-char took $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -100,7 +100,7 @@ Findings
      - Costly
      - A fault build re-makes one cell at one corner, and CI's measured stage times replace the estimates.
      - The two Liberty ``[[fault]]`` entries, each built by ``make lib LIB_CELLS=EBUFN_X2 CORNERS=ss``,
-       ``plan:budget:ci``
+       and CI's printed stage times (``.ci/run`` of b1fb0db on 2 cores: 474 s, check faults 78 s)
    * - DR-12
      - Simulating every side state over the whole grid costs 128 full tables a corner for MUX4_X1, and
        about 84 CPU-minutes for tt and ss, 42 minutes on 2 workers.
@@ -145,8 +145,8 @@ Findings
        ``test_compare_misses``, ``test_drive_verdict_reaches_the_exit_status``
    * - DR-18
      - Z's AC capacitance with the driver off moves with bias (2.17 to 4.63 fF from 0 V to VDD on the
-       first EBUFN_X2, 2.72 to 7.10 fF on the redrawn one), so an AC figure at one bias can fail a
-       correct cell against the charge-based Liberty value.
+       first EBUFN_X2, 2.72 to 7.10 fF on the redrawn one at tt and ss in ``make tristate-check``), so
+       an AC figure at one bias can fail a correct cell against the charge-based Liberty value.
      - Wrong result
      - AC runs at five biases from 0 V to VDD for each level of A, averaged by the trapezoid rule.
      - ``make tristate-check``, ``test_swing_average_passes_where_one_bias_fails``

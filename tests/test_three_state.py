@@ -301,3 +301,42 @@ def test_verilog_three_state_path_needs_both_groups(tmp_path):
     path.write_text(text.replace("three_state_disable", "combinational"))
     with pytest.raises(verilog.VerilogError, match="0 unconditional three_state_disable timing groups"):
         verilog.write([EBUFN], tmp_path / "out", path)
+
+
+def floating_wave(end):
+    """A falls over 100 to 200 ps while Z, off, drifts from 0 V to end by charge sharing."""
+    times = [index * 1e-12 for index in range(0, 1001)]
+    signal_in = [VDD * min(max((200e-12 - time) / 100e-12, 0.0), 1.0) for time in times]
+    signal_out = [end * min(max((time - 150e-12) / 100e-12, 0.0), 1.0) for time in times]
+    return Waveform(tuple(times), {"in": tuple(signal_in), "out": tuple(signal_out),
+                                   "supply": tuple(-1e-9 for _ in times), "load": tuple(0.0 for _ in times)})
+
+
+def test_floating_output_may_move():
+    print("an output that is off may end 0.34 V from where it started; one that is driven may not")
+    wave = floating_wave(0.34)
+    energy = measure.quiet_energy(wave, VDD, "fall", (1e-9, 1e-9), "synthetic", floating=True)
+    assert energy * 1e15 == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasureError, match="not back at 0 V"):
+        measure.quiet_energy(wave, VDD, "fall", (1e-9, 1e-9), "synthetic")
+
+
+def test_floating_output_still_starts_at_a_rail():
+    print("an output that is off but starts at mid-rail fails, as .ic should have set it")
+    times = [index * 1e-12 for index in range(0, 1001)]
+    wave = floating_wave(0.0)
+    wave = Waveform(wave.time, dict(wave.columns, out=tuple(0.5 for _ in times)))
+    with pytest.raises(MeasureError, match="not near a rail"):
+        measure.quiet_energy(wave, VDD, "fall", (1e-9, 1e-9), "synthetic", floating=True)
+
+
+def test_off_quiet_tables_start_low_and_float():
+    print("A's tables with EN_N high start Z at 0 V and let it float; EN_N's disable tables float after the edge")
+    netlist = spice.Netlist("EBUFN_X2", "", ("A", "EN_N", "Z", "VDD", "VSS"))
+    jobs = run.quiet_jobs(EBUFN, netlist, SS)
+    a_jobs = [job for job in jobs if job.pin == "A"]
+    en_jobs = [job for job in jobs if job.pin == "EN_N"]
+    assert sorted(job.input_edge for job in a_jobs) == ["fall", "rise"]
+    assert all(job.start == 0.0 and job.floating for job in a_jobs)
+    assert sorted(job.levels for job in en_jobs) == [(("A", 0),), (("A", 1),)]
+    assert all(job.input_edge == "rise" and job.start is None and job.floating for job in en_jobs)

@@ -71,6 +71,18 @@ def ramp_values(vdd, input_edge, slew):
     return f"0 {first:g} {START:.6g} {first:g} {START + spice.ramp_time(slew):.6g} {last:g}"
 
 
+def driven_cell(title, netlist, corner, models, pin, output, levels, input_edge, slew, step):
+    """Deck lines up to one copy of the cell whose pin takes a ramp, its output on node out and
+    the other inputs held at levels."""
+    nodes = {"VDD": "vdd", "VSS": "vss", pin: "in", output: "out", **held(levels, "vdd")}
+    return header(title, corner, models, netlist.cell) + [
+        step.option,
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        f"vin in 0 pwl({ramp_values(corner.vdd, input_edge, slew)})",
+        f"x1 {' '.join(spice.port_nodes(netlist, nodes))} {netlist.cell}"]
+
+
 def table_deck(netlist, corner, models, pin, output, levels, input_edge, points, prefix, step=STEP, start=None):
     """One arc and side state over its grid points, one transient each, each written by wrdata.
 
@@ -81,16 +93,10 @@ def table_deck(netlist, corner, models, pin, output, levels, input_edge, points,
     that is off before the edge."""
     vdd = corner.vdd
     first, last = rails(vdd, input_edge)
-    nodes = {"VDD": "vdd", "VSS": "vss", pin: "in", output: "out", **held(levels, "vdd")}
     slew, load = points[0]
-    lines = header(f"{netlist.cell} {pin} to {output}, input {input_edge}, {corner.label}",
-                   corner, models, netlist.cell)
-    lines += [step.option,
-              "vdd vdd 0 {vdd}",
-              "vss vss 0 0",
-              f"vin in 0 pwl({ramp_values(vdd, input_edge, slew)})",
-              f"x1 {' '.join(spice.port_nodes(netlist, nodes))} {netlist.cell}",
-              f"cload out 0 {load:.6g}",
+    lines = driven_cell(f"{netlist.cell} {pin} to {output}, input {input_edge}, {corner.label}",
+                        netlist, corner, models, pin, output, levels, input_edge, slew, step)
+    lines += [f"cload out 0 {load:.6g}",
               *([f".ic v(out)={start:g}"] if start is not None else []),
               "",
               ".control",
@@ -137,16 +143,9 @@ def disable_deck(netlist, corner, models, pin, output, levels, level, input_edge
     the source's current before the edge; the waveform of slew k, with the input, the output and
     the source's current, goes to the file {prefix}{k}."""
     vdd = corner.vdd
-    first, _ = rails(vdd, input_edge)
-    nodes = {"VDD": "vdd", "VSS": "vss", pin: "in", output: "out", **held(levels, "vdd")}
-    lines = header(f"{netlist.cell} {pin} to {output} disable, input {input_edge}, {corner.label}",
-                   corner, models, netlist.cell)
-    lines += [step.option,
-              "vdd vdd 0 {vdd}",
-              "vss vss 0 0",
-              f"vin in 0 pwl({ramp_values(vdd, input_edge, slews[0])})",
-              f"x1 {' '.join(spice.port_nodes(netlist, nodes))} {netlist.cell}",
-              f"rpull out {'vss' if level else 'vdd'} {PULL:g}",
+    lines = driven_cell(f"{netlist.cell} {pin} to {output} disable, input {input_edge}, {corner.label}",
+                        netlist, corner, models, pin, output, levels, input_edge, slews[0], step)
+    lines += [f"rpull out {'vss' if level else 'vdd'} {PULL:g}",
               f"rhold out hold {OPEN:g}",
               "vhold hold 0 dc 0",
               "",

@@ -12,8 +12,20 @@ class StateError(ValueError):
     pass
 
 
+class SideState:
+    """The Liberty condition and file-name token of the side levels of an arc."""
+
+    @property
+    def when(self):
+        return liberty_condition(self.levels)
+
+    @property
+    def token(self):
+        return "_".join(f"{pin}{level}" for pin, level in self.levels) or "none"
+
+
 @dataclass(frozen=True)
-class State:
+class State(SideState):
     """One side state of an arc: the levels of the other inputs and the sense it gives."""
     pin: str
     output: str
@@ -24,14 +36,6 @@ class State:
         if self.sense == "positive_unate":
             return output_edge
         return "fall" if output_edge == "rise" else "rise"
-
-    @property
-    def when(self):
-        return liberty_condition(self.levels)
-
-    @property
-    def token(self):
-        return "_".join(f"{pin}{level}" for pin, level in self.levels) or "none"
 
 
 def liberty_condition(levels):
@@ -75,7 +79,7 @@ def quiet_states(cell, pin):
 
 
 @dataclass(frozen=True)
-class ThreeState:
+class ThreeState(SideState):
     """A side state in which pin turns a three-state output on and off, and the level the output
     then takes."""
     pin: str
@@ -96,14 +100,6 @@ class ThreeState:
     @property
     def disable_output_edge(self):
         return "fall" if self.level else "rise"
-
-    @property
-    def when(self):
-        return liberty_condition(self.levels)
-
-    @property
-    def token(self):
-        return "_".join(f"{pin}{level}" for pin, level in self.levels) or "none"
 
 
 def three_states(cell, pin, output):

@@ -13,7 +13,14 @@ make          # virtual environment, GDS, LEF, Verilog, extracted netlists and L
 make test     # pytest, the XOR study, the sizing study, the Liberty cross-check, the tri-state check, then signoff run signoff/kadensemux.toml
 ```
 
-Each stage of `make test` ends with its time in a line such as `make: xor took N s`, and `.ci/run` prints the time of each of its own stages, so the log of a CI run gives the stage times of that run.
+Each stage of `make test` ends with its time in a line such as `make: xor took N s`, and `.ci/run` prints the time of each of its own stages, so the log of a CI run gives the stage times of that run. On a fresh clone of b1fb0db limited to 2 cores (`taskset -c 0,1`), with an empty HOME, `.ci/run` took 474 s:
+
+| stage | time |
+|---|---|
+| Debian packages and tools | 5 s |
+| virtual environment | 41 s |
+| `make all` | 145 s, of which `make lib` 132 s |
+| `make test` | 283 s: pytest 36 s, xor 12 s, sizing 58 s, lib-check and tristate-check about 54 s, `signoff run` 123 s with its five faults in 78 s |
 
 `make sizing` compares the delays of the logic cells with the kit's cells at the slow corner, at -40 C and 125 C (see "Sizing at the slow corner").
 
@@ -111,12 +118,12 @@ In the run of `make sizing` on this commit no arc from a data or select input mi
 
 With 500 ps inputs every arc is slower at -40 C than at 125 C. With 100 ps inputs at 50 and 100 fF most arcs are slower at 125 C, so both ends are simulated.
 
-The enable and disable arcs of EBUFN_X2 are set beside ebufn_2's TE_B arcs by the characteriser's own runner, with the definitions of "Three-state outputs" below: the enable at 50 and 100 fF, and the disable, which takes no load, at each slew. The same 3 % rule applies to every enable figure at those loads and to every disable. Where the kit's disable delay is below zero, because the driver lets go before EN_N reaches 50 %, ours over the kit's means nothing, so the ratio is taken as 1 plus our lateness over the magnitude of the kit's delay. In the same run the enable lay within 1.003 of ebufn_2 at every point and the disable with A = 0 within 1.007, while the disable with A = 1 (Z leaving 1) misses at three of its four points:
+The enable and disable arcs of EBUFN_X2 are set beside ebufn_2's TE_B arcs by the characteriser's own runner, with the definitions of "Three-state outputs" below: the enable at 50 and 100 fF, and the disable, which takes no load, at each slew. The same 3 % rule applies to every enable figure at those loads and to every disable. Where the kit's disable delay is below zero, because the driver lets go before EN_N reaches 50 %, ours over the kit's means nothing, so the ratio is taken as 1 plus our lateness over the magnitude of the kit's delay. In the `make sizing` of the fresh-clone CI run of b1fb0db the enable lay within 1.003 of ebufn_2 at every point and the disable with A = 0 within 1.007, while the disable with A = 1 (Z leaving 1) missed at three of its four points:
 
 | disable, A = 1 | -40 C | 125 C |
 |---|---|---|
-| 100 ps | 10.7 ps against 8.3 ps (1.299) | 30.5 ps against 26.7 ps (1.142) |
-| 500 ps | -48.1 ps against -49.2 ps (1.022) | 36.9 ps against 35.4 ps (1.043) |
+| 100 ps | 10.8 ps against 8.3 ps (1.313) | 30.5 ps against 26.7 ps (1.143) |
+| 500 ps | -47.9 ps against -49.1 ps (1.024) | 37.0 ps against 35.4 ps (1.045) |
 
 The PMOS inner node of EBUFN_X2's stage, which keeps feeding Z through the data devices after the enable devices turn off, carries a longer Metal1 strap than ebufn_2's (0.10 against 0.03 fF to EN_N and 0.50 against 0.30 fF to VDD, from a measurement outside the project). The miss stands in `signoff/pending` as `plan:drive:EBUFN_X2:EN_N_disable_fall_A=1` until the strap is redrawn. The difference is 3.8 ps at most, against enable and A to Z delays of hundreds of ps on a bus.
 
@@ -143,7 +150,7 @@ ngspice writes every solver step of each waveform, and the measures are taken fr
 | setting | value | reason |
 |---|---|---|
 | method | Gear | the trapezoidal method leaves the supply current ringing by about 0.9 uA against about 1 nA of leakage |
-| `trtol` | 0.03 | the step shrinks wherever the output or an inner node moves fast, so a fast output behind a slow ramp is crossed in many steps. At 0.05 the enable of EBUFN_X2 at ss, 2.5 ns and 2 fF, whose 52 ps delay lies between two crossings 2 ns into the ramp, moved 0.51 % on halving the step, and at 0.03 a full MUX2_X1 table costs about the same |
+| `trtol` | 0.03 | the step shrinks wherever the output or an inner node moves fast, so a fast output behind a slow ramp is crossed in many steps. At 0.05 the enable of EBUFN_X2 at ss, 2.5 ns and 2 fF, whose 52 ps delay lies between two crossings 2 ns into the ramp, moved 0.51 % on halving the step. At 0.03 the tables cost about a tenth more (see `make bench-char` below) |
 | `chgtol` | 1e-16 C | at the default of 1e-14 C, above every charge in an X1 cell, truncation control never acts |
 | step cap | 50 ps | holds the slow ramps, where a small energy is the difference of the supply's integral and the leakage over the run |
 
@@ -165,7 +172,7 @@ A three-state output such as EBUFN_X2's Z has, besides its arcs from the data in
 | disable energy | the energy drawn from VDD, less leakage, while EN_N rises and Z is left on the least load. The disable moves no output, so it is written on pin EN_N as `rise_power` with `when` `!A` and `A` |
 | A's energy with EN_N high | as for any input that moves no output, with Z started at 0 V by `.ic` and left floating |
 
-The disable does not end on Z's voltage, because a driver against 10 kohm rests far from its rail (EBUFN_X2 at 0.812 V with A = 1 and 0.170 V with A = 0 at ss), so Z would pass any threshold while the driver still delivers most of its current. Nor does it end on the current of a source in series with a pulled and loaded Z, because that current also discharges Z's own capacitance (on the kit's ebufn_2 at ss 125 C with A = 1, 132.9 ps at 5 fF against 26.7 ps for the driver letting go). A delay below zero, where the driver lets go before EN_N reaches 50 % at a slow ramp, is what the circuit does and is kept (the tt enable with A = 1 at 2.5 ns and 2 fF, for example). A floating Z is never checked for its end level, because charge shared with the stage's inner nodes moves it (by up to 0.34 V on 2 fF at ss when A falls with EN_N high).
+The disable does not end on Z's voltage, because a driver against 10 kohm rests far from its rail (EBUFN_X2 at 0.812 V with A = 1 and 0.170 V with A = 0 at ss, in the operating point of the disable deck of `make lib-check`), so Z would pass any threshold while the driver still delivers most of its current. Nor does it end on the current of a source in series with a pulled and loaded Z, because that current also discharges Z's own capacitance (on the kit's ebufn_2 at ss 125 C with A = 1, 132.9 ps at 5 fF against 26.7 ps for the driver letting go, in the review behind DR-24). A delay below zero, where the driver lets go before EN_N reaches 50 % at a slow ramp, is what the circuit does and is kept (the tt enable with A = 1 at 2.5 ns and 2 fF is -146.6 ps in the committed typical file). A floating Z is never checked for its end level, because charge shared with the stage's inner nodes moves it (from 0 V to 0.34 V on 2 fF, in a development run at ss with A falling at 10 ps and EN_N high).
 
 The Verilog model gives the EN_N path six delays, 01, 10, 0z, z1, 1z and z0, from the enable group (z1 and z0, also used for 01 and 10, which EN_N alone cannot cause) and the disable group (0z and 1z) at the specify point.
 
@@ -189,15 +196,15 @@ A swapped table must not pass, so before any deck runs, the value that the other
 
 The enable deck sets Z by `.ic` and carries the table's load. The disable deck holds each Z by a DC source, but it cannot take out the pull between the operating point and the transient, so a second copy of the cell rests against 10 kohm and gives its Z level to the held copy's source. It checks that the settled current equals the pull's current at the rest level within 1 %, and that the current at the end of the run is under 10 % of it. The energy deck takes the load's charge from the current of a 0 V source in series with the load. The energy deck integrates with Gear at a 2 ps cap and takes its leakage from the supply current at the start and end of the run, which do not ring on a 1 fF load. The leakage deck sums the power of the supply and of every input source, because the inputs carry about 0.9 % of the state's leakage. The leakage state was chosen among those that `signoff` did not compare in its run, and is at least 13 % from every other state.
 
-In the run of `.ci/run` on a fresh clone of RUN_A the points gave:
+In the run of `.ci/run` on a fresh clone of b1fb0db, on 2 cores, the points gave:
 
 | file | figure | table | deck | other edge or nearest state |
 |---|---|---|---|---|
-| tt | INV_X1 `cell_fall` | 208.8 ps | 208.9 ps | `cell_rise` 234.3 ps |
-| tt | INV_X1 `fall_transition` | 159.5 ps | 158.9 ps | `rise_transition` 210.8 ps |
-| tt | INV_X1 `rise_power` | 3.822 fJ | 3.824 fJ | `fall_power` -0.608 fJ |
+| tt | INV_X1 `cell_fall` | 208.8 ps | 208.9 ps | `cell_rise` 234.2 ps |
+| tt | INV_X1 `fall_transition` | 159.4 ps | 158.9 ps | `rise_transition` 210.6 ps |
+| tt | INV_X1 `rise_power` | 3.823 fJ | 3.824 fJ | `fall_power` -0.608 fJ |
 | ss | MUX2_X1 `cell_rise` | 1070.5 ps | 1070.5 ps | `cell_fall` 971.8 ps |
-| ss | MUX2_X1 `rise_transition` | 1255.4 ps | 1254.7 ps | `fall_transition` 1007.1 ps |
+| ss | MUX2_X1 `rise_transition` | 1255.2 ps | 1254.7 ps | `fall_transition` 1007.1 ps |
 | ss | MUX2_X1 leakage, `D0&D1&!S` | 992.8 pW | 992.8 pW | `!D0&D1&!S` 862.0 pW |
 | tt | EBUFN_X2 enable `cell_rise` | 55.4 ps | 55.4 ps | disable `cell_rise` 45.5 ps |
 | tt | EBUFN_X2 enable `rise_transition` | 46.5 ps | 46.4 ps | `fall_transition` 34.8 ps |
@@ -215,12 +222,15 @@ In the same run the largest moves under half the step, over both corners, both o
 
 | cell and arc | delay | slew | energy |
 |---|---|---|---|
-| INV_X1 A to Y | -0.07 % (ss rise, 2.5 ns, 1 fF) | +0.22 % (ss fall, 2.5 ns, 1 fF) | +0.78 % (ss fall, 2.5 ns, 200 fF, 0.390 against 0.387 fJ) |
-| MUX2_X1 S to Y, `D0&!D1` | +0.04 % (tt rise, 10 ps, 200 fF) | +0.32 % (tt rise, 2.5 ns, 1 fF) | -0.05 % (tt fall, 10 ps, 1 fF) |
+| INV_X1 A to Y | +0.05 % (tt rise, 10 ps, 200 fF) | +0.18 % (tt fall, 2.5 ns, 1 fF) | +0.78 % (ss fall, 2.5 ns, 200 fF, 0.390 against 0.387 fJ) |
+| MUX2_X1 S to Y, `D0&!D1` | +0.03 % (tt rise, 10 ps, 200 fF) | +0.25 % (tt rise, 2.5 ns, 1 fF) | -0.05 % (tt fall, 10 ps, 1 fF) |
+| EBUFN_X2 A to Z | -0.04 % (ss fall, 2.5 ns, 2 fF) | +0.18 % (ss rise, 2.5 ns, 2 fF) | -0.07 % (tt rise, 10 ps, 2 fF) |
+| EBUFN_X2 enable | -0.31 % (ss rise, 2.5 ns, 2 fF, 51.72 against 51.88 ps) | +0.15 % (ss fall, 2.5 ns, 2 fF) | -0.07 % (tt rise, 10 ps, 2 fF) |
+| EBUFN_X2 disable | -0.20 % (ss fall, 10 ps) | +0.31 % (tt rise, 2.5 ns) | |
 
 The energies of INV_X1's falling output lie near zero at some points (-0.027 fJ at ss, 10 ps and 200 fF), where they are the difference of the supply's integral and the leakage over the run, and the step check holds them to 2 % like every other energy.
 
-`make bench-char` characterises both cells at tt and ss in `build/bench-char/` and prints the same lines with a summary.
+`make bench-char` characterises the three central cells at tt and ss in `build/bench-char/` and prints the same lines with a summary.
 
 `make bench-char` was run on 86950a0, before the step rule, the operating-point leakage and the screen tolerance, and on 81ed55f, which brought them, each on 8 workers on the same machine:
 
@@ -237,6 +247,8 @@ The energies of INV_X1's falling output lie near zero at some points (-0.027 fJ 
 
 The wall time fell from 68.7 s to 23.6 s. A MUX2_X1 full table costs 5.06 s on average against 14.5 s, 35 %, and a screen 0.13 of a full table. The saving comes from the step, which is fine only where something moves, and from altering each point in place, since a reset reads the model library again. CPU times vary between runs of the same code: the same command on the code of 81ed55f before it was committed gave 184.8 s. No states were merged, because in the records that `.ci/run` made on a fresh clone of 81ed55f the two states of every MUX2_X1 arc differ by 19 ps or more in a delay or slew at some corner point, so the 14 screened states were all simulated over the whole grid. `plan:budget:char` carries these figures until MUX4_X1 and MUX2_X2 are characterised.
 
+`make bench-char` now characterises EBUFN_X2 as well, at `trtol` 0.03. Run three times on the code of this commit, on 8 workers, it took 296.5, 261.6 and 282.0 ngspice CPU-s, and a MUX2_X1 full table 6.98, 6.28 and 6.63 s on average. The same command with `trtol` at 0.05, run between them in a scratch copy, took 249.2, 262.9 and 249.9 CPU-s, with MUX2_X1 tables of 5.78, 6.01 and 5.76 s. The finer step therefore costs about a tenth, and the same code that gave 5.06 s a table in the run of 81ed55f gave 5.76 to 6.01 s on the machine today. At 6.63 s a table, the plan's estimate of about 85 CPU-minutes at 14.5 s a table becomes about 39 CPU-minutes for tt and ss, at the edge of the budget of 40.
+
 ## Tri-state check
 
 `signoff` compares the capacitance of inputs only, and skips leakage states in which an output floats, so `make tristate-check` (part of `make test`, `kadensemux/tristate.py`) checks these figures of every three-state output against each Liberty file on the extracted netlist. For each level of the other inputs with the driver off it takes:
@@ -247,14 +259,14 @@ The wall time fell from 68.7 s to 23.6 s. A MUX2_X1 full table costs 5.06 s on a
 
 It fails on a difference, a missing pin, state, file or unit, an unreadable Liberty file and a failed simulation, and prints one line for each failure, such as `tristate: FAILED EBUFN_X2 Z capacitance at ss: ...`.
 
-In the run of `make tristate-check` on this commit the figures of EBUFN_X2 were (capacitance in fF, leakage in pW, held currents in pA, positive into the cell):
+In the fresh-clone CI run of b1fb0db the figures of EBUFN_X2 were (capacitance in fF, leakage in pW, held currents in pA, positive into the cell):
 
 | corner | state | AC at 0 V | AC at VDD | swing average | Liberty `capacitance` | ratio | leakage, Z open | Liberty | Z held at 0 V | Z held at VDD |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | `!A&EN_N` | 6.357 | 2.775 | 5.388 | 5.562 | 1.032 | 135.082 | 135.083 | -67.097 | 31.315 |
-| tt | `A&EN_N` | 2.722 | 6.880 | 5.770 | 5.562 | 0.964 | 188.272 | 188.272 | -84.136 | 39.083 |
-| ss | `!A&EN_N` | 6.494 | 3.072 | 5.494 | 5.598 | 1.019 | 754.139 | 754.139 | -453.151 | 211.321 |
-| ss | `A&EN_N` | 2.790 | 7.103 | 5.841 | 5.598 | 0.958 | 921.894 | 921.894 | -1152.590 | 67.831 |
+| tt | `!A&EN_N` | 6.357 | 2.775 | 5.388 | 5.563 | 1.033 | 135.082 | 135.083 | -67.097 | 31.315 |
+| tt | `A&EN_N` | 2.722 | 6.880 | 5.770 | 5.563 | 0.964 | 188.272 | 188.272 | -84.136 | 39.083 |
+| ss | `!A&EN_N` | 6.494 | 3.072 | 5.494 | 5.599 | 1.019 | 754.139 | 754.139 | -453.151 | 211.321 |
+| ss | `A&EN_N` | 2.790 | 7.103 | 5.841 | 5.599 | 0.959 | 921.894 | 921.894 | -1152.590 | 67.831 |
 
 The leakage agrees to the last digit because both solve the same operating point, so this comparison catches a wrong state, corner or temperature, not a modelling error. The fault `tests/faults/tristate_cap_driver_on.patch` makes the characteriser take Z's capacitance in the states where the driver is on and holds Z where the ramp starts. Its `[[fault]]` rebuilds EBUFN_X2 at ss only (`make lib LIB_CELLS=EBUFN_X2 CORNERS=ss`) and passes when the tri-state check then prints `tristate: FAILED EBUFN_X2 Z capacitance at ss` (288.6 fF written against 5.5 fF measured, when the patch and its build were run in a scratch copy). The fault `tests/faults/liberty_27c_labelled_125c.patch` runs every deck of the characteriser at the slow corner at 27 C while the file still says 125 C. Its `[[fault]]` rebuilds EBUFN_X2 at ss and passes when check arcs fails on `EBUFN_X2/ss/leakage/A&!EN_N` (29.9 pW written against 815.2 pW simulated at 125 C, run in the same way), which a mislabelled timing table alone would often pass, since many of its delays move by less than 5 % between 27 C and 125 C.
 
