@@ -9,7 +9,7 @@ from kadensemux import spice
 from kadensemux.characterise import crosscheck
 from kadensemux.characterise.crosscheck import CrosscheckError
 
-INVERTER, MUX, ENERGY, LEAKAGE, ENABLE, DISABLE, ENABLE_ENERGY = crosscheck.CASES
+INVERTER, MUX, ENERGY, LEAKAGE, ENABLE, DISABLE, ENABLE_ENERGY, PIN_ENERGY = crosscheck.CASES
 TINY_LIBERTY = (Path(__file__).parent / "cases" / "crosscheck" / "tiny.lib").read_text()
 EBUFN_LIBERTY = (Path(__file__).parent / "cases" / "crosscheck" / "ebufn.lib").read_text()
 FIGURES = [(case, figure) for case in crosscheck.CASES for figure in case.figures]
@@ -27,6 +27,7 @@ TINY_DISABLE = dataclasses.replace(DISABLE, row=1, column=0)
 TINY_ENABLE = dataclasses.replace(ENABLE, liberty=DISABLE.liberty, supply=DISABLE.supply, row=0, column=1)
 TINY_ENABLE_ENERGY = dataclasses.replace(ENABLE_ENERGY, liberty=DISABLE.liberty, supply=DISABLE.supply, row=1,
                                          column=1, slew=0.2, load=0.008)
+TINY_PIN_ENERGY = dataclasses.replace(PIN_ENERGY, liberty=DISABLE.liberty, supply=DISABLE.supply, row=1, slew=0.2)
 
 
 def tiny_folder(tmp_path, text=TINY_LIBERTY, case=TINY_INVERTER):
@@ -49,12 +50,12 @@ def in_units(figure, value):
 
 def deck_measures(case, figures=None):
     """Measures of a deck with every level on its rail, every input slew on the grid and
-    each figure at figures[table] in SI units (1 ps, 1 fJ or 1 pW when not given)."""
+    each figure at figures[table] in SI units (1 ps, 1 fJ or 1 pW of the figure's sign when not given)."""
     figures = figures or {}
-    values = {name: crosscheck.RAILS[rail] * case.supply for name, rail in case.levels}
+    values = {name: crosscheck.RAILS[rail] * case.supply for name, rail in case.levels + case.floating}
     values.update({name: case.slew * 1e-9 for name in case.slews})
     for figure in case.figures:
-        default = crosscheck.UNITS[figure.kind][1]
+        default = figure.sign * crosscheck.UNITS[figure.kind][1]
         values.update({name: figures.get(figure.table, default) for name in figure.measures})
     for hold in case.holds:
         values.update({hold.settled: hold.sign * 50e-6, hold.pull: hold.sign * 50e-6, hold.released: 0.0})
@@ -360,10 +361,23 @@ def test_negative_energy_fails():
         crosscheck.deck_values(ENERGY, values)
 
 
+POSITIVE = [(case, figure) for case, figure in FIGURES if figure.sign > 0]
+
+
+@pytest.mark.parametrize("case,figure", POSITIVE, ids=[f"{case.name}-{figure.table}" for case, figure in POSITIVE])
+def test_positive_figure_refuses_negative_deck(case, figure):
+    print(f"lib-check: {case.name}: a deck that gives {figure.table} as -1 {crosscheck.UNITS[figure.kind][2]} "
+          f"must fail")
+    values = deck_measures(case, {figure.table: -crosscheck.UNITS[figure.kind][1]})
+    with pytest.raises(CrosscheckError, match="not a positive value"):
+        crosscheck.deck_values(case, values)
+
+
 @pytest.mark.parametrize("case", crosscheck.CASES, ids=lambda case: case.name)
 def test_deck_values(case):
     print(f"lib-check: {case.name}: a deck on its rails and grid gives each figure")
-    figures = {figure.table: (index + 2) * crosscheck.UNITS[figure.kind][1] for index, figure in enumerate(case.figures)}
+    figures = {figure.table: (index + 2) * figure.sign * crosscheck.UNITS[figure.kind][1]
+               for index, figure in enumerate(case.figures)}
     found = crosscheck.deck_values(case, deck_measures(case, figures))
     assert {figure.table: value for figure, value in found.items()} == figures
 
@@ -417,7 +431,7 @@ def test_input_slew_off_grid_fails():
         crosscheck.check_slews(MUX, values)
 
 
-@pytest.mark.parametrize("case", [INVERTER, MUX, ENERGY, ENABLE, DISABLE, ENABLE_ENERGY],
+@pytest.mark.parametrize("case", [INVERTER, MUX, ENERGY, ENABLE, DISABLE, ENABLE_ENERGY, PIN_ENERGY],
                          ids=lambda case: case.name)
 def test_deck_with_input_slew_off_grid_fails(case):
     slew = case.slew * 1e-9 * 1.0101
@@ -714,7 +728,7 @@ def test_missing_enable_energy_group_fails(tmp_path):
 @pytest.mark.parametrize("table", ["rise_power", "fall_power"])
 def test_missing_enable_energy_table_fails(tmp_path, table):
     print(f"lib-check: a Liberty whose EN_N internal_power group has no {table} must fail")
-    start = EBUFN_LIBERTY.index(f"        {table}")
+    start = EBUFN_LIBERTY.index(f"        {table}", EBUFN_LIBERTY.index("pin (Z)"))
     end = EBUFN_LIBERTY.index("        }\n", start) + len("        }\n")
     folder = ebufn_folder(tmp_path, EBUFN_LIBERTY[:start] + EBUFN_LIBERTY[end:])
     with pytest.raises(CrosscheckError, match=f"no single {table} table"):
@@ -763,3 +777,167 @@ def test_hold_release(hold, share, ok):
     else:
         with pytest.raises(CrosscheckError, match="so the driver has not let go"):
             crosscheck.check_holds(DISABLE, values)
+
+
+# EN_N pin energy
+
+def pin_energy_edited(low, high):
+    """The EBUFN_X2 Liberty with EN_N's own energies at 200 ps set to low (when !A) and high (when A), in pJ."""
+    text = ebufn_edited('"-0.0033, -0.0034"', f'"-0.0033, {low}"')
+    return text.replace('"-0.0032, -0.00335"', f'"-0.0032, {high}"', 1)
+
+
+def check_pin_energy(tmp_path, monkeypatch, values, text=EBUFN_LIBERTY):
+    stand_in(monkeypatch, values)
+    (tmp_path / PIN_ENERGY.deck).write_text("title\n.end\n")
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "EBUFN_X2.spice").write_text(".subckt EBUFN_X2 A EN_N Z VDD VSS\n.ends\n")
+    return crosscheck.check([TINY_PIN_ENERGY], ebufn_folder(tmp_path, text), tmp_path / "work", tmp_path, extracted)
+
+
+def test_pin_energy_table_value(tmp_path):
+    print("lib-check: the EBUFN_X2 Liberty gives EN_N's rise_power -3.4 fJ when !A at 200 ps, with -3.35 fJ "
+          "when A held within the limit and not read as a separation")
+    figure = TINY_PIN_ENERGY.figures[0]
+    value, others = crosscheck.table_values(TINY_PIN_ENERGY, ebufn_folder(tmp_path))[figure]
+    assert value * 1e15 == pytest.approx(-3.4, abs=1e-9)
+    assert others == {}
+
+
+@pytest.mark.parametrize("high,ok", [("-0.003468", True), ("-0.0034681", False), ("-0.003332", True),
+                                     ("-0.0033319", False)])
+def test_pin_energy_states_alike(tmp_path, high, ok):
+    verdict = "passes" if ok else "must fail"
+    print(f"lib-check: an EN_N rise_power of {float(high) * 1e3:g} fJ when A beside -3.4 fJ when !A {verdict}")
+    folder = ebufn_folder(tmp_path, pin_energy_edited("-0.0034", high))
+    if ok:
+        crosscheck.table_values(TINY_PIN_ENERGY, folder)
+    else:
+        with pytest.raises(CrosscheckError, match="and A .* more than 2% apart, so a swap of the two would not"):
+            crosscheck.table_values(TINY_PIN_ENERGY, folder)
+
+
+@pytest.mark.parametrize("share,ok", [(1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False)])
+def test_pin_energy_deck_near_limit(tmp_path, monkeypatch, capsys, share, ok):
+    deck = -3.4e-15 / share
+    print(f"lib-check: an EN_N pin energy deck at {deck * 1e15:.4f} fJ, table over deck {share}, "
+          f"{'passes' if ok else 'must fail'}")
+    failures = check_pin_energy(tmp_path, monkeypatch, deck_measures(TINY_PIN_ENERGY, {"rise_power": deck}))
+    if ok:
+        assert failures == []
+    else:
+        assert len(failures) == 1 and f"rise_power table over deck is {share:.3f}" in failures[0]
+    assert f"EBUFN_X2 EN_N rise_power at 200 ps, 2 fF when !A: table -3.400 fJ, deck {deck * 1e15:.3f} fJ" \
+        in capsys.readouterr().out
+
+
+def test_pin_energy_deck_of_other_sign_fails(tmp_path, monkeypatch):
+    print("lib-check: an EN_N pin energy deck at +3.4 fJ against the table's -3.4 fJ must fail")
+    failures = check_pin_energy(tmp_path, monkeypatch, deck_measures(TINY_PIN_ENERGY, {"rise_power": 3.4e-15}))
+    assert len(failures) == 1 and "energy is 3.400 fJ, not a negative value" in failures[0]
+
+
+def test_pin_energy_table_of_other_sign_fails(tmp_path):
+    print("lib-check: an EN_N rise_power of +3.4 fJ when !A and +3.35 fJ when A must fail on reading")
+    text = pin_energy_edited("0.0034", "0.00335")
+    with pytest.raises(CrosscheckError, match="EBUFN_X2 EN_N rise_power is 3.400 fJ at 200 ps, 2 fF when !A"):
+        crosscheck.table_values(TINY_PIN_ENERGY, ebufn_folder(tmp_path, text))
+
+
+@pytest.mark.parametrize("low,high", [("-0.0034", "-0.00335"), ("-0.00335", "-0.0034")])
+def test_swapped_pin_energy_states_stay_within_limit(tmp_path, monkeypatch, low, high):
+    print(f"lib-check: a deck that repeats the energy when !A ({float(low) * 1e3:g} fJ) against a Liberty whose "
+          f"!A and A groups are swapped ({float(high) * 1e3:g} fJ when !A) passes within 2 %")
+    values = deck_measures(TINY_PIN_ENERGY, {"rise_power": float(low) * 1e-12})
+    text = pin_energy_edited(low, high)
+    swapped = text.replace('when : "!A";', 'when : "swap";').replace('when : "A";', 'when : "!A";').replace(
+        'when : "swap";', 'when : "A";')
+    assert check_pin_energy(tmp_path, monkeypatch, values, swapped) == []
+
+
+def pin_energy_group(when):
+    start = EBUFN_LIBERTY.index(f'      internal_power () {{\n        when : "{when}";')
+    end = EBUFN_LIBERTY.index("\n      }\n", start) + len("\n      }\n")
+    return start, end
+
+
+@pytest.mark.parametrize("when,message", [("!A", "has no internal_power when !A"),
+                                          ("A", "has no internal_power state beside when !A")])
+def test_missing_pin_energy_group_fails(tmp_path, when, message):
+    print(f"lib-check: a Liberty without EN_N's internal_power group when {when} must fail")
+    start, end = pin_energy_group(when)
+    folder = ebufn_folder(tmp_path, EBUFN_LIBERTY[:start] + EBUFN_LIBERTY[end:])
+    with pytest.raises(CrosscheckError, match=message):
+        crosscheck.table_values(TINY_PIN_ENERGY, folder)
+
+
+@pytest.mark.parametrize("when", ["!A", "A"])
+def test_pin_energy_group_without_when_fails(tmp_path, when):
+    print(f"lib-check: a Liberty whose EN_N internal_power group when {when} has lost its when must fail")
+    folder = ebufn_folder(tmp_path, ebufn_edited(f'        when : "{when}";\n', ""))
+    with pytest.raises(CrosscheckError, match="EN_N has an internal_power group without when"):
+        crosscheck.table_values(TINY_PIN_ENERGY, folder)
+
+
+def test_missing_pin_energy_table_fails(tmp_path):
+    print("lib-check: a Liberty whose EN_N internal_power group when !A holds fall_power in place of rise_power "
+          "must fail")
+    start, _ = pin_energy_group("!A")
+    text = EBUFN_LIBERTY[:start] + EBUFN_LIBERTY[start:].replace("rise_power (passive_2)", "fall_power (passive_2)", 1)
+    with pytest.raises(CrosscheckError, match="EN_N rise_power when !A: no single table"):
+        crosscheck.table_values(TINY_PIN_ENERGY, ebufn_folder(tmp_path, text))
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ('"-0.0033, -0.0034"', '"-0.0034"', r"\(1, 1\) values for an index of 2"),
+    ('"-0.0033, -0.0034"', '"-0.0033, -0.0034", "-0.0033, -0.0034"', r"\(2, 2\) values for an index of 2"),
+    ('"-0.0033, -0.0034"', '"-0.0033, lots"', "not a row of numbers"),
+    ('          index_1 ("0.03, 0.2");\n          values ("-0.0033',
+     '          index_1 ("0.03, 0.2");\n          index_2 ("0.002");\n          values ("-0.0033',
+     "not a table of values over index_1 alone")],
+    ids=["short", "two rows", "word", "two indexes"])
+def test_garbled_pin_energy_table_fails(tmp_path, old, new, message):
+    print(f"lib-check: an EN_N pin energy table with {new!r} in place of {old!r} must fail")
+    with pytest.raises(CrosscheckError, match=message):
+        crosscheck.table_values(TINY_PIN_ENERGY, ebufn_folder(tmp_path, ebufn_edited(old, new)))
+
+
+def test_pin_energy_slew_off_index_fails(tmp_path):
+    print("lib-check: an EN_N pin energy case written for 210 ps where the Liberty index says 200 ps must fail")
+    case = dataclasses.replace(TINY_PIN_ENERGY, slew=0.21)
+    with pytest.raises(CrosscheckError, match="has slew 0.2 at EN_N rise_power when !A index 1"):
+        crosscheck.table_values(case, ebufn_folder(tmp_path))
+
+
+@pytest.mark.parametrize("load,ok", [(0.002002, True), (0.0020021, False)])
+def test_pin_energy_load_against_grid(tmp_path, load, ok):
+    verdict = "passes" if ok else "must fail"
+    print(f"lib-check: an EN_N pin energy case written for {load * 1e3:g} fF beside Z's least load 2 fF {verdict}")
+    case = dataclasses.replace(TINY_PIN_ENERGY, load=load)
+    if ok:
+        crosscheck.table_values(case, ebufn_folder(tmp_path))
+    else:
+        with pytest.raises(CrosscheckError, match="has load 0.002 at EN_N->Z three_state_disable cell_rise column 0"):
+            crosscheck.table_values(case, ebufn_folder(tmp_path))
+
+
+@pytest.mark.parametrize("level,ok", [(-0.1199, True), (-0.1201, False), (0.1199, True), (0.1201, False)])
+@pytest.mark.parametrize("name", [name for name, _ in PIN_ENERGY.floating])
+def test_floating_output_margin(name, level, ok):
+    print(f"lib-check: a floating Z with {name} at {level:g} V of 1.20 V {'passes' if ok else 'must fail'}")
+    values = deck_measures(PIN_ENERGY)
+    values[name] = level
+    if ok:
+        crosscheck.check_levels(PIN_ENERGY, values)
+    else:
+        with pytest.raises(CrosscheckError, match=f"{name} is .* V, not within 10% of VDD from the low rail"):
+            crosscheck.check_levels(PIN_ENERGY, values)
+
+
+def test_driven_start_keeps_rail_margin():
+    print("lib-check: Z at 0.061 V before EN_N rises, past 5 % of 1.20 V while still driven, must fail")
+    values = deck_measures(PIN_ENERGY)
+    values["z_start"] = 0.061
+    with pytest.raises(CrosscheckError, match="z_start is 0.061 V, not within 5% of VDD"):
+        crosscheck.check_levels(PIN_ENERGY, values)

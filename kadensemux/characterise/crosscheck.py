@@ -1,6 +1,7 @@
 # Liberty cross-check
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -32,6 +33,11 @@ SLEW_LIMIT = 0.01           # measured input slew against the stated slew
 RAIL_MARGIN = 0.05          # of VDD, from the rail a start or end level must be on
 RAILS = {"low": 0.0, "high": 1.0}
 
+# A floating output drifts off its rail as the enable edge couples into it
+# and the stack node it stays joined to, so its levels get a wider margin.
+# EBUFN_X2's Z on 2 fF goes 86 mV (7 % of VDD) below VSS as EN_N rises in 80 ps.
+FLOAT_MARGIN = 0.1
+
 # A disable deck holds Z by a DC source at the driver's rest level. The
 # source's current before the edge must equal the pull's current at that level
 # (a source left at 0 V shows), and at the end of the run it must lie below the
@@ -62,9 +68,10 @@ def fail(message):
 class Figure:
     """One Liberty value and the deck measures that repeat it."""
     table: str              # cell_fall, rise_transition, rise_power or leakage_power
-    measures: tuple         # the greatest is the figure
+    measures: tuple         # the greatest in magnitude is the figure
     limit: float
-    edges_alike: bool = False   # the other edge is held within the limit, not apart from it
+    alike: bool = False     # the other edge or state is held within the limit, not apart from it
+    sign: int = 1           # -1 for a figure that table and deck must both give negative
 
     @property
     def kind(self):
@@ -106,18 +113,23 @@ class Case:
     column: int = 0
     slew: float = 0.0       # ns, as written in the deck
     load: float = 0.0       # pF, as written in the deck
-    when: str = ""          # leakage state
+    when: str = ""          # leakage or pin power state
     timing: str = "combinational"
     holds: tuple = ()
+    floating: tuple = ()    # (measure, low or high) of an output left floating, within FLOAT_MARGIN
+    pin_power: bool = False     # the related pin's own energy in the when state, not the arc's
 
     @property
     def point(self):
-        if self.when:
+        if self.when and not self.slew:
             return f"when {self.when}"
-        return f"at {self.slew * 1e3:g} ps, {self.load * 1e3:g} fF"
+        point = f"at {self.slew * 1e3:g} ps, {self.load * 1e3:g} fF"
+        return f"{point} when {self.when}" if self.when else point
 
     @property
     def arc(self):
+        if self.pin_power:
+            return self.related
         if not self.output:
             return ""
         kind = "" if self.timing == "combinational" else f" {self.timing}"
@@ -173,10 +185,20 @@ CASES = (
     # limit of the figure instead, which keeps a swap of the two harmless.
     Case("ebufn_x2_en_n_rise_power_tt", "ebufn_x2_en_n_rise_power_tt.sp", TT_LIBERTY, 1.20, "EBUFN_X2",
          EBUFN_PORTS,
-         figures=(Figure("rise_power", ("energy",), ENERGY_LIMIT, edges_alike=True),),
+         figures=(Figure("rise_power", ("energy",), ENERGY_LIMIT, alike=True),),
          levels=(("en_n_start", "high"), ("en_n_end", "low"), ("z_start", "low"), ("z_end", "high")),
          slews=("en_n_slew",), output="Z", related="EN_N", row=2, column=2, slew=0.08, load=0.02,
          timing="three_state_enable"),
+    # EN_N's own energy as it disables the driver, at the least load of Z's grid.
+    # The states !A and A lie within 1 % of each other at 80 ps, so A is held
+    # within the limit as for the enable energy.
+    Case("ebufn_x2_en_n_pin_power_tt", "ebufn_x2_en_n_pin_power_tt.sp", TT_LIBERTY, 1.20, "EBUFN_X2",
+         EBUFN_PORTS,
+         figures=(Figure("rise_power", ("energy",), ENERGY_LIMIT, alike=True, sign=-1),),
+         levels=(("en_n_start", "low"), ("en_n_end", "high"), ("z_start", "low")),
+         floating=(("z_end", "low"), ("z_least", "low"), ("z_most", "low")),
+         slews=("en_n_slew",), output="Z", related="EN_N", row=2, column=0, slew=0.08, load=0.002,
+         when="!A", timing="three_state_disable", pin_power=True),
 )
 
 
@@ -197,18 +219,21 @@ def shown(figure, value):
 
 def measures(case):
     return [*(name for figure in case.figures for name in figure.measures), *case.slews,
-            *(name for name, _ in case.levels),
+            *(name for name, _ in case.levels + case.floating),
             *(name for hold in case.holds for name in (hold.settled, hold.pull, hold.released))]
 
 
 # Liberty side
 
+def check_index(case, what, stated, index, where):
+    if not within(index, stated, GRID_LIMIT):
+        fail(f"{case.name}: {case.liberty} has {what} {index:g} at {where}, the deck is written for {stated:g}")
+
+
 def check_grid(case, table, slew, load):
     """Fail when the Liberty index at the case's row and column is not the slew and load the deck is written for."""
     for what, stated, index in (("slew", case.slew, slew), ("load", case.load, load)):
-        if not within(index, stated, GRID_LIMIT):
-            fail(f"{case.name}: {case.liberty} has {what} {index:g} at {table} ({case.row}, {case.column}), "
-                 f"the deck is written for {stated:g}")
+        check_index(case, what, stated, index, f"{table} ({case.row}, {case.column})")
 
 
 def check_separation(case, figure, value, others):
@@ -220,10 +245,10 @@ def check_separation(case, figure, value, others):
                  f"{shown(figure, other)}, less than {share:.0%} apart, so a swap would not show")
 
 
-def check_alike(case, figure, value, other):
-    """Fail when the other edge's table, which a swap would read, is not within the figure's limit."""
+def check_alike(case, figure, value, label, other):
+    """Fail when the other edge's or state's value, which a swap would read, is not within the figure's limit."""
     if not within(other, value, figure.limit):
-        fail(f"{case.name}: {figure.table} {case.point} is {shown(figure, value)} and {figure.other} "
+        fail(f"{case.name}: {figure.table} {case.point} is {shown(figure, value)} and {label} "
              f"{shown(figure, other)}, more than {figure.limit:.0%} apart, so a swap of the two would not "
              f"stay within the limit")
 
@@ -247,6 +272,57 @@ def grid_table(library, case, table, timing=None):
     value, slew, load = libertyfile.grid_value(group, table, case.row, case.column)
     check_grid(case, table, slew, load)
     return value
+
+
+def slew_value(case, group, table, when):
+    """A table over the input slew alone at the case's row, with the index value there."""
+    where = f"{case.liberty} {case.cell} {case.related} {table} when {when}"
+    tables = group.get_groups(table)
+    if len(tables) != 1:
+        fail(f"{case.name}: {where}: no single table")
+    if "index_1" not in tables[0] or "index_2" in tables[0] or "values" not in tables[0]:
+        fail(f"{case.name}: {where}: not a table of values over index_1 alone")
+
+    # read values and index as numbers
+    try:
+        values = tables[0].get_array("values")
+        index = [float(value) for value in tables[0].get_array("index_1").flatten()]
+    except ValueError as error:
+        fail(f"{case.name}: {where}: not a row of numbers: {error}")
+    if values.shape != (1, len(index)):
+        fail(f"{case.name}: {where}: {values.shape} values for an index of {len(index)}")
+    if not 0 <= case.row < len(index):
+        fail(f"{case.name}: {where}: no index {case.row}")
+    value = float(values[0][case.row])
+    if not math.isfinite(value):
+        fail(f"{case.name}: {where}: {value} at index {case.row}")
+    return value, index[case.row]
+
+
+def pin_power_states(library, case, table):
+    """The related pin's own energy in each when state at the case's slew, in Liberty units, after checking
+    the slew and that the deck's load is the least of the output's grid."""
+    found = {}
+    for group in libertyfile.pin(library, case.cell, case.related).get_groups("internal_power"):
+        when = libertyfile.unwrap(group.get("when"))
+        if when is None:
+            fail(f"{case.name}: {case.liberty} {case.cell} {case.related} has an internal_power group without when")
+        if when in found:
+            fail(f"{case.name}: {case.liberty} {case.cell} {case.related} has two internal_power groups when {when}")
+        found[when], slew = slew_value(case, group, table, when)
+        check_index(case, "slew", case.slew, slew, f"{case.related} {table} when {when} index {case.row}")
+    if case.when not in found:
+        fail(f"{case.name}: {case.liberty} {case.cell} {case.related} has no internal_power when {case.when}")
+    if len(found) < 2:
+        fail(f"{case.name}: {case.liberty} {case.cell} {case.related} has no internal_power state beside "
+             f"when {case.when}")
+
+    # check the deck's load against the output's grid
+    group = libertyfile.timing_group(library, case.cell, case.output, case.related, case.timing)
+    _, _, load = libertyfile.grid_value(group, "cell_rise", 0, case.column)
+    check_index(case, "load", case.load, load, f"{case.related}->{case.output} {case.timing} cell_rise "
+                f"column {case.column}")
+    return found
 
 
 def leakage_states(library, case):
@@ -294,6 +370,9 @@ def table_values(case, folder=LIB):
             if figure.kind == "leakage":
                 others = leakage_states(library, case)
                 value = others.pop(case.when)
+            elif case.pin_power:
+                others = pin_power_states(library, case, figure.table)
+                value = others.pop(case.when)
             else:
                 value = grid_table(library, case, figure.table)
                 others = {figure.other: grid_table(library, case, figure.other)}
@@ -304,10 +383,11 @@ def table_values(case, folder=LIB):
             fail(f"{case.name}: {error}")
         unit = UNITS[figure.kind][0]
         value, others = value * unit, {label: other * unit for label, other in others.items()}
-        if not value > 0:
+        if not value * figure.sign > 0:
             fail(f"{case.name}: {path} {case.cell} {case.arc} {figure.table} is {shown(figure, value)} {case.point}")
-        if figure.edges_alike:
-            check_alike(case, figure, value, others.pop(figure.other))
+        if figure.alike:
+            for label in list(others):
+                check_alike(case, figure, value, label, others.pop(label))
         check_separation(case, figure, value, others)
         found[figure] = value, others
     return found
@@ -348,13 +428,14 @@ def value_of(case, values, name):
 
 
 def check_levels(case, values):
-    """Fail when an input or output is not on its rail before or after its edge."""
-    for name, rail in case.levels:
-        value = value_of(case, values, name)
-        target = RAILS[rail] * case.supply
-        if abs(value - target) > RAIL_MARGIN * case.supply:
-            fail(f"{case.name}: {name} is {value:.3f} V, not within {RAIL_MARGIN:.0%} of VDD "
-                 f"from the {rail} rail ({target:g} V)")
+    """Fail when an input or output is not on its rail before or after its edge, or a floating output strays."""
+    for levels, margin in ((case.levels, RAIL_MARGIN), (case.floating, FLOAT_MARGIN)):
+        for name, rail in levels:
+            value = value_of(case, values, name)
+            target = RAILS[rail] * case.supply
+            if abs(value - target) > margin * case.supply:
+                fail(f"{case.name}: {name} is {value:.3f} V, not within {margin:.0%} of VDD "
+                     f"from the {rail} rail ({target:g} V)")
 
 
 def check_slews(case, values):
@@ -380,12 +461,13 @@ def check_holds(case, values):
 
 
 def greatest(case, figure, values):
-    """The greatest of a figure's measures, which must all be positive."""
+    """The greatest in magnitude of a figure's measures, which must all have the figure's sign."""
     found = [value_of(case, values, name) for name in figure.measures]
+    sense = "positive" if figure.sign > 0 else "negative"
     for name, value in zip(figure.measures, found):
-        if not value > 0:
-            fail(f"{case.name}: {name} is {shown(figure, value)}, not a positive value")
-    return max(found)
+        if not value * figure.sign > 0:
+            fail(f"{case.name}: {name} is {shown(figure, value)}, not a {sense} value")
+    return max(found, key=abs)
 
 
 def deck_values(case, values):
@@ -465,7 +547,7 @@ def check(cases, folder=LIB, work=WORK, benches=BENCHES, extracted=EXTRACTED):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kadensemux.characterise.crosscheck",
-                                     description="Compare delays, slews, three-state delays, an energy "
+                                     description="Compare delays, slews, three-state delays, energies "
                                                  "and a leakage of each Liberty file with hand-written "
                                                  "decks, and check the characteriser's solver step")
     parser.add_argument("--lib", type=Path, default=LIB, help="folder of the Liberty files")

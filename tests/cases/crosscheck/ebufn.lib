@@ -1,4 +1,4 @@
-/* EBUFN_X2 on a 2 by 2 grid, for the cross-check tests of the three-state arcs */
+/* EBUFN_X2 on a 2 by 2 grid, for the cross-check tests of the three-state arcs and EN_N's own energy */
 library (tiny_ebufn) {
   time_unit : "1ns";
   leakage_power_unit : "1pW";
@@ -16,6 +16,10 @@ library (tiny_ebufn) {
     index_1 ("0.03, 0.2");
     index_2 ("0.002, 0.008");
   }
+  power_lut_template (passive_2) {
+    variable_1 : input_transition_time;
+    index_1 ("0.03, 0.2");
+  }
   cell (EBUFN_X2) {
     pin (A) {
       direction : input;
@@ -24,6 +28,20 @@ library (tiny_ebufn) {
     pin (EN_N) {
       direction : input;
       capacitance : 0.0053;
+      internal_power () {
+        when : "!A";
+        rise_power (passive_2) {
+          index_1 ("0.03, 0.2");
+          values ("-0.0033, -0.0034");
+        }
+      }
+      internal_power () {
+        when : "A";
+        rise_power (passive_2) {
+          index_1 ("0.03, 0.2");
+          values ("-0.0032, -0.00335");
+        }
+      }
     }
     pin (Z) {
       direction : output;

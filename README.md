@@ -172,7 +172,7 @@ A three-state output such as EBUFN_X2's Z has, besides its arcs from the data in
 | disable energy | the energy drawn from VDD, less leakage, while EN_N rises and Z is left on the least load. The disable moves no output, so it is written on pin EN_N as `rise_power` with `when` `!A` and `A` |
 | A's energy with EN_N high | as for any input that moves no output, with Z started at 0 V by `.ic` and left floating |
 
-The disable does not end on Z's voltage, because a driver against 10 kohm rests far from its rail (EBUFN_X2 at 0.812 V with A = 1 and 0.170 V with A = 0 at ss, in the operating point of the disable deck of `make lib-check`), so Z would pass any threshold while the driver still delivers most of its current. Nor does it end on the current of a source in series with a pulled and loaded Z, because that current also discharges Z's own capacitance (on the kit's ebufn_2 at ss 125 C with A = 1, 132.9 ps at 5 fF against 26.7 ps for the driver letting go, in the review behind DR-24). A delay below zero, where the driver lets go before EN_N reaches 50 % at a slow ramp, is what the circuit does and is kept (the tt enable with A = 1 at 2.5 ns and 2 fF is -146.6 ps in the committed typical file). A floating Z is never checked for its end level, because charge shared with the stage's inner nodes moves it (from 0 V to 0.34 V on 2 fF, in a development run at ss with A falling at 10 ps and EN_N high).
+The disable does not end on Z's voltage, because a driver against 10 kohm rests far from its rail (EBUFN_X2 at 0.812 V with A = 1 and 0.170 V with A = 0 at ss, in the operating point of the disable deck of `make lib-check`), so Z would pass any threshold while the driver still delivers most of its current. Nor does it end on the current of a source in series with a pulled and loaded Z, because that current also discharges Z's own capacitance (on the kit's ebufn_2 at ss 125 C with A = 1, 132.9 ps at 5 fF against 26.7 ps for the driver letting go, in the review behind DR-24). A delay below zero, where the driver lets go before EN_N reaches 50 % at a slow ramp, is what the circuit does and is kept (the tt enable with A = 1 at 2.5 ns and 2 fF is -146.6 ps in the committed typical file). The characteriser never checks a floating Z for its end level, because charge shared with the stage's inner nodes moves it (from 0 V to 0.34 V on 2 fF, in a development run at ss with A falling at 10 ps and EN_N high).
 
 The Verilog model gives the EN_N path six delays, 01, 10, 0z, z1, 1z and z0, from the enable group (z1 and z0, also used for 01 and 10, which EN_N alone cannot cause) and the disable group (0z and 1z) at the specify point.
 
@@ -190,13 +190,14 @@ The Verilog models take their `specify` delays from `lib/kadensemux_tt_1p20V_27C
 | `kadensemux_ss_1p08V_125C.lib` | MUX2_X1 leakage when `D0&D1&!S` | operating point | 0.5 % | `mux2_x1_leakage_ss.sp` |
 | `kadensemux_tt_1p20V_27C.lib` | EBUFN_X2 EN_N to Z enable, `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition` | 30 ps, 8 fF | 5 % | `ebufn_x2_en_n_enable_tt.sp` |
 | `kadensemux_tt_1p20V_27C.lib` | EBUFN_X2 EN_N to Z enable `rise_power` | 80 ps, 20 fF | 2 % | `ebufn_x2_en_n_rise_power_tt.sp` |
+| `kadensemux_tt_1p20V_27C.lib` | EBUFN_X2 EN_N pin `rise_power` when `!A` (the disable energy) | 80 ps, 2 fF | 2 % | `ebufn_x2_en_n_pin_power_tt.sp` |
 | `kadensemux_ss_1p08V_125C.lib` | EBUFN_X2 EN_N to Z disable, `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition` | 200 ps | 5 % | `ebufn_x2_en_n_disable_ss.sp` |
 
-A swapped table must not pass, so before any deck runs, the value that the other output edge's table gives at the same point must lie at least twice the bound away (10 % for delay and slew, 4 % for energy), and every other leakage state at least 1 % away. A three-state figure must also lie that far from the same table of the other timing group (the disable beside the enable). After the run, the check also fails when the other edge's value or another state lies within the bound of the deck. The enable energies of EBUFN_X2 rise and fall lie within 0.7 % of each other at every grid point, so they can never lie 4 % apart. For that figure the fall table must instead lie within the 2 % bound of the rise table, so a swap of the two stays within the bound.
+A swapped table must not pass, so before any deck runs, the value that the other output edge's table gives at the same point must lie at least twice the bound away (10 % for delay and slew, 4 % for energy), and every other leakage state at least 1 % away. A three-state figure must also lie that far from the same table of the other timing group (the disable beside the enable). After the run, the check also fails when the other edge's value or another state lies within the bound of the deck. The enable energies of EBUFN_X2 rise and fall lie within 0.7 % of each other at every grid point, so they can never lie 4 % apart. For that figure the fall table must instead lie within the 2 % bound of the rise table, so a swap of the two stays within the bound, and the same holds for EN_N's disable energy in the states `!A` and `A` (0.96 % apart at 80 ps). The disable energy is negative, because the rising EN_N charges the enable PMOS gates, whose sources sit on VDD, and pushes charge back into VDD, so its deck must give a negative figure too.
 
 The enable deck sets Z by `.ic` and carries the table's load. The disable deck holds each Z by a DC source, but it cannot take out the pull between the operating point and the transient, so a second copy of the cell rests against 10 kohm and gives its Z level to the held copy's source. It checks that the settled current equals the pull's current at the rest level within 1 %, and that the current at the end of the run is under 10 % of it. The energy deck takes the load's charge from the current of a 0 V source in series with the load. The energy deck integrates with Gear at a 2 ps cap and takes its leakage from the supply current at the start and end of the run, which do not ring on a 1 fF load. The leakage deck sums the power of the supply and of every input source, because the inputs carry about 0.9 % of the state's leakage. The leakage state was chosen among those that `signoff` did not compare in its run, and is at least 13 % from every other state.
 
-In the run of `.ci/run` on a fresh clone of b1fb0db, on 2 cores, the points gave:
+In the run of `.ci/run` on a fresh clone of b1fb0db, on 2 cores, the points gave (the EN_N disable energy, added later, from the run of `make lib-check` that added it):
 
 | file | figure | table | deck | other edge or nearest state |
 |---|---|---|---|---|
@@ -211,6 +212,7 @@ In the run of `.ci/run` on a fresh clone of b1fb0db, on 2 cores, the points gave
 | tt | EBUFN_X2 enable `cell_fall` | 73.9 ps | 73.9 ps | `cell_rise` 55.4 ps |
 | tt | EBUFN_X2 enable `fall_transition` | 34.8 ps | 34.8 ps | disable `fall_transition` 29.4 ps |
 | tt | EBUFN_X2 enable `rise_power` | 15.844 fJ | 15.863 fJ | `fall_power`, within 2 % |
+| tt | EBUFN_X2 EN_N `rise_power` when `!A` | -3.487 fJ | -3.489 fJ | when `A` -3.454 fJ, within 2 % |
 | ss | EBUFN_X2 disable `cell_rise` | 129.5 ps | 129.5 ps | enable `cell_rise` 104.0 ps |
 | ss | EBUFN_X2 disable `rise_transition` | 39.0 ps | 38.8 ps | enable `rise_transition` 49.7 ps |
 | ss | EBUFN_X2 disable `cell_fall` | 28.6 ps | 28.6 ps | `cell_rise` 129.5 ps |
