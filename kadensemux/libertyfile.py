@@ -48,6 +48,24 @@ def pin(library, cell, name):
     return pins[0]
 
 
+def leakage_groups(library, cell):
+    """Every leakage_power group of a cell as (when or None, value in the library's unit)."""
+    cells = library.get_groups("cell", cell)
+    if len(cells) != 1:
+        fail(f"Liberty has no cell {cell}")
+    groups = []
+    for group in cells[0].get_groups("leakage_power"):
+        when = unwrap(group.get("when"))
+        try:
+            value = float(unwrap(group.get("value")))
+        except (TypeError, ValueError):
+            fail(f"Liberty {cell} leakage_power when {when} has no number")
+        if not math.isfinite(value):
+            fail(f"Liberty {cell} leakage_power when {when} is {value}")
+        groups.append((None if when is None else str(when), value))
+    return groups
+
+
 def timing_type(group):
     return unwrap(group.get("timing_type")) or "combinational"
 

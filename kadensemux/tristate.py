@@ -9,13 +9,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kadensemux import catalog, corners, libertyfile, spice, verilog
-from kadensemux.characterise import states
+from kadensemux.characterise import run, states
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "build" / "lib"
 EXTRACTED = ROOT / "build" / "extracted"
 WORK = ROOT / "build" / "tristate"
-CORNERS = ("tt", "ss")
+CORNERS = run.LIBRARY_CORNERS
 WORKERS = 4
 
 FACTOR = 1.35               # Liberty over measured, either way
@@ -156,17 +156,6 @@ def number(value, what):
     return found
 
 
-def leakage_groups(library, cell):
-    """Every leakage_power group of the cell as (when, value in Liberty units)."""
-    groups = []
-    for group in library.get_groups("cell", cell)[0].get_groups("leakage_power"):
-        text = libertyfile.unwrap(group.get("when"))
-        if text is None:
-            continue
-        groups.append((str(text), number(group.get("value"), f"leakage_power when {text}")))
-    return groups
-
-
 def liberty_figures(path, output):
     """The output's capacitance and each off state's leakage from one Liberty file, in SI units.
 
@@ -191,7 +180,11 @@ def liberty_figures(path, output):
         error = str(reason)
 
     # match each off state to its leakage group
-    groups = leakage_groups(library, output.cell)
+    try:
+        groups = [(text, value) for text, value in libertyfile.leakage_groups(library, output.cell)
+                  if text is not None]
+    except libertyfile.LibertyFileError as error:
+        fail(str(error))
     leakage = {}
     for state in output.off_states:
         try:
@@ -204,13 +197,9 @@ def liberty_figures(path, output):
 # simulation
 
 def read_netlist(cell, extracted=EXTRACTED):
-    path = Path(extracted) / f"{cell}.spice"
-    if not path.is_file():
-        fail(f"extracted netlist missing: {path} (run signoff extract signoff/kadensemux.toml {cell})")
-    text = path.read_text()
     try:
-        return spice.Netlist(cell, text, spice.subckt_ports(text, cell, path))
-    except spice.SpiceError as error:
+        return run.read_netlist(cell, extracted)
+    except (run.CharacteriseError, spice.SpiceError) as error:
         fail(str(error))
 
 

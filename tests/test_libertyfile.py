@@ -174,3 +174,41 @@ def test_table_count_fails(tmp_path):
         group = libertyfile.timing_group(library, "MUX2_X1", "Y", "D0")
         with pytest.raises(LibertyFileError, match="timing group of D0 has no single cell_fall table"):
             libertyfile.grid_value(group, "cell_fall", 2, 2)
+
+
+# leakage states
+
+LEAKAGE = """\
+library (tiny) {
+  cell (EBUFN_X2) {
+    leakage_power () { value : 919.2; }
+    leakage_power () { value : 754.1; when : "!A&EN_N"; }
+    leakage_power () { value : VALUE; when : "A&EN_N"; }
+  }
+}
+"""
+
+
+def leakage_library(tmp_path, value="921.9"):
+    path = tmp_path / "leakage.lib"
+    path.write_text(LEAKAGE.replace("VALUE", value))
+    return libertyfile.read(path)
+
+
+def test_leakage_groups_in_file_order(tmp_path):
+    print("leakage groups: each when with its value, the default group's when as None, in file order")
+    groups = libertyfile.leakage_groups(leakage_library(tmp_path), "EBUFN_X2")
+    assert groups == [(None, 919.2), ("!A&EN_N", 754.1), ("A&EN_N", 921.9)]
+
+
+@pytest.mark.parametrize("value", ['"many"', "nan"])
+def test_leakage_group_without_number_fails(tmp_path, value):
+    print(f"leakage groups: a value of {value} fails with its state")
+    with pytest.raises(LibertyFileError, match="EBUFN_X2 leakage_power when A&EN_N"):
+        libertyfile.leakage_groups(leakage_library(tmp_path, value), "EBUFN_X2")
+
+
+def test_leakage_groups_of_missing_cell_fail(tmp_path):
+    print("leakage groups: a cell the library does not hold fails")
+    with pytest.raises(LibertyFileError, match="no cell INV_X1"):
+        libertyfile.leakage_groups(leakage_library(tmp_path), "INV_X1")

@@ -327,16 +327,12 @@ def pin_power_states(library, case, table):
 
 def leakage_states(library, case):
     """Leakage power of each state of the case's cell by its when, in Liberty units."""
-    cells = library.get_groups("cell", case.cell)
-    if len(cells) != 1:
-        fail(f"{case.name}: {case.liberty} has no cell {case.cell}")
+    try:
+        groups = libertyfile.leakage_groups(library, case.cell)
+    except libertyfile.LibertyFileError as error:
+        fail(f"{case.name}: {case.liberty}: {error}")
     found = {}
-    for group in cells[0].get_groups("leakage_power"):
-        when = libertyfile.unwrap(group.get("when"))
-        try:
-            value = float(libertyfile.unwrap(group.get("value")))
-        except (TypeError, ValueError):
-            fail(f"{case.name}: {case.liberty} {case.cell} leakage_power when {when} has no number")
+    for when, value in groups:
         if when in found:
             fail(f"{case.name}: {case.liberty} {case.cell} has two leakage_power groups when {when}")
         found[when] = value
