@@ -246,6 +246,12 @@ Findings
      - Wrong result
      - Disable ends on the driver's current, never on a threshold of Z's voltage (DR-24).
      - ``make review``, ``test_weak_driver_far_from_its_rail_is_timed_by_its_current``
+   * - DR-36
+     - The Verilog models passed a floating data input as z, so a floating EBUFN_X2 driver beside one
+       at 1 left the bus at 1.
+     - Wrong result
+     - Outputs are driven by ``buf`` and ``bufif1``, which read z as x.
+     - The Icarus cases of ``tests/test_verilog.py``
 
 History
 -------

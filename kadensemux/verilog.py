@@ -201,14 +201,18 @@ def declarations(cell):
 
 
 def logic(cell):
+    # Drive each output through a gate primitive, which reads a floating input as x. A
+    # continuous assignment would pass a z through the conditional operator, so a floating
+    # data input would look like a driver that is off and hide contention on a bus.
     lines = []
     for pin in cell.pins:
         if pin.name not in cell.function:
             continue
         value = cell.function[pin.name]
         if pin.name in cell.three_state:
-            value = f"({cell.three_state[pin.name]}) ? ({value}) : 1'bz"
-        lines.append(f"  assign {pin.name} = {value};")
+            lines.append(f"  bufif1 ({pin.name}, {value}, {cell.three_state[pin.name]});")
+        else:
+            lines.append(f"  buf ({pin.name}, {value});")
     return lines
 
 

@@ -8,7 +8,7 @@ module EBUFN_X2 (A, EN_N, Z);
   input EN_N;
   output Z;
 
-  assign Z = (!EN_N) ? (A) : 1'bz;
+  bufif1 (Z, A, !EN_N);
 
   // delays at an input slew of 0.08 ns and a load of 0.02 pF
   specify

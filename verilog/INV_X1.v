@@ -7,7 +7,7 @@ module INV_X1 (A, Y);
   input A;
   output Y;
 
-  assign Y = !A;
+  buf (Y, !A);
 
   // delays at an input slew of 0.08 ns and a load of 0.01 pF
   specify

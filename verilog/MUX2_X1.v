@@ -9,7 +9,7 @@ module MUX2_X1 (D0, D1, S, Y);
   input S;
   output Y;
 
-  assign Y = S ? D1 : D0;
+  buf (Y, S ? D1 : D0);
 
   // delays at an input slew of 0.08 ns and a load of 0.01 pF
   specify

@@ -180,6 +180,8 @@ Each table is one ngspice process on one thread. It solves the operating points 
 
 The Verilog models take their `specify` delays from `lib/kadensemux_tt_1p20V_27C.lib` at the grid point of 80 ps and 10 fF, which the file names, so each delay lies within its table.
 
+Each model drives its outputs through a gate primitive, `buf` or, for a three-state output, `bufif1` on its enable, which reads a floating (z) input as x, as the kit's models do. A cell that drives its output from a floating input therefore gives x, and so does a bus net with an enabled driver whose A floats. `tests/test_verilog.py` runs the committed models in Icarus through every state of their inputs at 0, 1, x and z, with and without the `specify` delays, on two EBUFN_X2 sharing one net, and on MUX2_X1 feeding an EBUFN_X2 beside a second driver.
+
 `make lib-check` (part of `make test`) repeats figures of each Liberty file that `signoff` does not re-simulate, or re-simulates only as a sum, with hand-written decks in `benches/char/`. Each deck is written apart from the characteriser, with its corner as literals, and the check fails when the file's `nom_voltage` is not the deck's supply, when an input slew or grid point is not the one the deck is written for, or when an input or output is off its rail before or after the edge.
 
 | file | figure | point | bound | deck |
@@ -314,7 +316,8 @@ The build and the tests need these tools on `PATH`. `.ci/run` installs the Pytho
 | KLayout 0.30 (Python module `klayout` from PyPI) | layout generation, and the kit's DRC and LVS decks under `signoff` |
 | Magic and Netgen | extraction and LVS under `signoff` |
 | ngspice 45 | simulation under `signoff`, and characterisation |
-| OpenROAD, OpenSTA, Yosys, Icarus Verilog | the routed block |
+| Icarus Verilog | the tests of the Verilog models, and the routed block |
+| OpenROAD, OpenSTA, Yosys | the routed block |
 | IHP SG13G2 open PDK | `$PDK_ROOT/ihp-sg13g2` |
 
 ## Repository
