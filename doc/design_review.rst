@@ -1,7 +1,7 @@
 Design review
 =============
 
-kadensemux is signed off from -40 C to 125 C on a 3.36 um row of its own. Its cells are drawn from a rule
+kadensemux is to be signed off from -40 C to 125 C on a 3.36 um row of its own. Its cells are drawn from a rule
 table, characterised by the project's own ngspice runs on their extracted netlists, placed in a routed
 block and judged by ``signoff``. The project checks what ``signoff`` leaves out: the device PCells against
 the kit's (the XOR study), drive against the kit's cells (the sizing study), and the capacitance, leakage

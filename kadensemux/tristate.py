@@ -53,7 +53,7 @@ class Output:
 class Measured:
     biases: tuple           # V
     capacitance: dict       # state -> F at each bias
-    leakage: dict           # state -> W drawn from VDD with the output open
+    leakage: dict           # state -> W drawn from VDD and the inputs, output open
     held: dict              # (state, 0 or 1) -> A into the output held at that rail
 
 

@@ -1,6 +1,6 @@
 # kadensemux
 
-kadensemux is a compact cell library of multiplexers and tri-state drivers for the IHP SG13G2 process. It is meant for sensor read-out chips that sit next to engines and in downhole tools, so every cell is signed off from -40 C to 125 C and characterised at 150 C, where the results are reported but never used as a pass mark.
+kadensemux is a compact cell library of multiplexers and tri-state drivers for the IHP SG13G2 process. It is meant for sensor read-out chips that sit next to engines and in downhole tools, so it is to be signed off from -40 C to 125 C and characterised at 150 C, where the results are reported but never used as a pass mark. Today timing is characterised at tt 27 C and ss 125 C only. The ss 125 C file is no bound at -40 C, where arcs with slow inputs are slower (see "Sizing at the slow corner"), and the slow -40 C file stands in `signoff/pending` with the other corners of `make temp-all`.
 
 The cells sit on a row of their own: eight Metal1 tracks of 0.42 um (3.36 um) on a 0.48 um site named `kdm_core`, against the kit's 3.78 um. The row cells carry no well ties, so a `TAP` cell must be placed in every row at most every 38.40 um and at both row ends. The row is fixed in `tech/row_template.toml`, which every generator and writer reads.
 
@@ -140,8 +140,8 @@ Every table is 7 by 7, input slew by load. The slew index is 10, 30, 80, 200, 50
 | input slew | a straight ramp from rail to rail whose 20 to 80 % time is the index value, so the whole ramp lasts slew / 0.6 |
 | delay | input at 50 % of VDD to output at 50 % |
 | output slew | 20 % to 80 % of VDD |
-| pin capacitance | charge drawn by the input over one 80 ps ramp, divided by VDD, with the output on the least load. `rise_capacitance` and `fall_capacitance` are the greatest over the side states in which the pin moves the output, and `capacitance` is their mean |
-| leakage | power drawn from VDD at the operating point, for every input state with its `when`. `cell_leakage_power` is the mean of the states |
+| pin capacitance | charge drawn by the input over one 80 ps ramp, started from the operating point, and the 2 ns after it, divided by VDD, with the output on the least load. `rise_capacitance` and `fall_capacitance` are the greatest over the side states in which the pin moves the output, and `capacitance` is their mean |
+| leakage | power drawn from VDD and from the inputs at the operating point, each input held at its rail, so the inputs' gate current is counted, for every input state with its `when`. `cell_leakage_power` is the mean of the states |
 | internal energy | energy drawn from VDD over the run, less the leakage and, for a rising output, less VDD times the charge that the load's own current carries (C VDD^2 once the output has settled). The leakage is the supply current of the state before the edge until the input crosses 50 %, and of the state after it from then on, each taken from an operating point of that state |
 | input energy | the same for an input that moves no output (S with D0 = D1, for example), one table over the slew index for each such state |
 
@@ -166,7 +166,7 @@ A three-state output such as EBUFN_X2's Z has, besides its arcs from the data in
 |---|---|
 | enable | EN_N falls with A held. Z starts at the rail opposite A's level, set by `.ic`, with no pull, and carries the table's load. Delay and slew are taken as for any arc (50 % to 50 %, 20 % to 80 %). `cell_rise` is A = 1 and `cell_fall` is A = 0 |
 | disable | EN_N rises with A held. An operating point with 10 kohm from Z to the rail opposite A's level finds where the driver rests. The pull is then removed and a DC source holds Z at that level, so the source carries the driver's current alone. The delay runs from EN_N at 50 % to the last moment the source's current falls through 10 % of its settled value, the value before the edge. `rise_transition` and `fall_transition` are the time in which that current falls from 80 % to 20 % of its settled value. Nothing loads the held Z, so every column of a row holds the same value. `cell_rise` is Z leaving 0 (A = 0) and `cell_fall` Z leaving 1 (A = 1), as Liberty reads a disable |
-| Z capacitance | with the driver off (EN_N high), the charge that a source draws while it ramps Z over 80 ps, divided by VDD, for each level of A. `rise_capacitance` and `fall_capacitance` are the greatest over A, and `capacitance` is their mean |
+| Z capacitance | with the driver off (EN_N high), the charge that a source draws over one 80 ps ramp of Z, started from the operating point, and the 2 ns after it, divided by VDD, for each level of A. `rise_capacitance` and `fall_capacitance` are the greatest over A, and `capacitance` is their mean |
 | leakage | every input state with its `when`, Z left open, so Z floats in the states with EN_N high |
 | enable energy | Z's `internal_power` from EN_N, measured on the enable runs as for any arc |
 | disable energy | the energy drawn from VDD, less leakage, while EN_N rises and Z is left on the least load. The disable moves no output, so it is written on pin EN_N as `rise_power` with `when` `!A` and `A` |
@@ -258,7 +258,7 @@ The wall time fell from 68.7 s to 23.6 s. A MUX2_X1 full table costs 5.06 s on a
 `signoff` compares the capacitance of inputs only, and skips leakage states in which an output floats, so `make tristate-check` (part of `make test`, `kadensemux/tristate.py`) checks these figures of every three-state output against each Liberty file on the extracted netlist. For each level of the other inputs with the driver off it takes:
 
 - Z's capacitance by AC runs (1 V at 1 MHz) at five DC biases of Z from 0 V to VDD, averaged over the swing by the trapezoid rule, which is the same quantity as the characteriser's charge over the swing. A single bias does not serve, because the capacitance moves with the bias by more than a factor of 2. The Liberty pin's `capacitance` must lie within a factor of 1.35 of each average.
-- the power drawn from VDD with Z open, which must lie within a factor of 1.35 of the Liberty `leakage_power` whose `when` names the same state (matched as a condition, in any order).
+- the power drawn from VDD and from the inputs with Z open, each input held at its rail, which must lie within a factor of 1.35 of the Liberty `leakage_power` whose `when` names the same state (matched as a condition, in any order).
 - the current into Z held at each rail, which is printed and never compared, because it is another quantity than a Liberty leakage state.
 
 It fails on a difference, a missing pin, state, file or unit, an unreadable Liberty file and a failed simulation, and prints one line for each failure, such as `tristate: FAILED EBUFN_X2 Z capacitance at ss: ...`.
